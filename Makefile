@@ -1,0 +1,29 @@
+# magpie-bridge build
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+XSCHEM_HOME := build/xschem-home
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all netlist test clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem wants a writable ~/.xschem, and runs started together can lose their netlist
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
+	HOME=$(abspath $(XSCHEM_HOME)) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
