@@ -1,0 +1,33 @@
+* bench fixture: bridge, clocks, bias, trim code and ADC loads around magpie_ccia
+.param code=16 v1=0 v2=0 t1=20u t2=1 o1cm=0.62
+
+* bridge, 4 x 1 kohm from a fixed 1.8 V, series sources give the open-circuit input
+vexc exc 0 1.8
+rtp exc bp 1k
+rbp bp 0 1k
+rtn exc bn 1k
+rbn bn 0 1k
+vsigp vinp bp pwl(0 0 {t1} 0 {t1+100n} {v1/2} {t2} {v1/2} {t2+100n} {v2/2})
+vsign vinn bn pwl(0 0 {t1} 0 {t1+100n} {-v1/2} {t2} {-v1/2} {t2+100n} {-v2/2})
+
+* 100 kHz clocks, 2 ns edges, through 50 ohm
+vck ck 0 pulse({vdd} 0 5u 2n 2n {5u-2n} 10u)
+vckb ckb 0 pulse(0 {vdd} 5u 2n 2n {5u-2n} 10u)
+rck ck clk 50
+rckb ckb clkb 50
+
+* supply, bias and trim code
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+vt4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vt3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vt2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt0 trim0 0 {vdd*(code-2*floor(code/2))}
+
+xdut vinp vinn voutp voutn clk clkb iref trim4 trim3 trim2 trim1 trim0 vdd 0 magpie_ccia
+cload_p voutp 0 2p
+cload_n voutn 0 2p
+
+* start at the common mode with the bridge balanced
+.ic v(voutp)={vdd/2} v(voutn)={vdd/2} v(xdut.xota.o1p)={o1cm} v(xdut.xota.o1n)={o1cm}

@@ -1,0 +1,88 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=RP1 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 -30 2 0 {name=l1 lab=VOUTP}
+C {devices/lab_pin.sym} 0 30 2 0 {name=l2 lab=SP1}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=VSS}
+T {5 x 46 kohm per side, light load on stage 2} -60 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 0 0 0 {name=RP2 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 -30 2 0 {name=l4 lab=SP1}
+C {devices/lab_pin.sym} 400 30 2 0 {name=l5 lab=SP2}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 0 0 0 {name=RP3 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 -30 2 0 {name=l7 lab=SP2}
+C {devices/lab_pin.sym} 800 30 2 0 {name=l8 lab=SP3}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l9 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 0 0 0 {name=RP4 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 -30 2 0 {name=l10 lab=SP3}
+C {devices/lab_pin.sym} 1200 30 2 0 {name=l11 lab=SP4}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l12 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 0 0 0 {name=RP5 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 -30 2 0 {name=l13 lab=SP4}
+C {devices/lab_pin.sym} 1600 30 2 0 {name=l14 lab=SENSE}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l15 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 0 0 0 {name=RN1 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 -30 2 0 {name=l16 lab=VOUTN}
+C {devices/lab_pin.sym} 2000 30 2 0 {name=l17 lab=SN1}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l18 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 0 0 0 {name=RN2 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 -30 2 0 {name=l19 lab=SN1}
+C {devices/lab_pin.sym} 2400 30 2 0 {name=l20 lab=SN2}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l21 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2800 0 0 0 {name=RN3 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2800 -30 2 0 {name=l22 lab=SN2}
+C {devices/lab_pin.sym} 2800 30 2 0 {name=l23 lab=SN3}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l24 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 300 0 0 {name=RN4 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 270 2 0 {name=l25 lab=SN3}
+C {devices/lab_pin.sym} 0 330 2 0 {name=l26 lab=SN4}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l27 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 300 0 0 {name=RN5 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 270 2 0 {name=l28 lab=SN4}
+C {devices/lab_pin.sym} 400 330 2 0 {name=l29 lab=SENSE}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l30 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=C1 W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {devices/lab_pin.sym} 800 270 2 0 {name=l31 lab=VOUTP}
+C {devices/lab_pin.sym} 800 330 2 0 {name=l32 lab=SENSE}
+T {0.2 pF lead across the sense resistors} 740 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=C2 W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {devices/lab_pin.sym} 1200 270 2 0 {name=l33 lab=VOUTN}
+C {devices/lab_pin.sym} 1200 330 2 0 {name=l34 lab=SENSE}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=M1 W=4 L=1 model=nfet_01v8 spiceprefix=X mult=1 nf=1}
+C {devices/lab_pin.sym} 1620 270 2 0 {name=l35 lab=A}
+C {devices/lab_pin.sym} 1580 300 0 0 {name=l36 lab=SENSE}
+C {devices/lab_pin.sym} 1620 330 2 0 {name=l37 lab=T}
+C {devices/lab_pin.sym} 1620 300 2 0 {name=l38 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=M2 W=4 L=1 model=nfet_01v8 spiceprefix=X mult=1 nf=1}
+C {devices/lab_pin.sym} 2020 270 2 0 {name=l39 lab=VBP2}
+C {devices/lab_pin.sym} 1980 300 0 0 {name=l40 lab=VCM}
+C {devices/lab_pin.sym} 2020 330 2 0 {name=l41 lab=T}
+C {devices/lab_pin.sym} 2020 300 2 0 {name=l42 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=M3 W=5 L=1 model=nfet_01v8 spiceprefix=X mult=1 nf=1}
+C {devices/lab_pin.sym} 2420 270 2 0 {name=l43 lab=T}
+C {devices/lab_pin.sym} 2380 300 0 0 {name=l44 lab=IREF}
+C {devices/lab_pin.sym} 2420 330 2 0 {name=l45 lab=VSS}
+C {devices/lab_pin.sym} 2420 300 2 0 {name=l46 lab=VSS}
+T {10 uA tail} 2340 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 300 0 0 {name=M4 W=4 L=1 model=pfet_01v8 spiceprefix=X mult=1 nf=1}
+C {devices/lab_pin.sym} 2820 330 2 0 {name=l47 lab=A}
+C {devices/lab_pin.sym} 2780 300 0 0 {name=l48 lab=A}
+C {devices/lab_pin.sym} 2820 270 2 0 {name=l49 lab=VDD}
+C {devices/lab_pin.sym} 2820 300 2 0 {name=l50 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M5 W=4 L=1 model=pfet_01v8 spiceprefix=X mult=1 nf=1}
+C {devices/lab_pin.sym} 20 630 2 0 {name=l51 lab=VBP2}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l52 lab=A}
+C {devices/lab_pin.sym} 20 570 2 0 {name=l53 lab=VDD}
+C {devices/lab_pin.sym} 20 600 2 0 {name=l54 lab=VDD}
+T {mirror load: VBP2 is the high-gain output} -60 645 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VOUTP}
+C {devices/iopin.sym} -300 30 0 0 {name=p2 lab=VOUTN}
+C {devices/iopin.sym} -300 60 0 0 {name=p3 lab=VCM}
+C {devices/iopin.sym} -300 90 0 0 {name=p4 lab=VBP2}
+C {devices/iopin.sym} -300 120 0 0 {name=p5 lab=IREF}
+C {devices/iopin.sym} -300 150 0 0 {name=p6 lab=VDD}
+C {devices/iopin.sym} -300 180 0 0 {name=p7 lab=VSS}

@@ -1,0 +1,129 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=400 L=2 nf=20 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 lab=FP}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=VGP}
+C {devices/lab_pin.sym} 20 30 2 0 {name=l3 lab=TAIL}
+C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=VSS}
+T {400/2, 800 um2: 1/f at 100 kHz against Cp, weak inversion at 40 uA} -60 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 W=400 L=2 nf=20 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 -30 2 0 {name=l5 lab=FN}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=VGN}
+C {devices/lab_pin.sym} 420 30 2 0 {name=l7 lab=TAIL}
+C {devices/lab_pin.sym} 420 0 2 0 {name=l8 lab=VSS}
+T {matched to M1} 340 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 W=40 L=1 nf=4 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 -30 2 0 {name=l9 lab=TAIL}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=IREF}
+C {devices/lab_pin.sym} 820 30 2 0 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} 820 0 2 0 {name=l12 lab=VSS}
+T {8 x the 5/1 reference: 80 uA} 740 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 W=46 L=3 nf=2 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 30 2 0 {name=l13 lab=FP}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=VBPF}
+C {devices/lab_pin.sym} 1220 -30 2 0 {name=l15 lab=VDD}
+C {devices/lab_pin.sym} 1220 0 2 0 {name=l16 lab=VDD}
+T {46 uA at gm/Id about 6, low gm against the pair} 1140 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M5 W=46 L=3 nf=2 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1620 30 2 0 {name=l17 lab=FN}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=VBPF}
+C {devices/lab_pin.sym} 1620 -30 2 0 {name=l19 lab=VDD}
+C {devices/lab_pin.sym} 1620 0 2 0 {name=l20 lab=VDD}
+T {matched to M4} 1540 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=M6 W=4 L=0.35 model=pfet_01v8_lvt spiceprefix=X mult=1 nf=1}
+C {devices/lab_pin.sym} 2020 30 2 0 {name=l21 lab=CP}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 lab=GA}
+C {devices/lab_pin.sym} 2020 -30 2 0 {name=l23 lab=FP}
+C {devices/lab_pin.sym} 2020 0 2 0 {name=l24 lab=VDD}
+T {lvt switch, 6 uA branch: Ron well below 1/gm of the cascode} 1940 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=M7 W=4 L=0.35 model=pfet_01v8_lvt spiceprefix=X mult=1 nf=1}
+C {devices/lab_pin.sym} 2420 30 2 0 {name=l25 lab=CN}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l26 lab=GA}
+C {devices/lab_pin.sym} 2420 -30 2 0 {name=l27 lab=FN}
+C {devices/lab_pin.sym} 2420 0 2 0 {name=l28 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=M8 W=4 L=0.35 model=pfet_01v8_lvt spiceprefix=X mult=1 nf=1}
+C {devices/lab_pin.sym} 2820 30 2 0 {name=l29 lab=CN}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l30 lab=GB}
+C {devices/lab_pin.sym} 2820 -30 2 0 {name=l31 lab=FP}
+C {devices/lab_pin.sym} 2820 0 2 0 {name=l32 lab=VDD}
+T {crossing pair, phase B} 2740 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=M9 W=4 L=0.35 model=pfet_01v8_lvt spiceprefix=X mult=1 nf=1}
+C {devices/lab_pin.sym} 20 330 2 0 {name=l33 lab=CP}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l34 lab=GB}
+C {devices/lab_pin.sym} 20 270 2 0 {name=l35 lab=FN}
+C {devices/lab_pin.sym} 20 300 2 0 {name=l36 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=M10 W=2 L=0.15 model=pfet_01v8 spiceprefix=X mult=1 nf=1}
+C {devices/lab_pin.sym} 420 330 2 0 {name=l37 lab=GA}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l38 lab=CLK}
+C {devices/lab_pin.sym} 420 270 2 0 {name=l39 lab=VDD}
+C {devices/lab_pin.sym} 420 300 2 0 {name=l40 lab=VDD}
+T {GA low while CLK is high} 340 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M11 W=1 L=0.15 model=nfet_01v8 spiceprefix=X mult=1 nf=1}
+C {devices/lab_pin.sym} 820 270 2 0 {name=l41 lab=GA}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l42 lab=CLK}
+C {devices/lab_pin.sym} 820 330 2 0 {name=l43 lab=VSS}
+C {devices/lab_pin.sym} 820 300 2 0 {name=l44 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M12 W=2 L=0.15 model=pfet_01v8 spiceprefix=X mult=1 nf=1}
+C {devices/lab_pin.sym} 1220 330 2 0 {name=l45 lab=GB}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l46 lab=CLKB}
+C {devices/lab_pin.sym} 1220 270 2 0 {name=l47 lab=VDD}
+C {devices/lab_pin.sym} 1220 300 2 0 {name=l48 lab=VDD}
+T {GB low while CLKB is high} 1140 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=M13 W=1 L=0.15 model=nfet_01v8 spiceprefix=X mult=1 nf=1}
+C {devices/lab_pin.sym} 1620 270 2 0 {name=l49 lab=GB}
+C {devices/lab_pin.sym} 1580 300 0 0 {name=l50 lab=CLKB}
+C {devices/lab_pin.sym} 1620 330 2 0 {name=l51 lab=VSS}
+C {devices/lab_pin.sym} 1620 300 2 0 {name=l52 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 300 0 0 {name=M14 W=40 L=8 nf=4 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2020 330 2 0 {name=l53 lab=O1P}
+C {devices/lab_pin.sym} 1980 300 0 0 {name=l54 lab=VBPC}
+C {devices/lab_pin.sym} 2020 270 2 0 {name=l55 lab=CP}
+C {devices/lab_pin.sym} 2020 300 2 0 {name=l56 lab=VDD}
+T {320 um2 for offset, lvt keeps VBPC above ground at ss_cold} 1940 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 300 0 0 {name=M15 W=40 L=8 nf=4 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2420 330 2 0 {name=l57 lab=O1N}
+C {devices/lab_pin.sym} 2380 300 0 0 {name=l58 lab=VBPC}
+C {devices/lab_pin.sym} 2420 270 2 0 {name=l59 lab=CN}
+C {devices/lab_pin.sym} 2420 300 2 0 {name=l60 lab=VDD}
+T {matched to M14} 2340 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=M16 W=50 L=8 nf=5 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2820 270 2 0 {name=l61 lab=O1P}
+C {devices/lab_pin.sym} 2780 300 0 0 {name=l62 lab=VCMFB1}
+C {devices/lab_pin.sym} 2820 330 2 0 {name=l63 lab=VSS}
+C {devices/lab_pin.sym} 2820 300 2 0 {name=l64 lab=VSS}
+T {400 um2 for offset, 6 uA} 2740 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M17 W=50 L=8 nf=5 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 570 2 0 {name=l65 lab=O1N}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l66 lab=VCMFB1}
+C {devices/lab_pin.sym} 20 630 2 0 {name=l67 lab=VSS}
+C {devices/lab_pin.sym} 20 600 2 0 {name=l68 lab=VSS}
+T {matched to M16} -60 645 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VGP}
+C {devices/iopin.sym} -300 30 0 0 {name=p2 lab=VGN}
+C {devices/iopin.sym} -300 60 0 0 {name=p3 lab=O1P}
+C {devices/iopin.sym} -300 90 0 0 {name=p4 lab=O1N}
+C {devices/iopin.sym} -300 120 0 0 {name=p5 lab=CLK}
+C {devices/iopin.sym} -300 150 0 0 {name=p6 lab=CLKB}
+C {devices/iopin.sym} -300 180 0 0 {name=p7 lab=IREF}
+C {devices/iopin.sym} -300 210 0 0 {name=p8 lab=VBPF}
+C {devices/iopin.sym} -300 240 0 0 {name=p9 lab=VBPC}
+C {devices/iopin.sym} -300 270 0 0 {name=p10 lab=VCMFB1}
+C {devices/iopin.sym} -300 300 0 0 {name=p11 lab=VDD}
+C {devices/iopin.sym} -300 330 0 0 {name=p12 lab=VSS}
+C {devices/capa.sym} 0 1200 0 0 {name=CW1 value=50f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 0 1170 2 0 {name=lw1 lab=FP}
+C {devices/lab_pin.sym} 0 1230 2 0 {name=lw2 lab=VSS}
+C {devices/capa.sym} 200 1200 0 0 {name=CW2 value=50f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 200 1170 2 0 {name=lw3 lab=FN}
+C {devices/lab_pin.sym} 200 1230 2 0 {name=lw4 lab=VSS}
+C {devices/capa.sym} 400 1200 0 0 {name=CW3 value=30f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 400 1170 2 0 {name=lw5 lab=O1P}
+C {devices/lab_pin.sym} 400 1230 2 0 {name=lw6 lab=VSS}
+C {devices/capa.sym} 600 1200 0 0 {name=CW4 value=30f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 600 1170 2 0 {name=lw7 lab=O1N}
+C {devices/lab_pin.sym} 600 1230 2 0 {name=lw8 lab=VSS}
+T {Wire loads CW1 to CW4 are estimates until the cell is drawn} 0 1280 0 0 0.3 0.3 {}
