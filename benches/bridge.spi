@@ -16,9 +16,10 @@ vckb ckb 0 pulse(0 {vdd} 5u 2n 2n {5u-2n} 10u)
 rck ck clk 50
 rckb ckb clkb 50
 
-* supply, bias and trim code
+* supply, bias from its own source, trim code
 vdd vdd 0 {vdd}
-iref vdd iref 10u
+vbias bsup 0 {vdd}
+iref bsup iref 10u
 vt4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vt3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vt2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}

@@ -1,0 +1,25 @@
+* fullscale: chopping, mid-code, +10 mV then -10 mV through the bridge
+.include $ROOT/spice/ota.spice
+.include $ROOT/spice/magpie_ccia.spice
+.include $ROOT/benches/bridge.spi
+.param v1=10m v2=-10m t1=20u t2=320u
+
+.control
+save voutp voutn xdut.vgp xdut.vgn
+tran 100n 620u 0 100n
+let vd = v(voutp) - v(voutn)
+let vc = (v(voutp) + v(voutn))/2
+let vg = v(xdut.vgp) - v(xdut.vgn)
+meas tran out_pos avg vd from=120u to=320u
+meas tran out_neg avg vd from=420u to=620u
+meas tran cm_pos avg vc from=120u to=320u
+meas tran vg_pos avg vg from=120u to=320u
+meas tran vg_neg avg vg from=420u to=620u
+let gain = (out_pos - out_neg)/20m
+let vout_cm = cm_pos
+let vg_dc_mv = 1000*max(abs(vg_pos), abs(vg_neg))
+echo "gain = $&gain"
+echo "vout_cm = $&vout_cm"
+echo "vg_dc_mv = $&vg_dc_mv"
+.endc
+.end

@@ -1,0 +1,35 @@
+* held-phase fixture: CLK high, bridge balanced, bench-only DC loop
+.param code=16
+
+* bridge with a differential AC input, referred to its open-circuit voltage
+vexc exc 0 1.8
+rtp exc bp 1k
+rbp bp 0 1k
+rtn exc bn 1k
+rbn bn 0 1k
+vsigp vinp bp dc 0 ac 0.5
+vsign vinn bn dc 0 ac 0.5 180
+
+* choppers held in phase A
+vck ck 0 {vdd}
+vckb ckb 0 0
+rck ck clk 50
+rckb ckb clkb 50
+
+vdd vdd 0 {vdd}
+vbias bsup 0 {vdd}
+iref bsup iref 10u
+vt4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vt3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vt2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt0 trim0 0 {vdd*(code-2*floor(code/2))}
+
+xdut vinp vinn voutp voutn clk clkb iref trim4 trim3 trim2 trim1 trim0 vdd 0 magpie_ccia
+cload_p voutp 0 2p
+cload_n voutn 0 2p
+
+* Bench only: with the choppers stopped nothing closes the loop at DC. 1 Tohm, noiseless,
+* from each output to the virtual ground it feeds back to in phase A (corner 1.6 Hz with Cfb).
+rdc_p voutp xdut.vgn 1e12 noisy=0
+rdc_n voutn xdut.vgp 1e12 noisy=0

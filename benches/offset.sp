@@ -1,0 +1,23 @@
+* offset: chopping, balanced bridge, mid-code, 50 periods after settling
+.include $ROOT/spice/ota.spice
+.include $ROOT/spice/magpie_ccia.spice
+.include $ROOT/benches/bridge.spi
+
+.control
+save voutp voutn xdut.vgp xdut.vgn
+tran 100n 620u 0 100n
+let vd = v(voutp) - v(voutn)
+let vg = v(xdut.vgp) - v(xdut.vgn)
+meas tran out_mean avg vd from=120u to=620u
+meas tran out_max max vd from=120u to=620u
+meas tran out_min min vd from=120u to=620u
+meas tran vg_mean avg vg from=120u to=620u
+* referred to the input through the mid-code gain (235 + 16)/5
+let offset_uv = abs(out_mean)/50.2*1e6
+let ripple_mv = (out_max - out_min)*1000
+let vg_dc_mv = abs(vg_mean)*1000
+echo "offset_uv = $&offset_uv"
+echo "ripple_mv = $&ripple_mv"
+echo "vg_dc_mv = $&vg_dc_mv"
+.endc
+.end
