@@ -8,7 +8,7 @@ XSCHEM_HOME := build/xschem-home
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist test clean
+.PHONY: all netlist test check clean
 
 all: netlist
 
@@ -24,6 +24,16 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 
 test: netlist
 	$(PYTHON) -m pytest -q tests
+
+# the whole sign-off: every configuration, then what is still open
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: test
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"; cat signoff/pending
 
 clean:
 	rm -rf build
