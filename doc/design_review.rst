@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan of magpie-bridge was reviewed before any circuit was drawn, by working concrete
+cases through it at the worst corner: headroom, range, stability and start-up with real
+loads, and the CPU time of the longest runs. Each fault that could be shown is listed here
+with the case that breaks it, its severity, what the design does about it, and the bench or
+run that covers it. A second reading of the plan added cases C1 to C4.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - With the choppers held, the 1/f noise of the input pair counts at 100 kHz. A
+       100/1 um nfet_01v8 at 14 uA gives 16.4 nV/rtHz there against 6.1 nV/rtHz thermal,
+       so a small pair misses the 20 nV/rtHz row.
+     - Blocks noise
+     - Input pair of 400/2 um per device (800 um²) in weak inversion at 40 uA, with the
+       virtual-ground capacitance that this brings counted in the noise gain.
+     - noise row at every corner
+   * - R2
+     - With all three choppers straight in phase A the loop has positive feedback, because
+       VGP to VOUTP is non-inverting through the folded cascode and the common-source stage.
+     - Blocks every row
+     - CH3 crosses in phase A. The fullscale bench prints a signed gain.
+     - fullscale rows, pm_signal, and the planted fault ch3_straight
+   * - R3
+     - The operating point is found with the choppers frozen, so offset rails the outputs
+       and Cfb stores the charge. About 20 mV then sits between the virtual grounds when
+       chopping starts, and stage 1 clips every half period for seconds.
+     - Blocks offset, trim, fullscale, startup
+     - input_bias holds a power-up mode that ties each virtual ground to VCMI through a
+       few megohms for about 0.3 ms. Chopping benches start from .ic with the outputs at
+       their common mode and apply the input after two periods.
+     - startup row, and vg_dc_mv printed by fullscale, offset and trim
+   * - R4
+     - At power-up the virtual grounds start near 0 V, and the pseudo-resistors alone need
+       about 10 ms at ss_cold to lift them.
+     - Blocks startup
+     - The power-up mode of R3.
+     - startup row at ss_cold
+   * - R5
+     - Standard-Vt transmission gates at 0.9 V are nearly off at ss_cold and 1.71 V
+       (12.6 kohm), which leaves charge undelivered and moves the gain by about 1.2%.
+     - Blocks gain_error_corners
+     - lvt devices in every chopper and trim gate.
+     - switches bench (Ron and undelivered charge at every corner), gain_error_corners
+   * - R6
+     - The pfet cascodes and nfet sinks sit after CH2 and are not chopped, so their
+       mismatch is offset. Small devices miss 60 uV on a set of 8 seeds.
+     - Blocks offset
+     - Cascodes of 40/8 um (320 um²), sinks of 50/8 um (400 um²).
+     - offset row, 8 seeds at every corner
+   * - R7
+     - The stage-1 stack does not close at ss_cold and ff_hot: folding source, sinks with
+       their cascode and the stage-2 Vgs as the output CM.
+     - Degrades A0 and CMFB1 margin
+     - The folding nodes are held 0.5 V below VDD by a resistor and cascode replica. The
+       sinks are single long-channel devices that need only about 0.1 V. The stage-1 output
+       CM is a replica of the stage-2 nfet Vgs, and the CMFB1 sense pairs are lvt.
+     - node voltages of the stack printed by the ac bench at every corner, pm_cmfb1
+   * - R8
+     - At ff_hot, junction leakage into pseudo-resistor wells at VDD lifts the virtual
+       grounds and leaves their Vth mismatch between them.
+     - Blocks offset at ff_hot
+     - Pseudo-resistor wells tied to VCMI, matched devices of at least 25 um² each.
+     - offset row at ff_hot with vg_dc_mv, powerup bench
+   * - R9
+     - If the model picks its own trim code, one LSB (0.4%) apart from the transistors'
+       code fails the 0.3% row.
+     - Blocks model_gain
+     - The model is evaluated at the code the transistors found in the same run.
+     - model bench, not built yet and listed as open
+   * - R10
+     - With the choppers held nothing closes the loop at DC, so the operating point of the
+       noise, loop and ac benches sits at a rail.
+     - Blocks noise, pm rows, bandwidth
+     - Held-phase benches add a bench-only 1 Tohm noiseless path from each output to the
+       virtual ground it feeds back to, and print the output CM.
+     - noise, loop and ac at every corner
+   * - C1
+     - With a 10 ms supply ramp the RC timer expires before the bias works, so the
+       virtual grounds are never tied to VCMI and the pseudo-resistors alone take tens
+       of ms.
+     - Degrades start-up on slow supplies
+     - Not fixed yet. It needs a supply-level detector that holds the timer until VDD is
+       high enough for the bias.
+     - listed as open, with a 10 ms ramp case still to add to the startup bench
+   * - C2
+     - A clock that starts 1 ms after VDD leaves the loop open during the pulse, so offset
+       rails the outputs and about 19 mV stays on the virtual grounds when chopping starts.
+     - Blocks start-up with a late clock
+     - Not fixed yet. The timer should start at the first clock edges after VDD is valid.
+     - listed as open, with a late-clock case still to add
+   * - C3
+     - The startup row judged settling against the run's own final value, so an output
+       that settles to a wrong value passes.
+     - Lets a failed start-up pass
+     - The startup bench takes its reference gain from the same record (+10 mV, then
+       -10 mV after 1300 us), judges settling within 1% of 10 mV times that gain, and
+       reports the record length, which fails the row, when more than 0.5 mV stays
+       between the virtual grounds.
+     - startup row at every corner
+   * - C4
+     - The sinks and cascodes after CH2 add their 1/f noise at baseband, which the 100 kHz
+       noise figure leaves out.
+     - Degrades the model's 10 Hz to 1 kHz noise
+     - Not built yet. The model must add the post-CH2 devices' noise from an OTA .noise
+       run over 10 Hz to 1 kHz, referred through gm1 and the noise gain, to the chopped
+       floor.
+     - listed as open with the model
