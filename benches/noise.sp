@@ -7,9 +7,9 @@
 op
 let vout_cm = (v(voutp) + v(voutn))/2
 echo "vout_cm = $&vout_cm"
-noise v(voutp,voutn) vsigp dec 10 10k 1meg 1
+noise v(voutp,voutn) vsigp lin 1 100k 100k 1
 setplot noise1
-meas noise vn_in find inoise_spectrum at=100k
+let vn_in = inoise_spectrum
 let vn_in_nv = vn_in*1e9
 echo "vn_in_nv = $&vn_in_nv"
 .endc

@@ -29,9 +29,9 @@ VECTORS = " ".join(f"v({node})" for node in NODES)
 TRAN = f"tran 20n {STOP:g} 0 100n"
 SOURCES = ("spice/ota.spice", "spice/magpie_ccia.spice", "benches/bridge.spi")
 
-ERRORS = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such (command|vector)|"
-                    r"unable to open|can't open|undefined parameter|too (few|many) parameters|^warning from checkvalid|"
-                    r"ic on non-existent node|is not a valid .* line", re.I | re.M)
+ERRORS = re.compile(r"^[ \t]*(error|fatal)\b|error:|^trim: |command '\S+' failed|interrupted due to error|simulation\(s\) aborted|"
+                    r"timestep too small|no such (command|vector)|unable to open|can't open|undefined parameter|"
+                    r"too (few|many) parameters|^warning from checkvalid|ic on non-existent node|is not a valid .* line", re.I)
 
 
 class BenchError(Exception):
@@ -75,9 +75,8 @@ def script(code):
 
 def check_log(log, temperature, analyses):
     text = log.read_text(errors="replace")
-    if found := ERRORS.search(text):
-        line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n")[0]
-        raise BenchError(f"{log}: {line.strip()}")
+    if errors := [line.strip() for line in text.splitlines() if ERRORS.search(line)]:
+        raise BenchError(f"{log}: {errors[0]}")
     temperatures = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)]
     if len(temperatures) != analyses or any(abs(value - temperature) > 1e-3 for value in temperatures):
         raise BenchError(f"{log}: ran at {temperatures or 'no'} C, expected {analyses} run(s) at {temperature:g} C")
@@ -89,9 +88,9 @@ def simulate(folder, name, text, temperature, analyses):
     log = folder / f"{name}.log"
     with log.open("w") as stream:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    check_log(log, temperature, analyses)
     if done.returncode:
         raise BenchError(f"{log}: ngspice exited with {done.returncode}")
-    check_log(log, temperature, analyses)
 
 
 def choose(record, destination):

@@ -16,29 +16,29 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=IREF}
 C {devices/lab_pin.sym} 420 30 2 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 420 0 2 0 {name=l8 lab=VSS}
 T {10 uA into the folding diode} 340 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MB2 W=10 L=3 model=pfet_01v8 spiceprefix=X mult=1 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MB2 W=6 L=3 model=pfet_01v8 spiceprefix=X mult=1 nf=1}
 C {devices/lab_pin.sym} 820 30 2 0 {name=l9 lab=VBPF}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=VBPF}
 C {devices/lab_pin.sym} 820 -30 2 0 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 820 0 2 0 {name=l12 lab=VDD}
-T {10/3: 1/4.6 of the 46 uA folding source} 740 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MB3 W=3 L=1 model=nfet_01v8 spiceprefix=X mult=1 nf=1}
+T {6/3: 1/6 of the 60 uA folding source} 740 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MB3 W=5 L=1 model=nfet_01v8 spiceprefix=X mult=1 nf=1}
 C {devices/lab_pin.sym} 1220 -30 2 0 {name=l13 lab=VBPC}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=IREF}
 C {devices/lab_pin.sym} 1220 30 2 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 1220 0 2 0 {name=l16 lab=VSS}
-T {6 uA, same density as the cascode} 1140 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 0 0 0 {name=RB1 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {10 uA, the cascode current} 1140 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 0 0 0 {name=RB1 L=24 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 -30 2 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1600 30 2 0 {name=l18 lab=SR}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l19 lab=VSS}
-T {0.5 V at 6 uA: folding-source Vds} 1540 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 0 0 0 {name=RB2 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {3 x 18 kohm, 0.55 V at 10 uA: folding-source Vsd} 1540 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 0 0 0 {name=RB2 L=24 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 -30 2 0 {name=l20 lab=SR}
 C {devices/lab_pin.sym} 2000 30 2 0 {name=l21 lab=SR2}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 lab=VSS}
 T {series unit} 1940 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2400 0 0 0 {name=RB3 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 0 0 0 {name=RB3 L=24 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2400 -30 2 0 {name=l23 lab=SR2}
 C {devices/lab_pin.sym} 2400 30 2 0 {name=l24 lab=SR3}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l25 lab=VSS}
@@ -48,13 +48,13 @@ C {devices/lab_pin.sym} 2820 30 2 0 {name=l26 lab=VBPC}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l27 lab=VBPC}
 C {devices/lab_pin.sym} 2820 -30 2 0 {name=l28 lab=SR3}
 C {devices/lab_pin.sym} 2820 0 2 0 {name=l29 lab=VDD}
-T {replica of the cascode 40/8 at 6 uA} 2740 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MB5 W=5 L=3 model=pfet_01v8 spiceprefix=X mult=1 nf=1}
+T {replica of the cascode 40/8 at 10 uA} 2740 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MB5 W=3 L=3 model=pfet_01v8 spiceprefix=X mult=1 nf=1}
 C {devices/lab_pin.sym} 20 330 2 0 {name=l30 lab=VREF1}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l31 lab=VBPF}
 C {devices/lab_pin.sym} 20 270 2 0 {name=l32 lab=VDD}
 C {devices/lab_pin.sym} 20 300 2 0 {name=l33 lab=VDD}
-T {5 uA, 1/9.2 of a folding source} -60 345 0 0 0.2 0.2 {}
+T {5 uA, 1/12 of a folding source} -60 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MB6 W=4 L=1 model=nfet_01v8 spiceprefix=X mult=1 nf=1}
 C {devices/lab_pin.sym} 420 270 2 0 {name=l34 lab=VREF1}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l35 lab=VREF1}

@@ -54,12 +54,12 @@ C {devices/lab_pin.sym} 20 330 2 0 {name=l33 lab=VCMFB1}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l34 lab=A}
 C {devices/lab_pin.sym} 20 270 2 0 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} 20 300 2 0 {name=l36 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M10 W=21 L=8 nf=3 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M10 W=5 L=20 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 270 2 0 {name=l37 lab=VCMFB1}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l38 lab=VCMFB1}
 C {devices/lab_pin.sym} 420 330 2 0 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 420 300 2 0 {name=l40 lab=VSS}
-T {2.5 uA here sets 6 uA in the 50/8 sinks} 340 345 0 0 0.2 0.2 {}
+T {2.5 uA here sets 10 uA in the 20/20 sinks} 340 345 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=O1P}
 C {devices/iopin.sym} -300 30 0 0 {name=p2 lab=O1N}
 C {devices/iopin.sym} -300 60 0 0 {name=p3 lab=VREF1}

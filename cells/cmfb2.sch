@@ -86,3 +86,10 @@ C {devices/iopin.sym} -300 90 0 0 {name=p4 lab=VBP2}
 C {devices/iopin.sym} -300 120 0 0 {name=p5 lab=IREF}
 C {devices/iopin.sym} -300 150 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -300 180 0 0 {name=p7 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=C3 W=30 L=30 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {devices/lab_pin.sym} 400 570 2 0 {name=l90 lab=VDD}
+C {devices/lab_pin.sym} 400 630 2 0 {name=l91 lab=VBP2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=C4 W=30 L=30 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {devices/lab_pin.sym} 800 570 2 0 {name=l92 lab=VDD}
+C {devices/lab_pin.sym} 800 630 2 0 {name=l93 lab=VBP2}
+T {C3, C4: 3.6 pF dominant pole of the CM loop} 340 645 0 0 0.2 0.2 {}

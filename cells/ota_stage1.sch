@@ -4,31 +4,31 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=400 L=2 nf=20 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=1000 L=0.5 nf=50 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 lab=FP}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=VGP}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l3 lab=TAIL}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=VSS}
-T {400/2, 800 um2: 1/f at 100 kHz against Cp, weak inversion at 40 uA} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 W=400 L=2 nf=20 model=nfet_01v8 spiceprefix=X mult=1}
+T {1000/0.5: lowest 1/f and thermal noise times the noise gain, at 50 uA} -60 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 W=1000 L=0.5 nf=50 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 -30 2 0 {name=l5 lab=FN}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=VGN}
 C {devices/lab_pin.sym} 420 30 2 0 {name=l7 lab=TAIL}
 C {devices/lab_pin.sym} 420 0 2 0 {name=l8 lab=VSS}
 T {matched to M1} 340 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 W=40 L=1 nf=4 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 W=50 L=1 nf=5 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 -30 2 0 {name=l9 lab=TAIL}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=IREF}
 C {devices/lab_pin.sym} 820 30 2 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 820 0 2 0 {name=l12 lab=VSS}
-T {8 x the 5/1 reference: 80 uA} 740 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 W=46 L=3 nf=2 model=pfet_01v8 spiceprefix=X mult=1}
+T {10 x the 5/1 reference: 100 uA} 740 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 W=36 L=3 nf=2 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1220 30 2 0 {name=l13 lab=FP}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=VBPF}
 C {devices/lab_pin.sym} 1220 -30 2 0 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 1220 0 2 0 {name=l16 lab=VDD}
-T {46 uA at gm/Id about 6, low gm against the pair} 1140 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M5 W=46 L=3 nf=2 model=pfet_01v8 spiceprefix=X mult=1}
+T {60 uA at Vov 0.4 V: low gm against the pair, 10 uA left for the cascodes} 1140 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M5 W=36 L=3 nf=2 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1620 30 2 0 {name=l17 lab=FN}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=VBPF}
 C {devices/lab_pin.sym} 1620 -30 2 0 {name=l19 lab=VDD}
@@ -90,13 +90,13 @@ C {devices/lab_pin.sym} 2380 300 0 0 {name=l58 lab=VBPC}
 C {devices/lab_pin.sym} 2420 270 2 0 {name=l59 lab=CN}
 C {devices/lab_pin.sym} 2420 300 2 0 {name=l60 lab=VDD}
 T {matched to M14} 2340 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=M16 W=50 L=8 nf=5 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=M16 W=20 L=20 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2820 270 2 0 {name=l61 lab=O1P}
 C {devices/lab_pin.sym} 2780 300 0 0 {name=l62 lab=VCMFB1}
 C {devices/lab_pin.sym} 2820 330 2 0 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 2820 300 2 0 {name=l64 lab=VSS}
-T {400 um2 for offset, 6 uA} 2740 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M17 W=50 L=8 nf=5 model=nfet_01v8 spiceprefix=X mult=1}
+T {20/20, 400 um2 for offset, strong inversion at 10 uA for low noise} 2740 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M17 W=20 L=20 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 570 2 0 {name=l65 lab=O1N}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l66 lab=VCMFB1}
 C {devices/lab_pin.sym} 20 630 2 0 {name=l67 lab=VSS}
