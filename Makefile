@@ -8,7 +8,7 @@ XSCHEM_HOME := build/xschem-home
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist test check clean
+.PHONY: all netlist demo test check clean
 
 all: netlist
 
@@ -21,6 +21,10 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# the macro at tt, +10 mV then -10 mV through the bench bridge
+demo: netlist
+	signoff sim signoff/magpie.toml fullscale --corner tt
 
 test: netlist
 	$(PYTHON) -m pytest -q tests

@@ -60,12 +60,13 @@ def deck(title, header, netlist, code, conditions=(), after=()):
 
 
 def measure(record):
-    """(gain, mean VGP - VGN in the last window) of one wrdata record."""
+    """(gain, largest |mean VGP - VGN| of the two windows) of one wrdata record."""
     time, waves = read_wrdata(record, NODES, end=STOP)
     output = waves["voutp"] - waves["voutn"]
+    ground = waves["xdut.vgp"] - waves["xdut.vgn"]
     means = [period_mean(time, output, PERIOD, AVERAGE_PERIODS, end=end) for end in WINDOW_ENDS]
-    ground = period_mean(time, waves["xdut.vgp"] - waves["xdut.vgn"], PERIOD, AVERAGE_PERIODS, end=WINDOW_ENDS[-1])
-    return fit_gain(LEVELS, means), ground
+    grounds = [period_mean(time, ground, PERIOD, AVERAGE_PERIODS, end=end) for end in WINDOW_ENDS]
+    return fit_gain(LEVELS, means), max(map(abs, grounds))
 
 
 def script(code):
@@ -113,8 +114,8 @@ def main():
     # Trim at 27 C, 1.8 V
     # The code is chosen by a call out of the running ngspice, so the second
     # run keeps the mismatch sample of the first.
-    (folder / "mid.txt").unlink(missing_ok=True)
-    (folder / "choose.cir").unlink(missing_ok=True)
+    for name in ("mid.txt", "choose.cir", "trimmed.txt", "corner.txt"):
+        (folder / name).unlink(missing_ok=True)
     callout = shlex.join([sys.executable, str(Path(__file__).resolve()), "choose", "mid.txt", "choose.cir"])
     trim = deck("mid", header, netlist, MID_CODE, (".temp 27", ".param vdd=1.8"),
                 [f"shell {callout}", "source choose.cir", "reset", TRAN, f"wrdata trimmed.txt {VECTORS}"])
