@@ -33,3 +33,6 @@ cload_n voutn 0 2p
 * from each output to the virtual ground it feeds back to in phase A (corner 1.6 Hz with Cfb).
 rdc_p voutp xdut.vgn 1e12 noisy=0
 rdc_n voutn xdut.vgp 1e12 noisy=0
+
+* the operating point with the common mode where chopping holds it
+.nodeset v(voutp)={vdd/2} v(voutn)={vdd/2} v(xdut.xota.o1p)=0.62 v(xdut.xota.o1n)=0.62

@@ -15,13 +15,13 @@ C {devices/lab_pin.sym} 420 -30 2 0 {name=l5 lab=VBPF}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=IREF}
 C {devices/lab_pin.sym} 420 30 2 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 420 0 2 0 {name=l8 lab=VSS}
-T {10 uA into the folding diode} 340 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MB2 W=6 L=3 model=pfet_01v8 spiceprefix=X mult=1 nf=1}
-C {devices/lab_pin.sym} 820 30 2 0 {name=l9 lab=VBPF}
+T {10 uA into the folding reference} 340 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MB2 W=6 L=3 nf=2 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 30 2 0 {name=l9 lab=X1}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=VBPF}
 C {devices/lab_pin.sym} 820 -30 2 0 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 820 0 2 0 {name=l12 lab=VDD}
-T {6/3: 1/6 of the 60 uA folding source} 740 45 0 0 0.2 0.2 {}
+T {two 3/3 units at 5 uA each, the folding-source unit} 740 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MB3 W=5 L=1 model=nfet_01v8 spiceprefix=X mult=1 nf=1}
 C {devices/lab_pin.sym} 1220 -30 2 0 {name=l13 lab=VBPC}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=IREF}
@@ -32,29 +32,24 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1600 0 0 0 {name=RB1 L=24 model=res_high_p
 C {devices/lab_pin.sym} 1600 -30 2 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1600 30 2 0 {name=l18 lab=SR}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l19 lab=VSS}
-T {3 x 18 kohm, 0.55 V at 10 uA: folding-source Vsd} 1540 45 0 0 0.2 0.2 {}
+T {2 x 18 kohm, 0.37 V at 10 uA: keeps VBPC up at ss_cold} 1540 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2000 0 0 0 {name=RB2 L=24 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 -30 2 0 {name=l20 lab=SR}
 C {devices/lab_pin.sym} 2000 30 2 0 {name=l21 lab=SR2}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 lab=VSS}
 T {series unit} 1940 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2400 0 0 0 {name=RB3 L=24 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2400 -30 2 0 {name=l23 lab=SR2}
-C {devices/lab_pin.sym} 2400 30 2 0 {name=l24 lab=SR3}
-C {devices/lab_pin.sym} 2380 0 0 0 {name=l25 lab=VSS}
-T {series unit} 2340 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=MB4 W=40 L=8 nf=4 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2820 30 2 0 {name=l26 lab=VBPC}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l27 lab=VBPC}
-C {devices/lab_pin.sym} 2820 -30 2 0 {name=l28 lab=SR3}
+C {devices/lab_pin.sym} 2820 -30 2 0 {name=l28 lab=SR2}
 C {devices/lab_pin.sym} 2820 0 2 0 {name=l29 lab=VDD}
 T {replica of the cascode 40/8 at 10 uA} 2740 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MB5 W=3 L=3 model=pfet_01v8 spiceprefix=X mult=1 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MB5 W=3 L=3 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 330 2 0 {name=l30 lab=VREF1}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l31 lab=VBPF}
 C {devices/lab_pin.sym} 20 270 2 0 {name=l32 lab=VDD}
 C {devices/lab_pin.sym} 20 300 2 0 {name=l33 lab=VDD}
-T {5 uA, 1/12 of a folding source} -60 345 0 0 0.2 0.2 {}
+T {5 uA from the folding-source gate} -60 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MB6 W=4 L=1 model=nfet_01v8 spiceprefix=X mult=1 nf=1}
 C {devices/lab_pin.sym} 420 270 2 0 {name=l34 lab=VREF1}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l35 lab=VREF1}
@@ -92,18 +87,18 @@ C {devices/lab_pin.sym} 0 630 2 0 {name=l57 lab=D7}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l58 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 600 0 0 {name=RD8 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 570 2 0 {name=l59 lab=D7}
-C {devices/lab_pin.sym} 400 630 2 0 {name=l60 lab=D8}
+C {devices/lab_pin.sym} 400 630 2 0 {name=l60 lab=VCMI}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l61 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 600 0 0 {name=RD9 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 570 2 0 {name=l62 lab=D8}
-C {devices/lab_pin.sym} 800 630 2 0 {name=l63 lab=VCMI}
+C {devices/lab_pin.sym} 800 570 2 0 {name=l62 lab=VCMI}
+C {devices/lab_pin.sym} 800 630 2 0 {name=l63 lab=D9}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l64 lab=VSS}
-T {9 units above VCMI} 740 645 0 0 0.2 0.2 {}
+T {8 units above VCMI: 0.6 VDD keeps the tail out of triode at ss_cold} 740 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 600 0 0 {name=RD10 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 570 2 0 {name=l65 lab=VCMI}
+C {devices/lab_pin.sym} 1200 570 2 0 {name=l65 lab=D9}
 C {devices/lab_pin.sym} 1200 630 2 0 {name=l66 lab=VCM}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l67 lab=VSS}
-T {1 unit between VCMI and VCM} 1140 645 0 0 0.2 0.2 {}
+T {2 units between VCMI and VCM} 1140 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1600 600 0 0 {name=RD11 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 570 2 0 {name=l68 lab=VCM}
 C {devices/lab_pin.sym} 1600 630 2 0 {name=l69 lab=D11}
@@ -161,3 +156,10 @@ C {devices/iopin.sym} -300 120 0 0 {name=p5 lab=VCM}
 C {devices/iopin.sym} -300 150 0 0 {name=p6 lab=VCMI}
 C {devices/iopin.sym} -300 180 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -300 210 0 0 {name=p8 lab=VSS}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 300 0 0 {name=MB7 W=40 L=8 nf=4 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3220 270 2 0 {name=l200 lab=X1}
+C {devices/lab_pin.sym} 3180 300 0 0 {name=l201 lab=VBPC}
+C {devices/lab_pin.sym} 3220 330 2 0 {name=l202 lab=VBPF}
+C {devices/lab_pin.sym} 3220 300 2 0 {name=l203 lab=VDD}
+T {cascode replica: MB2 sees the folding-node Vsd} 3140 345 0 0 0.2 0.2 {}
