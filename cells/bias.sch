@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 420 270 2 0 {name=l34 lab=VREF1}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l35 lab=VREF1}
 C {devices/lab_pin.sym} 420 330 2 0 {name=l36 lab=VSS}
 C {devices/lab_pin.sym} 420 300 2 0 {name=l37 lab=VSS}
-T {1/5 of the 20/1 stage-2 nfet at 1/5 current} 340 345 0 0 0.2 0.2 {}
+T {one 4/1 finger of the stage-2 nfet at 5 uA} 340 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 300 0 0 {name=RD1 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 270 2 0 {name=l38 lab=VDD}
 C {devices/lab_pin.sym} 800 330 2 0 {name=l39 lab=D1}

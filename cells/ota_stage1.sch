@@ -9,26 +9,26 @@ C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 lab=FP}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=VGP}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l3 lab=TAIL}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=VSS}
-T {1000/0.5: lowest 1/f and thermal noise times the noise gain, weak inversion at 65 uA} -60 45 0 0 0.2 0.2 {}
+T {1000/0.5: lowest 1/f and thermal noise times the noise gain, weak inversion at 80 uA} -60 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 W=1000 L=0.5 nf=50 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 -30 2 0 {name=l5 lab=FN}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=VGN}
 C {devices/lab_pin.sym} 420 30 2 0 {name=l7 lab=TAIL}
 C {devices/lab_pin.sym} 420 0 2 0 {name=l8 lab=VSS}
 T {matched to M1} 340 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 W=65 L=1 nf=13 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 W=80 L=1 nf=16 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 -30 2 0 {name=l9 lab=TAIL}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=IREF}
 C {devices/lab_pin.sym} 820 30 2 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 820 0 2 0 {name=l12 lab=VSS}
-T {13 fingers of the 5/1 reference: 130 uA} 740 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 W=45 L=3 nf=15 model=pfet_01v8 spiceprefix=X mult=1}
+T {16 fingers of the 5/1 reference: 160 uA} 740 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 W=54 L=3 nf=18 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1220 30 2 0 {name=l13 lab=FP}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=VBPF}
 C {devices/lab_pin.sym} 1220 -30 2 0 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 1220 0 2 0 {name=l16 lab=VDD}
-T {15 fingers of the 3/3 unit: 75 uA, 10 uA left for the cascodes} 1140 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M5 W=45 L=3 nf=15 model=pfet_01v8 spiceprefix=X mult=1}
+T {18 fingers of the 3/3 unit: 90 uA, 10 uA left for the cascodes} 1140 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M5 W=54 L=3 nf=18 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1620 30 2 0 {name=l17 lab=FN}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=VBPF}
 C {devices/lab_pin.sym} 1620 -30 2 0 {name=l19 lab=VDD}

@@ -4,25 +4,25 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=20 L=1 nf=2 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=12 L=1 nf=3 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 lab=VOUTP}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=O1P}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=VSS}
-T {25 uA, 5 x the VREF1 replica} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 W=20 L=1 nf=2 model=nfet_01v8 spiceprefix=X mult=1}
+T {15 uA, three fingers of the 4/1 VREF1 replica} -60 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 W=12 L=1 nf=3 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 -30 2 0 {name=l5 lab=VOUTN}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=O1N}
 C {devices/lab_pin.sym} 420 30 2 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 420 0 2 0 {name=l8 lab=VSS}
 T {matched to M1} 340 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3 W=20 L=1 nf=2 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3 W=12 L=1 nf=3 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 30 2 0 {name=l9 lab=VOUTP}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=VBP2}
 C {devices/lab_pin.sym} 820 -30 2 0 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 820 0 2 0 {name=l12 lab=VDD}
-T {5 x the CMFB2 diode} 740 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 W=20 L=1 nf=2 model=pfet_01v8 spiceprefix=X mult=1}
+T {three fingers of the 4/1 CMFB2 mirror} 740 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 W=12 L=1 nf=3 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1220 30 2 0 {name=l13 lab=VOUTN}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=VBP2}
 C {devices/lab_pin.sym} 1220 -30 2 0 {name=l15 lab=VDD}
