@@ -30,9 +30,14 @@ cload_p voutp 0 2p
 cload_n voutn 0 2p
 
 * Bench only: with the choppers stopped nothing closes the loop at DC. 1 Tohm, noiseless,
-* from each output to the virtual ground it feeds back to in phase A (corner 1.6 Hz with Cfb).
-rdc_p voutp xdut.vgn 1e12 noisy=0
-rdc_n voutn xdut.vgp 1e12 noisy=0
+* into each virtual ground from the output it feeds back to in phase A (corner 1.6 Hz with
+* Cfb). It carries only the differential output around VCMI, because at ss_cold the
+* pseudo-resistors are far above 1 Tohm and a plain resistor would set the VG common mode
+* from the outputs, which latches the tail in triode.
+edc_n dcn 0 vol='v(xdut.vcmi) + (v(voutp) - v(voutn))/2'
+edc_p dcp 0 vol='v(xdut.vcmi) + (v(voutn) - v(voutp))/2'
+rdc_n dcn xdut.vgn 1e12 noisy=0
+rdc_p dcp xdut.vgp 1e12 noisy=0
 
 * the operating point with the common mode where chopping holds it
 .nodeset v(voutp)={vdd/2} v(voutn)={vdd/2} v(xdut.xota.o1p)=0.62 v(xdut.xota.o1n)=0.62

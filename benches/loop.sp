@@ -3,7 +3,8 @@
 .param code=16
 
 * The macro and its OTA again, with every loop opened onto ports so that a probe can sit in it.
-* The wiring must stay that of magpie_ccia and ota.
+* The wiring must stay that of magpie_ccia and ota. Each copy has the bench-only DC path of
+* the held-phase fixture, around VCMI.
 .subckt ota_open VGP VGN OPI ONI CLK CLKB IREF VBPF VBPC VREF1 VCM C1D C1L C2D C2L VDD VSS
 xstage1 VGP VGN O1P O1N CLK CLKB IREF VBPF VBPC C1L VDD VSS ota_stage1
 xcmfb1 O1P O1N VREF1 C1D IREF VDD VSS cmfb1
@@ -49,8 +50,10 @@ iref_s bsup iref_s 10u
 xs vinp_s vinn_s opi_s oni_s voutp_s voutn_s clk clkb iref_s trim4 trim3 trim2 trim1 trim0 c1d_s c1l_s c2d_s c2l_s vdd 0 ccia_open
 cload_p_s voutp_s 0 2p
 cload_n_s voutn_s 0 2p
-rdc_p_s voutp_s xs.vgn 1e12 noisy=0
-rdc_n_s voutn_s xs.vgp 1e12 noisy=0
+edc_n_s dcn_s 0 vol='v(xs.vcmi) + (v(voutp_s) - v(voutn_s))/2'
+edc_p_s dcp_s 0 vol='v(xs.vcmi) + (v(voutn_s) - v(voutp_s))/2'
+rdc_n_s dcn_s xs.vgn 1e12 noisy=0
+rdc_p_s dcp_s xs.vgp 1e12 noisy=0
 vprobe_p opi_s voutp_s dc 0 ac 1
 vprobe_n oni_s voutn_s dc 0 ac 1 180
 iprobe_p 0 voutp_s dc 0 ac 0
@@ -68,8 +71,10 @@ iref_a bsup iref_a 10u
 xa vinp_a vinn_a opi_a oni_a voutp_a voutn_a clk clkb iref_a trim4 trim3 trim2 trim1 trim0 c1d_a c1l_a c2d_a c2l_a vdd 0 ccia_open
 cload_p_a voutp_a 0 2p
 cload_n_a voutn_a 0 2p
-rdc_p_a voutp_a xa.vgn 1e12 noisy=0
-rdc_n_a voutn_a xa.vgp 1e12 noisy=0
+edc_n_a dcn_a 0 vol='v(xa.vcmi) + (v(voutp_a) - v(voutn_a))/2'
+edc_p_a dcp_a 0 vol='v(xa.vcmi) + (v(voutn_a) - v(voutp_a))/2'
+rdc_n_a dcn_a xa.vgn 1e12 noisy=0
+rdc_p_a dcp_a xa.vgp 1e12 noisy=0
 vshort_oap opi_a voutp_a 0
 vshort_oan oni_a voutn_a 0
 vprobe_a c1d_a c1l_a dc 0 ac 1
@@ -86,13 +91,20 @@ iref_b bsup iref_b 10u
 xb vinp_b vinn_b opi_b oni_b voutp_b voutn_b clk clkb iref_b trim4 trim3 trim2 trim1 trim0 c1d_b c1l_b c2d_b c2l_b vdd 0 ccia_open
 cload_p_b voutp_b 0 2p
 cload_n_b voutn_b 0 2p
-rdc_p_b voutp_b xb.vgn 1e12 noisy=0
-rdc_n_b voutn_b xb.vgp 1e12 noisy=0
+edc_n_b dcn_b 0 vol='v(xb.vcmi) + (v(voutp_b) - v(voutn_b))/2'
+edc_p_b dcp_b 0 vol='v(xb.vcmi) + (v(voutn_b) - v(voutp_b))/2'
+rdc_n_b dcn_b xb.vgn 1e12 noisy=0
+rdc_p_b dcp_b xb.vgp 1e12 noisy=0
 vshort_obp opi_b voutp_b 0
 vshort_obn oni_b voutn_b 0
 vshort_1b c1d_b c1l_b 0
 vprobe_b c2d_b c2l_b dc 0 ac 1
 iprobe_b 0 c2l_b dc 0 ac 0
+
+* operating point with the common mode where chopping holds it
+.nodeset v(voutp_s)={vdd/2} v(voutn_s)={vdd/2} v(xs.xota.o1p)=0.62 v(xs.xota.o1n)=0.62
+.nodeset v(voutp_a)={vdd/2} v(voutn_a)={vdd/2} v(xa.xota.o1p)=0.62 v(xa.xota.o1n)=0.62
+.nodeset v(voutp_b)={vdd/2} v(voutn_b)={vdd/2} v(xb.xota.o1p)=0.62 v(xb.xota.o1n)=0.62
 
 * Double injection: one run with the voltage probes, one with the current probes.
 .control
