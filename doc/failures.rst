@@ -31,9 +31,21 @@ Starved cascode branch
 
 The first stage had 46 uA folding sources against 40 uA per side of input pair, so 6 uA
 was meant for the cascodes. The folding sources and the tail copy their diodes at very
-different Vds, and only 2.5 uA was left. The branch now has 10 uA nominal (60 uA folding
-sources against 50 uA of pair current), and the sinks are 20/20 um devices in strong
-inversion.
+different Vds, and only 2.5 uA was left. A second try with 10 uA nominal still left
+2.8 uA at tt and none at ss_cold, where the folding nodes collapsed onto the tail and the
+gain fell to zero. Two things were wrong. The mirrors had different finger widths from
+their references (13 um tail fingers against a 5 um diode), and the folding reference
+worked at 1.5 V of Vsd against 0.5 V in the folding sources. Every mirror is now built
+from fingers of its reference (5/1 nfet, 3/3 pfet), and the folding reference is a Sooch
+cascode whose lower device sees the folding-node Vsd through a replica of the stage-1
+cascode. The branch now holds 8 to 10 uA at every corner.
+
+Tail in triode at ss_cold
+-------------------------
+
+With VCMI at 0.55 VDD (0.94 V at 1.71 V) the pair's Vgs at -40 C left the tail about 0.2 V,
+and at 65 uA per side the tail fell into triode. VCMI is now 0.6 VDD (12 of the 20 divider
+units), which gives the tail 0.35 V at ss_cold.
 
 Noise at 20.9 nV/rtHz
 ---------------------
@@ -43,7 +55,31 @@ specification's 20 nV/rtHz before the slow corners. The pair's gate capacitance 
 device) raised the noise gain to about 1.8. A sweep of single devices at 50 uA showed that
 1000/0.5 um has both less input noise at 100 kHz and half the gate capacitance, so the
 product of the two falls by about 18%. With that pair at 50 uA the figure is 17.1 nV/rtHz
-at tt.
+at tt, but ff_hot gave 21.0 nV/rtHz, where the pair's 1/f noise is higher. The pair now runs
+at 80 uA per side, and the worst corner (ff_hot) reads 19.4 nV/rtHz.
+
+Supply current over the limit
+-----------------------------
+
+At 80 uA per side of pair current the macro drew 278 uA at tt against 270 uA. The second
+stage went from 25 uA to 15 uA per side, which still puts its pole near 20 MHz, and the
+supply current is now 252 uA.
+
+Held-phase operating point latched at ss_cold
+---------------------------------------------
+
+The first bench-only DC path was a plain 1 Tohm resistor from each output to the virtual
+ground it feeds back to. At ss_cold the pseudo-resistors are far above 1 Tohm, so that
+resistor set the common mode of the virtual grounds from the outputs. The operating point
+then latched with the tail in triode and the outputs near ground. The path now carries only
+the differential output, around VCMI, and every corner finds the right operating point.
+
+Kit geometry limits
+-------------------
+
+nfet_01v8 has no model bin for L = 40 um, and the netlist stops with no valid model name,
+so the sinks stay at 20/20 um. nfet_01v8 at exactly W = 0.42 um and L = 20 um returns NaN at
+Vds = 0 in the ss corners, so the power-up pull-up nfets use L = 16 um.
 
 Latched OTA bench
 -----------------
