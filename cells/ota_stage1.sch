@@ -34,24 +34,24 @@ C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=VBPF}
 C {devices/lab_pin.sym} 1620 -30 2 0 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 1620 0 2 0 {name=l20 lab=VDD}
 T {matched to M4} 1540 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=M6 W=4 L=0.35 model=pfet_01v8_lvt spiceprefix=X mult=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=M6 W=16 L=0.35 nf=4 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2020 30 2 0 {name=l21 lab=CP}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 lab=GA}
 C {devices/lab_pin.sym} 2020 -30 2 0 {name=l23 lab=FP}
 C {devices/lab_pin.sym} 2020 0 2 0 {name=l24 lab=VDD}
-T {lvt switch, 6 uA branch: Ron well below 1/gm of the cascode} 1940 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=M7 W=4 L=0.35 model=pfet_01v8_lvt spiceprefix=X mult=1 nf=1}
+T {16/0.35 lvt: Ron mismatch in the unchopped branch stays below 10 uV} 1940 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=M7 W=16 L=0.35 nf=4 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2420 30 2 0 {name=l25 lab=CN}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l26 lab=GA}
 C {devices/lab_pin.sym} 2420 -30 2 0 {name=l27 lab=FN}
 C {devices/lab_pin.sym} 2420 0 2 0 {name=l28 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=M8 W=4 L=0.35 model=pfet_01v8_lvt spiceprefix=X mult=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=M8 W=16 L=0.35 nf=4 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2820 30 2 0 {name=l29 lab=CN}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l30 lab=GB}
 C {devices/lab_pin.sym} 2820 -30 2 0 {name=l31 lab=FP}
 C {devices/lab_pin.sym} 2820 0 2 0 {name=l32 lab=VDD}
 T {crossing pair, phase B} 2740 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=M9 W=4 L=0.35 model=pfet_01v8_lvt spiceprefix=X mult=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=M9 W=16 L=0.35 nf=4 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 330 2 0 {name=l33 lab=CP}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l34 lab=GB}
 C {devices/lab_pin.sym} 20 270 2 0 {name=l35 lab=FN}
@@ -78,13 +78,13 @@ C {devices/lab_pin.sym} 1620 270 2 0 {name=l49 lab=GB}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l50 lab=CLKB}
 C {devices/lab_pin.sym} 1620 330 2 0 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 1620 300 2 0 {name=l52 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 300 0 0 {name=M14 W=40 L=8 nf=4 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 300 0 0 {name=M14 W=160 L=8 nf=16 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2020 330 2 0 {name=l53 lab=O1P}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l54 lab=VBPC}
 C {devices/lab_pin.sym} 2020 270 2 0 {name=l55 lab=CP}
 C {devices/lab_pin.sym} 2020 300 2 0 {name=l56 lab=VDD}
-T {320 um2 for offset, lvt keeps VBPC above ground at ss_cold} 1940 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 300 0 0 {name=M15 W=40 L=8 nf=4 model=pfet_01v8_lvt spiceprefix=X mult=1}
+T {1280 um2: its Vth mismatch times the folding-node conductance is offset; lvt keeps VBPC above ground at ss_cold} 1940 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 300 0 0 {name=M15 W=160 L=8 nf=16 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2420 330 2 0 {name=l57 lab=O1N}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l58 lab=VBPC}
 C {devices/lab_pin.sym} 2420 270 2 0 {name=l59 lab=CN}
