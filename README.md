@@ -1,0 +1,99 @@
+# magpie-bridge
+
+magpie-bridge is a chopper-stabilised, capacitively coupled instrumentation amplifier (CCIA)
+for the bridge-sensor channel of an industrial pressure transmitter. It is a SKY130 hard
+macro with a gain of 50, a 5-bit production gain trim and a chopped noise floor below
+20 nV/rtHz. The bridge signal is chopped at the input, coupled through the input capacitors
+onto the virtual grounds of a two-stage OTA, demodulated inside the first stage at its
+folding nodes, and fed back through chopped 100 fF capacitors. The gain is the ratio of the
+input to the feedback capacitance, so it is set by MIM matching and trimmed with TRIM[4:0].
+
+Every analog block is drawn at transistor level in xschem with the kit's devices, and the
+two levels above them (`ota`, `magpie_ccia`) are hand-written SPICE. Nothing is drawn in
+Magic yet, so every figure below comes from the schematic.
+
+## Block diagram
+
+```
+             CH1              Cin (235 + code units)         OTA                          load
+ VINP ─500Ω─┬─[4 lvt TG]─ CHP ──||──┬── VGP ──┐  stage 1: folded cascode      stage 2:   ┌─ VOUTP ─ 2 pF
+ VINN ─500Ω─┘            CHN ──||──┼── VGN ──┼─► CH2 at the folding nodes ─► Miller CS ─┤
+                                    │         │   CMFB1                      CMFB2      └─ VOUTN ─ 2 pF
+                    input_bias ─────┘         │                                              │
+                    (pseudo-resistors to VCMI,└──||── FBP/FBN ──[4 lvt TG] CH3 ◄─────────────┘
+                     power-up pulse)             Cfb = 5 units
+```
+
+CH1 and CH2 pass straight while CLK is high (phase A) and CH3 crosses, because the path
+from VGP to VOUTP is non-inverting. In phase B all three swap. `bias` makes every bias from
+IREF with mirrors built of unit fingers, and a resistor divider gives VCM (VDD/2) and VCMI
+(0.6 VDD).
+
+| Pin | Direction | Description |
+|---|---|---|
+| VINP, VINN | in | Bridge outputs, up to ±10 mV differential at 0.9 V common mode |
+| VOUTP, VOUTN | out | Outputs at VDD/2 common mode, 2 pF ADC load each |
+| CLK, CLKB | in | 100 kHz chopper clock and its complement |
+| IREF | in | 10 uA bias current, sunk by the macro |
+| TRIM4 ... TRIM0 | in | Static gain-trim code, TRIM4 is the MSB |
+| VDD, VSS | supply | 1.71 V to 1.89 V, -40 C to 85 C |
+
+The SPICE port order of `magpie_ccia` is
+`VINP VINN VOUTP VOUTN CLK CLKB IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS`.
+
+## Results
+
+Each row is judged by `signoff` at the corners of signoff/magpie.limits.toml (tt, ss_cold,
+ss_hot, ff_cold, ff_hot), with 8 fixed mismatch seeds where the row says so. The value is
+the worst over those runs. Rows after `model_gain` are the project's own, kept from the
+design review.
+
+<!-- results: begin -->
+<!-- results: end -->
+
+The stretch rows are missed: 12 nV/rtHz of noise is probably out of reach with an
+nfet_01v8 pair, whose 1/f noise alone is about 11 nV/rtHz after the noise gain, and the
+offset is dominated by the Vth mismatch of the unchopped stage-1 cascodes. The model row is
+not measured, because the model is not built yet. The whole list of what is still open is
+signoff/pending.
+
+## Running it
+
+Two commands do all the set-up on a fresh machine of this kind (ngspice, xschem and
+signoff are part of it). The first builds the netlists and runs the macro at tt with
++10 mV and then -10 mV through the bench bridge, and prints `gain = 50.1`:
+
+```
+make demo
+```
+
+The second installs what the tests need, builds everything from source, runs the unit
+tests of the measurement code, runs `signoff run` on every configuration in signoff/ and
+prints signoff/pending:
+
+```
+.ci/run
+```
+
+It fails when a test fails or a verdict is SIGNOFF FAIL or SIGNOFF ERROR. A whole sign-off
+run takes about 2 minutes on 8 cores.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command of this machine (`signoff help`). Only a
+last line of SIGNOFF PASS is signed off. Today the verdict is SIGNOFF OPEN: every row that
+is built is met, and what remains (the model, the layout of ota_stage1, two planted faults
+and two power-up cases) is listed in signoff/pending.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| cells/ | Leaf cells, xschem schematics and symbols |
+| spice/ | `ota` and `magpie_ccia`, hand-written SPICE |
+| benches/ | ngspice decks, the bench fixtures and the Python trim and start-up measurements |
+| magpie/ | Measurement code: records, period averages, gain fit, code choice, settling, loop figures |
+| tests/ | pytest tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
+| tools/ | Generators: the capacitor network schematic and the table above |
+| signoff/ | Locked limits, the configuration and the pending list |
+| doc/ | Design review and design failures |
