@@ -49,6 +49,35 @@ the worst over those runs. Rows after `model_gain` are the project's own, kept f
 design review.
 
 <!-- results: begin -->
+Typed by tools/results_table.py from the table of signoff run signoff/magpie.toml (signoff 1.6c) on commit 1a681b5, 2026-12-25.
+
+| Row | Limit | Value | Corner | View | Status |
+|---|---|---|---|---|---|
+| function_typical | at least 49.2, at most 51.2 V/V | 50.106 V/V | tt | schematic | met on the schematic |
+| function_corners | at least 47.7, at most 52.7 V/V | 50.083 V/V | ss_hot | schematic | met on the schematic |
+| gain_error_trimmed | at most 0.25 % | 0.1752 % | tt sample 1 | schematic | met on the schematic |
+| gain_error_corners | at most 1.5 % | 0.1901 % | tt | schematic | met on the schematic |
+| offset | at most 60 uV | 55.501 uV | ff_hot sample 8 | schematic | met on the schematic |
+| offset_stretch | at most 15 uV | 55.501 uV | ff_hot sample 8 | schematic | missed on the schematic (stretch) |
+| noise | at most 20 nV/rtHz | 18.957 nV/rtHz | ff_hot | schematic | met on the schematic |
+| noise_stretch | at most 12 nV/rtHz | 18.957 nV/rtHz | ff_hot | schematic | missed on the schematic (stretch) |
+| supply_current | at most 270 uA | 255.82 uA | tt | schematic | met on the schematic |
+| pm_signal | at least 50 deg | 90.606 deg | ff_hot | schematic | met on the schematic |
+| pm_cmfb1 | at least 50 deg | 65.847 deg | ff_hot | schematic | met on the schematic |
+| pm_cmfb2 | at least 50 deg | 78.799 deg | ss_cold | schematic | met on the schematic |
+| bandwidth | at least 10 kHz | 52.659 kHz | ss_hot | schematic | met on the schematic |
+| startup | at most 1000 us | 27.818 us | ss_hot | schematic | met on the schematic |
+| model_gain | at most 0.3 % | not measured | - | none | not measured |
+| ch1_resistance | at most 300 ohm | 148.66 ohm | ss_cold | schematic | met on the schematic |
+| chopper_settling | at most 0.2 % | 0.18474 % | ss_cold | schematic | met on the schematic |
+| ch1_phase | at least 1 flag | 1 flag | tt | schematic | met on the schematic |
+| ch3_phase | at least 1 flag | 1 flag | tt | schematic | met on the schematic |
+| powerup_pulse | at least 100, at most 600 us | 152.73 us | ff_cold | schematic | met on the schematic |
+| powerup_release | at most 0.5 mV | 0.0002 mV | ss_cold | schematic | met on the schematic |
+| folding_headroom | at least 350 mV | 519.67 mV | ff_cold | schematic | met on the schematic |
+| cascode_headroom | at least 200 mV | 368.05 mV | ss_hot | schematic | met on the schematic |
+| sink_headroom | at least 300 mV | 649.29 mV | ff_hot | schematic | met on the schematic |
+| tail_headroom | at least 150 mV | 351.38 mV | ss_cold | schematic | met on the schematic |
 <!-- results: end -->
 
 The stretch rows are missed: 12 nV/rtHz of noise is probably out of reach with an
