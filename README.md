@@ -81,7 +81,7 @@ Typed by tools/results_table.py from the table of signoff run signoff/magpie.tom
 <!-- results: end -->
 
 The stretch rows are missed: 12 nV/rtHz of noise is probably out of reach with an
-nfet_01v8 pair, whose 1/f noise alone is about 11 nV/rtHz after the noise gain, and the
+nfet_01v8 pair, whose 1/f noise alone is about 13 nV/rtHz at tt after the noise gain, and the
 offset is dominated by the Vth mismatch of the unchopped stage-1 cascodes. The model row is
 not measured, because the model is not built yet. The whole list of what is still open is
 signoff/pending.
