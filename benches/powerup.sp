@@ -3,8 +3,8 @@
 * supply ramp and a VCMI divider that follows it
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vmeas vdd vdd_cell 0
-rcm_top vdd vcmi 450k
-rcm_bot vcmi 0 550k
+rcm_top vdd vcmi 400k
+rcm_bot vcmi 0 600k
 ccm vcmi 0 2p
 
 * virtual grounds start at 0 V and 20 mV
@@ -14,7 +14,7 @@ cgn vgn 0 8p
 .ic v(vgp)=0 v(vgn)=20m
 
 * second copy with its virtual grounds 1 mV above and below its own VCMI
-vcm_probe vcm_probe 0 dc {0.55*vdd} pwl(0 0 10u {0.55*vdd})
+vcm_probe vcm_probe 0 dc {0.6*vdd} pwl(0 0 10u {0.6*vdd})
 vstep_p vgp_probe vcm_probe 1m
 vstep_n vcm_probe vgn_probe 1m
 xprobe vgp_probe vgn_probe vcm_probe vdd 0 input_bias
@@ -49,7 +49,7 @@ op
 let ip_above = i(vstep_p)
 let in_below = i(vstep_n)
 let idd = i(vmeas) * 1e6
-let released = v(xdut.vt) gt 0.95 * v(vdd) and v(xprobe.vt) gt 0.95 * v(vdd) and abs(v(vcmi) - 0.55 * v(vdd)) lt 1m
+let released = v(xdut.vt) gt 0.95 * v(vdd) and v(xprobe.vt) gt 0.95 * v(vdd) and abs(v(vcmi) - 0.6 * v(vdd)) lt 1m
 alter vstep_p dc=-1m
 alter vstep_n dc=-1m
 op

@@ -24,15 +24,17 @@ Findings
        100/1 um nfet_01v8 at 14 uA gives 16.4 nV/rtHz there against 6.1 nV/rtHz thermal,
        so a small pair misses the 20 nV/rtHz row.
      - Blocks noise
-     - Input pair of 400/2 um per device (800 um²) in weak inversion at 40 uA, with the
-       virtual-ground capacitance that this brings counted in the noise gain.
-     - noise row at every corner
+     - Input pair of 1000/0.5 um per device in weak inversion at 80 uA. The planned
+       800 um² at 40 uA gave 20.9 nV/rtHz at tt, and a sweep at fixed current showed that
+       the shorter device has both less noise and half the gate capacitance.
+     - noise row at every corner, with the pair's share printed
    * - R2
      - With all three choppers straight in phase A the loop has positive feedback, because
        VGP to VOUTP is non-inverting through the folded cascode and the common-source stage.
      - Blocks every row
      - CH3 crosses in phase A. The fullscale bench prints a signed gain.
-     - fullscale rows, pm_signal, and the planted fault ch3_straight
+     - fullscale rows, pm_signal, the project's row ch3_phase, and the planted fault
+       ch3_straight
    * - R3
      - The operating point is found with the choppers frozen, so offset rails the outputs
        and Cfb stores the charge. About 20 mV then sits between the virtual grounds when
@@ -41,7 +43,8 @@ Findings
      - input_bias holds a power-up mode that ties each virtual ground to VCMI through a
        few megohms for about 0.3 ms. Chopping benches start from .ic with the outputs at
        their common mode and apply the input after two periods.
-     - startup row, and vg_dc_mv printed by fullscale, offset and trim
+     - startup row, the project's row powerup_pulse, and vg_dc_mv printed by fullscale,
+       offset and trim
    * - R4
      - At power-up the virtual grounds start near 0 V, and the pseudo-resistors alone need
        about 10 ms at ss_cold to lift them.
@@ -53,27 +56,32 @@ Findings
        (12.6 kohm), which leaves charge undelivered and moves the gain by about 1.2%.
      - Blocks gain_error_corners
      - lvt devices in every chopper and trim gate.
-     - switches bench (Ron and undelivered charge at every corner), gain_error_corners
+     - the project's rows ch1_resistance and chopper_settling at every corner, and
+       gain_error_corners
    * - R6
      - The pfet cascodes and nfet sinks sit after CH2 and are not chopped, so their
        mismatch is offset. Small devices miss 60 uV on a set of 8 seeds.
      - Blocks offset
-     - Cascodes of 40/8 um (320 um²), sinks of 50/8 um (400 um²).
+     - Sinks of 20/20 um (400 um²). The cascodes turned out to dominate: 40/8 um gave up
+       to 104 uV over 40 runs, and growing them alone moved each seed's offset as the
+       square root of their area. They are now 160/8 um (1280 um²).
      - offset row, 8 seeds at every corner
    * - R7
      - The stage-1 stack does not close at ss_cold and ff_hot: folding source, sinks with
        their cascode and the stage-2 Vgs as the output CM.
      - Degrades A0 and CMFB1 margin
-     - The folding nodes are held 0.5 V below VDD by a resistor and cascode replica. The
-       sinks are single long-channel devices that need only about 0.1 V. The stage-1 output
-       CM is a replica of the stage-2 nfet Vgs, and the CMFB1 sense pairs are lvt.
-     - node voltages of the stack printed by the ac bench at every corner, pm_cmfb1
+     - The cascode gate comes from a resistor and cascode replica, and the folding sources
+       copy a Sooch reference that sees their own Vsd. The sinks are single 20/20 um
+       devices. VCMI is 0.6 VDD for the tail, the stage-1 output CM is a replica of the
+       stage-2 nfet Vgs, and the CMFB1 sense pairs are lvt.
+     - the project's rows folding_headroom, cascode_headroom, sink_headroom and
+       tail_headroom at every corner, and pm_cmfb1
    * - R8
      - At ff_hot, junction leakage into pseudo-resistor wells at VDD lifts the virtual
        grounds and leaves their Vth mismatch between them.
      - Blocks offset at ff_hot
      - Pseudo-resistor wells tied to VCMI, matched devices of at least 25 um² each.
-     - offset row at ff_hot with vg_dc_mv, powerup bench
+     - offset row at ff_hot with vg_dc_mv, and the project's row powerup_release
    * - R9
      - If the model picks its own trim code, one LSB (0.4%) apart from the transistors'
        code fails the 0.3% row.
@@ -93,13 +101,18 @@ Findings
        of ms.
      - Degrades start-up on slow supplies
      - Not fixed yet. It needs a supply-level detector that holds the timer until VDD is
-       high enough for the bias.
+       high enough for the bias. A run of input_bias alone with a 10 ms ramp confirmed it:
+       12 ms after the start the virtual grounds were still 0.80 V below VCMI at ss_cold
+       (0.48 V at tt), with 16 mV between them.
      - listed as open, with a 10 ms ramp case still to add to the startup bench
    * - C2
      - A clock that starts 1 ms after VDD leaves the loop open during the pulse, so offset
        rails the outputs and about 19 mV stays on the virtual grounds when chopping starts.
      - Blocks start-up with a late clock
      - Not fixed yet. The timer should start at the first clock edges after VDD is valid.
+       A run of the startup bench with the clocks starting at 1 ms confirmed it without
+       mismatch: the gain came back, but 1.1 mV stayed between the virtual grounds at tt
+       (0.57 mV at ss_cold), against the 0.5 mV budget.
      - listed as open, with a late-clock case still to add
    * - C3
      - The startup row judged settling against the run's own final value, so an output

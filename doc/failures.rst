@@ -87,3 +87,13 @@ Latched OTA bench
 A first open-loop OTA bench closed the DC loop with one controlled source per side, which
 also fed the common mode back with positive sign, and the operating point latched with
 the tail at 0 V. The bench now feeds back only the differential output.
+
+Offset of the unchopped cascodes
+--------------------------------
+
+With cascodes of 40/8 um the offset bench gave up to 104 uV over 8 seeds at the five
+corners, against 60 uV. Doubling the sinks' area left every seed where it was, while each
+doubling of the cascodes' area moved the large seeds by about 1/sqrt(2). Their Vth mismatch
+shifts the folding node, and the pair's drain conductance (16 uS at L = 0.5 um) turns that
+into a steady current after CH2. The cascodes are now 160/8 um and the CH2 switches 16/0.35
+um, and the worst of the 40 runs is 55.5 uV.
