@@ -108,7 +108,7 @@ iprobe_b 0 c2l_b dc 0 ac 0
 
 * Double injection: one run with the voltage probes, one with the current probes.
 .control
-save all
+save voutp_s voutn_s opi_s c1d_a c1l_a c2d_b c2l_b vprobe_p#branch vprobe_a#branch vprobe_b#branch
 op
 let cm_s = (v(voutp_s) + v(voutn_s))/2
 echo "vout_cm = $&cm_s"

@@ -25,6 +25,7 @@ xprobe vgp_probe vgn_probe vcm_probe vdd 0 input_bias
 
 .control
 set num_threads=1
+save vdd xdut.pup vgp vgn vcmi
 tran 0.2u 1m
 
 * pulse width and state after release
@@ -45,6 +46,7 @@ echo "vg_diff_mv = $&diff"
 * nodes and ngspice then falls back to a transient op, so loosen it here and
 * check that both ops land in the released state.
 option reltol=1e-3
+save all
 op
 let ip_above = i(vstep_p)
 let in_below = i(vstep_n)

@@ -104,6 +104,7 @@ let settle = 100*4*100k*max(real(tau_a), real(tau_b))
 echo "settle_error_pct = $&settle"
 
 * phase order
+save ch1_p ch1_n ch3_p ch3_n
 tran 10n 10u
 let ch1_out = v(ch1_p)-v(ch1_n)
 let ch3_out = v(ch3_p)-v(ch3_n)

@@ -1,0 +1,40 @@
+* ota: open-loop gain of the OTA with its bias, choppers held in phase A
+.include $ROOT/spice/ota.spice
+
+vdd vdd 0 {vdd}
+vbias bsup 0 {vdd}
+iref bsup iref 10u
+vck clk 0 {vdd}
+vckb clkb 0 0
+xbias iref vbpf vbpc vref1 vcm vcmi vdd 0 bias
+xota vgp vgn voutp voutn clk clkb iref vbpf vbpc vref1 vcm vdd 0 ota
+cload_p voutp 0 2p
+cload_n voutn 0 2p
+
+* Bench only: the differential output returns to the inputs around VCMI through a 1 Hz
+* low-pass, so the operating point is closed and the AC gain above 10 Hz is open loop.
+edc_p dcp 0 vol='v(vcmi) + (v(voutn) - v(voutp))/2'
+edc_n dcn 0 vol='v(vcmi) + (v(voutp) - v(voutn))/2'
+rdc_p dcp vgp_dc 1g noisy=0
+rdc_n dcn vgn_dc 1g noisy=0
+cdc_p vgp_dc 0 159m
+cdc_n vgn_dc 0 159m
+vin_p vgp vgp_dc dc 0 ac 0.5
+vin_n vgn vgn_dc dc 0 ac 0.5 180
+.nodeset v(voutp)={vdd/2} v(voutn)={vdd/2} v(xota.o1p)=0.62 v(xota.o1n)=0.62
+
+.control
+save voutp voutn xota.o1p xota.o1n vref1 vdd#branch
+op
+let vout_cm = (v(voutp) + v(voutn))/2
+let o1_cm = (v(xota.o1p) + v(xota.o1n))/2
+let idd_ota_ua = -i(vdd)*1e6
+echo "vout_cm = $&vout_cm"
+echo "o1_cm = $&o1_cm"
+echo "idd_ota_ua = $&idd_ota_ua"
+ac dec 10 10 1k
+let gdb = vdb(voutp, voutn)
+meas ac a0_db find gdb at=100
+echo "a0_db = $&a0_db"
+.endc
+.end
