@@ -49,7 +49,7 @@ the worst over those runs. Rows after `model_gain` are the project's own, kept f
 design review.
 
 <!-- results: begin -->
-Typed by tools/results_table.py from the table of signoff run signoff/magpie.toml (signoff 1.6c) on commit 1a681b5, 2026-12-25.
+Typed by tools/results_table.py from the table of signoff run signoff/magpie.toml (signoff 1.6c) on commit 6e0608d, 2026-12-25.
 
 | Row | Limit | Value | Corner | View | Status |
 |---|---|---|---|---|---|
@@ -73,11 +73,12 @@ Typed by tools/results_table.py from the table of signoff run signoff/magpie.tom
 | ch1_phase | at least 1 flag | 1 flag | tt | schematic | met on the schematic |
 | ch3_phase | at least 1 flag | 1 flag | tt | schematic | met on the schematic |
 | powerup_pulse | at least 100, at most 600 us | 152.73 us | ff_cold | schematic | met on the schematic |
-| powerup_release | at most 0.5 mV | 0.0002 mV | ss_cold | schematic | met on the schematic |
+| powerup_release | at most 0.5 mV | 0 mV | tt | schematic | met on the schematic |
 | folding_headroom | at least 350 mV | 519.67 mV | ff_cold | schematic | met on the schematic |
 | cascode_headroom | at least 200 mV | 368.05 mV | ss_hot | schematic | met on the schematic |
 | sink_headroom | at least 300 mV | 649.29 mV | ff_hot | schematic | met on the schematic |
 | tail_headroom | at least 150 mV | 351.38 mV | ss_cold | schematic | met on the schematic |
+| open_loop_gain | at least 90 dB | 94.529 dB | ss_hot | schematic | met on the schematic |
 <!-- results: end -->
 
 The stretch rows are missed: 12 nV/rtHz of noise is probably out of reach with an
