@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from .waves import MeasurementError
+from .waves import MeasurementError, paired
 
 TARGET = 50.0
 CODES = 32
@@ -13,12 +13,7 @@ BASE_UNITS = 235
 
 def fit_gain(inputs, outputs):
     """Least-squares slope of `outputs` against `inputs` (two or more levels)."""
-    inputs = np.asarray(inputs, dtype=float)
-    outputs = np.asarray(outputs, dtype=float)
-    if inputs.ndim != 1 or inputs.shape != outputs.shape or len(inputs) < 2:
-        raise MeasurementError("need two or more input levels, each with one output")
-    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(outputs))):
-        raise MeasurementError("non-finite input or output level")
+    inputs, outputs = paired(inputs, outputs, ("input levels", "output levels"))
     spread = inputs - inputs.mean()
     if not np.any(spread):
         raise MeasurementError("the input levels are all equal")

@@ -2,16 +2,11 @@
 
 import numpy as np
 
-from .waves import MeasurementError
+from .waves import MeasurementError, paired
 
 
 def _sweep(freq, response):
-    freq = np.asarray(freq, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    if freq.ndim != 1 or freq.shape != response.shape or len(freq) < 2:
-        raise MeasurementError("frequency and response must be 1-D arrays of equal length, two points or more")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(response))):
-        raise MeasurementError("non-finite frequency or response")
+    freq, response = paired(freq, response, ("frequency", "response"), complex)
     if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
         raise MeasurementError("frequencies must be positive and rising")
     return freq, response

@@ -59,13 +59,19 @@ def read_wrdata(path, names, *, end=None, min_points=2, complex_values=False):
     return scale, {name: values[:, index] for index, name in enumerate(names)}
 
 
+def paired(first, second, names, kind=float):
+    """Two 1-D arrays of equal length, two points or more, every value finite."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=kind)
+    if first.ndim != 1 or first.shape != second.shape or len(first) < 2:
+        raise MeasurementError(f"{names[0]} and {names[1]} must be 1-D arrays of equal length, two points or more")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasurementError(f"non-finite {names[0]} or {names[1]}")
+    return first, second
+
+
 def _checked(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
-        raise MeasurementError("time and value must be 1-D arrays of equal length, two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasurementError("non-finite time or value")
+    time, value = paired(time, value, ("time", "value"))
     if np.any(np.diff(time) < 0):
         raise MeasurementError("time runs backwards")
     return time, value
