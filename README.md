@@ -112,8 +112,9 @@ run takes about 2 minutes on 8 cores.
 
 The project needs `signoff`, the sign-off command of this machine (`signoff help`). Only a
 last line of SIGNOFF PASS is signed off. Today the verdict is SIGNOFF OPEN: every row that
-is built is met, and what remains (the model, the layout of ota_stage1, two planted faults
-and two power-up cases) is listed in signoff/pending.
+is built is met, and what remains (the model, the layout of ota_stage1, two planted faults,
+two power-up cases, make trim, the datasheet and the run at the crossings of the ranges) is
+listed in signoff/pending.
 
 ## Layout of the repository
 
