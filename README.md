@@ -49,7 +49,7 @@ the worst over those runs. Rows after `model_gain` are the project's own, kept f
 design review.
 
 <!-- results: begin -->
-Typed by tools/results_table.py from the table of signoff run signoff/magpie.toml (signoff 1.6c) on commit 6d2dc51, 2026-12-25.
+Typed by tools/results_table.py from the table of signoff run signoff/magpie.toml (signoff 1.6c) on commit 7ab01b1, 2026-12-25.
 
 | Row | Limit | Value | Corner | View | Status |
 |---|---|---|---|---|---|
