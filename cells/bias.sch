@@ -11,11 +11,11 @@ C {devices/lab_pin.sym} 20 30 2 0 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=VSS}
 T {5/1: 10 uA reference, L=1 like every tail} -60 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MB1 W=5 L=1 model=nfet_01v8 spiceprefix=X mult=1 nf=1}
+T {5/1 at 10 uA into the folding reference} 340 45 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 -30 2 0 {name=l5 lab=VBPF}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=IREF}
 C {devices/lab_pin.sym} 420 30 2 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 420 0 2 0 {name=l8 lab=VSS}
-T {10 uA into the folding reference} 340 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MB2 W=6 L=3 nf=2 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 30 2 0 {name=l9 lab=X1}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=VBPF}
@@ -23,33 +23,33 @@ C {devices/lab_pin.sym} 820 -30 2 0 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 820 0 2 0 {name=l12 lab=VDD}
 T {two 3/3 units at 5 uA each, the folding-source unit} 740 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MB3 W=5 L=1 model=nfet_01v8 spiceprefix=X mult=1 nf=1}
+T {5/1 at 10 uA, the cascode branch current} 1140 45 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -30 2 0 {name=l13 lab=VBPC}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=IREF}
 C {devices/lab_pin.sym} 1220 30 2 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 1220 0 2 0 {name=l16 lab=VSS}
-T {10 uA, the cascode current} 1140 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1600 0 0 0 {name=RB1 L=24 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 -30 2 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1600 30 2 0 {name=l18 lab=SR}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l19 lab=VSS}
 T {2 x 18 kohm, 0.37 V at 10 uA: keeps VBPC up at ss_cold} 1540 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2000 0 0 0 {name=RB2 L=24 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {as RB1} 1940 45 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2000 -30 2 0 {name=l20 lab=SR}
 C {devices/lab_pin.sym} 2000 30 2 0 {name=l21 lab=SR2}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 lab=VSS}
-T {series unit} 1940 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=MB4 W=40 L=8 nf=4 model=pfet_01v8_lvt spiceprefix=X mult=1}
+T {40/8 lvt replica at 10 uA, four times the density of the 160/8 cascodes: folding nodes sit 0.5 to 0.7 V below VDD} 2740 45 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2820 30 2 0 {name=l26 lab=VBPC}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l27 lab=VBPC}
 C {devices/lab_pin.sym} 2820 -30 2 0 {name=l28 lab=SR2}
 C {devices/lab_pin.sym} 2820 0 2 0 {name=l29 lab=VDD}
-T {replica of the cascode 40/8 at 10 uA} 2740 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MB5 W=3 L=3 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+T {3/3 unit at 5 uA from the folding-source gate} -60 345 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 330 2 0 {name=l30 lab=VREF1}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l31 lab=VBPF}
 C {devices/lab_pin.sym} 20 270 2 0 {name=l32 lab=VDD}
 C {devices/lab_pin.sym} 20 300 2 0 {name=l33 lab=VDD}
-T {5 uA from the folding-source gate} -60 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MB6 W=4 L=1 model=nfet_01v8 spiceprefix=X mult=1 nf=1}
 C {devices/lab_pin.sym} 420 270 2 0 {name=l34 lab=VREF1}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l35 lab=VREF1}
@@ -57,86 +57,102 @@ C {devices/lab_pin.sym} 420 330 2 0 {name=l36 lab=VSS}
 C {devices/lab_pin.sym} 420 300 2 0 {name=l37 lab=VSS}
 T {one 4/1 finger of the stage-2 nfet at 5 uA} 340 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 300 0 0 {name=RD1 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {divider unit of 23 kohm, 20 in series draw about 4 uA} 740 345 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 800 270 2 0 {name=l38 lab=VDD}
 C {devices/lab_pin.sym} 800 330 2 0 {name=l39 lab=D1}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l40 lab=VSS}
-T {divider unit, 20 in series for 3 uA} 740 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 300 0 0 {name=RD2 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {as RD1, above VCMI} 1140 345 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 270 2 0 {name=l41 lab=D1}
 C {devices/lab_pin.sym} 1200 330 2 0 {name=l42 lab=D2}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l43 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1600 300 0 0 {name=RD3 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {as RD1, above VCMI} 1540 345 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1600 270 2 0 {name=l44 lab=D2}
 C {devices/lab_pin.sym} 1600 330 2 0 {name=l45 lab=D3}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l46 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2000 300 0 0 {name=RD4 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {as RD1, above VCMI} 1940 345 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2000 270 2 0 {name=l47 lab=D3}
 C {devices/lab_pin.sym} 2000 330 2 0 {name=l48 lab=D4}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l49 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2400 300 0 0 {name=RD5 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {as RD1, above VCMI} 2340 345 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2400 270 2 0 {name=l50 lab=D4}
 C {devices/lab_pin.sym} 2400 330 2 0 {name=l51 lab=D5}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l52 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2800 300 0 0 {name=RD6 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {as RD1, above VCMI} 2740 345 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2800 270 2 0 {name=l53 lab=D5}
 C {devices/lab_pin.sym} 2800 330 2 0 {name=l54 lab=D6}
 C {devices/lab_pin.sym} 2780 300 0 0 {name=l55 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 600 0 0 {name=RD7 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {as RD1, above VCMI} -60 645 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 570 2 0 {name=l56 lab=D6}
 C {devices/lab_pin.sym} 0 630 2 0 {name=l57 lab=D7}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l58 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 600 0 0 {name=RD8 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {8 units above VCMI: 0.6 VDD keeps the tail out of triode at ss_cold} 340 645 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 570 2 0 {name=l59 lab=D7}
 C {devices/lab_pin.sym} 400 630 2 0 {name=l60 lab=VCMI}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l61 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 600 0 0 {name=RD9 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {first of 2 units between VCMI and VCM} 740 645 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 800 570 2 0 {name=l62 lab=VCMI}
 C {devices/lab_pin.sym} 800 630 2 0 {name=l63 lab=D9}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l64 lab=VSS}
-T {8 units above VCMI: 0.6 VDD keeps the tail out of triode at ss_cold} 740 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 600 0 0 {name=RD10 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {second of 2 units between VCMI and VCM} 1140 645 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 570 2 0 {name=l65 lab=D9}
 C {devices/lab_pin.sym} 1200 630 2 0 {name=l66 lab=VCM}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l67 lab=VSS}
-T {2 units between VCMI and VCM} 1140 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1600 600 0 0 {name=RD11 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {10 units below VCM} 1540 645 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1600 570 2 0 {name=l68 lab=VCM}
 C {devices/lab_pin.sym} 1600 630 2 0 {name=l69 lab=D11}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l70 lab=VSS}
-T {10 units below VCM} 1540 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2000 600 0 0 {name=RD12 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {as RD1, below VCM} 1940 645 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2000 570 2 0 {name=l71 lab=D11}
 C {devices/lab_pin.sym} 2000 630 2 0 {name=l72 lab=D12}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l73 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2400 600 0 0 {name=RD13 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {as RD1, below VCM} 2340 645 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2400 570 2 0 {name=l74 lab=D12}
 C {devices/lab_pin.sym} 2400 630 2 0 {name=l75 lab=D13}
 C {devices/lab_pin.sym} 2380 600 0 0 {name=l76 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2800 600 0 0 {name=RD14 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {as RD1, below VCM} 2740 645 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2800 570 2 0 {name=l77 lab=D13}
 C {devices/lab_pin.sym} 2800 630 2 0 {name=l78 lab=D14}
 C {devices/lab_pin.sym} 2780 600 0 0 {name=l79 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 900 0 0 {name=RD15 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {as RD1, below VCM} -60 945 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 870 2 0 {name=l80 lab=D14}
 C {devices/lab_pin.sym} 0 930 2 0 {name=l81 lab=D15}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l82 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 900 0 0 {name=RD16 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {as RD1, below VCM} 340 945 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 870 2 0 {name=l83 lab=D15}
 C {devices/lab_pin.sym} 400 930 2 0 {name=l84 lab=D16}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l85 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 900 0 0 {name=RD17 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {as RD1, below VCM} 740 945 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 800 870 2 0 {name=l86 lab=D16}
 C {devices/lab_pin.sym} 800 930 2 0 {name=l87 lab=D17}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l88 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 900 0 0 {name=RD18 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {as RD1, below VCM} 1140 945 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 870 2 0 {name=l89 lab=D17}
 C {devices/lab_pin.sym} 1200 930 2 0 {name=l90 lab=D18}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l91 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1600 900 0 0 {name=RD19 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {as RD1, below VCM} 1540 945 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1600 870 2 0 {name=l92 lab=D18}
 C {devices/lab_pin.sym} 1600 930 2 0 {name=l93 lab=D19}
 C {devices/lab_pin.sym} 1580 900 0 0 {name=l94 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2000 900 0 0 {name=RD20 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {as RD1, below VCM} 1940 945 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2000 870 2 0 {name=l95 lab=D19}
 C {devices/lab_pin.sym} 2000 930 2 0 {name=l96 lab=VSS}
 C {devices/lab_pin.sym} 1980 900 0 0 {name=l97 lab=VSS}
@@ -162,4 +178,4 @@ C {devices/lab_pin.sym} 3220 270 2 0 {name=l200 lab=X1}
 C {devices/lab_pin.sym} 3180 300 0 0 {name=l201 lab=VBPC}
 C {devices/lab_pin.sym} 3220 330 2 0 {name=l202 lab=VBPF}
 C {devices/lab_pin.sym} 3220 300 2 0 {name=l203 lab=VDD}
-T {cascode replica: MB2 sees the folding-node Vsd} 3140 345 0 0 0.2 0.2 {}
+T {40/8 lvt as MB4: MB2 sees close to the folding-node Vsd} 3140 345 0 0 0.2 0.2 {}

@@ -35,45 +35,49 @@ C {devices/lab_pin.sym} 1620 -30 2 0 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 1620 0 2 0 {name=l20 lab=VDD}
 T {matched to M4} 1540 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=M6 W=16 L=0.35 nf=4 model=pfet_01v8_lvt spiceprefix=X mult=1}
+T {16/0.35 lvt: low Ron, so its mismatch adds little to the unchopped branch} 1940 45 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2020 30 2 0 {name=l21 lab=CP}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 lab=GA}
 C {devices/lab_pin.sym} 2020 -30 2 0 {name=l23 lab=FP}
 C {devices/lab_pin.sym} 2020 0 2 0 {name=l24 lab=VDD}
-T {16/0.35 lvt: Ron mismatch in the unchopped branch stays below 10 uV} 1940 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=M7 W=16 L=0.35 nf=4 model=pfet_01v8_lvt spiceprefix=X mult=1}
+T {as M6} 2340 45 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2420 30 2 0 {name=l25 lab=CN}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l26 lab=GA}
 C {devices/lab_pin.sym} 2420 -30 2 0 {name=l27 lab=FN}
 C {devices/lab_pin.sym} 2420 0 2 0 {name=l28 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=M8 W=16 L=0.35 nf=4 model=pfet_01v8_lvt spiceprefix=X mult=1}
+T {as M6, crossing pair for phase B} 2740 45 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2820 30 2 0 {name=l29 lab=CN}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l30 lab=GB}
 C {devices/lab_pin.sym} 2820 -30 2 0 {name=l31 lab=FP}
 C {devices/lab_pin.sym} 2820 0 2 0 {name=l32 lab=VDD}
-T {crossing pair, phase B} 2740 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=M9 W=16 L=0.35 nf=4 model=pfet_01v8_lvt spiceprefix=X mult=1}
+T {as M8} -60 345 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 330 2 0 {name=l33 lab=CP}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l34 lab=GB}
 C {devices/lab_pin.sym} 20 270 2 0 {name=l35 lab=FN}
 C {devices/lab_pin.sym} 20 300 2 0 {name=l36 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=M10 W=2 L=0.15 model=pfet_01v8 spiceprefix=X mult=1 nf=1}
+T {2/0.15: four 16/0.35 switch gates switch within a few ns} 340 345 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 330 2 0 {name=l37 lab=GA}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l38 lab=CLK}
 C {devices/lab_pin.sym} 420 270 2 0 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 420 300 2 0 {name=l40 lab=VDD}
-T {GA low while CLK is high} 340 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M11 W=1 L=0.15 model=nfet_01v8 spiceprefix=X mult=1 nf=1}
+T {1/0.15: pull-down half of the GA inverter} 740 345 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 270 2 0 {name=l41 lab=GA}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l42 lab=CLK}
 C {devices/lab_pin.sym} 820 330 2 0 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 820 300 2 0 {name=l44 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M12 W=2 L=0.15 model=pfet_01v8 spiceprefix=X mult=1 nf=1}
+T {2/0.15: as M10, GB low while CLKB is high} 1140 345 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 330 2 0 {name=l45 lab=GB}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l46 lab=CLKB}
 C {devices/lab_pin.sym} 1220 270 2 0 {name=l47 lab=VDD}
 C {devices/lab_pin.sym} 1220 300 2 0 {name=l48 lab=VDD}
-T {GB low while CLKB is high} 1140 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=M13 W=1 L=0.15 model=nfet_01v8 spiceprefix=X mult=1 nf=1}
+T {1/0.15: pull-down half of the GB inverter} 1540 345 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 270 2 0 {name=l49 lab=GB}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l50 lab=CLKB}
 C {devices/lab_pin.sym} 1620 330 2 0 {name=l51 lab=VSS}

@@ -5,7 +5,10 @@ The plan of magpie-bridge was reviewed before any circuit was drawn, by working 
 cases through it at the worst corner: headroom, range, stability and start-up with real
 loads, and the CPU time of the longest runs. Each fault that could be shown is listed here
 with the case that breaks it, its severity, what the design does about it, and the bench or
-run that covers it. A second reading of the plan added cases C1 to C4.
+run that covers it. A second reading of the plan added cases C1 to C4. The figures in the
+failing cases of R1 to R10 are the estimates and checks of that review (Design review of
+the plan, findings R1 to R10). Figures in the fixes name the runs that made them, and
+"last run" means the whole sign-off run whose table is in the README.
 
 Findings
 --------
@@ -25,8 +28,10 @@ Findings
        so a small pair misses the 20 nV/rtHz row.
      - Blocks noise
      - Input pair of 1000/0.5 um per device in weak inversion at 80 uA. The planned
-       800 um² at 40 uA gave 20.9 nV/rtHz at tt, and a sweep at fixed current showed that
-       the shorter device has both less noise and half the gate capacitance.
+       800 um² at 40 uA gave 20.9 nV/rtHz at tt (noise bench with stand-ins), and a scratch
+       sweep of single devices at fixed current showed that the shorter device has both
+       less noise and half the gate capacitance. The last run reads 18.96 nV/rtHz at
+       ff_hot.
      - noise row at every corner, with the pair's share printed
    * - R2
      - With all three choppers straight in phase A the loop has positive feedback, because
@@ -63,8 +68,9 @@ Findings
        mismatch is offset. Small devices miss 60 uV on a set of 8 seeds.
      - Blocks offset
      - Sinks of 20/20 um (400 um²). The cascodes turned out to dominate: 40/8 um gave up
-       to 104 uV over 40 runs, and growing them alone moved each seed's offset as the
-       square root of their area. They are now 160/8 um (1280 um²).
+       to 104 uV over 40 runs (the first whole sign-off run), and growing them alone moved
+       each seed's offset as the square root of their area (offset bench at tt, 8 seeds).
+       They are now 160/8 um (1280 um²), and the last run reads 55.5 uV at worst.
      - offset row, 8 seeds at every corner
    * - R7
      - The stage-1 stack does not close at ss_cold and ff_hot: folding source, sinks with
@@ -101,19 +107,20 @@ Findings
        of ms.
      - Degrades start-up on slow supplies
      - Not fixed yet. It needs a supply-level detector that holds the timer until VDD is
-       high enough for the bias. A run of input_bias alone with a 10 ms ramp confirmed it:
-       12 ms after the start the virtual grounds were still 0.80 V below VCMI at ss_cold
-       (0.48 V at tt), with 16 mV between them.
-     - listed as open, with a 10 ms ramp case still to add to the startup bench
+       high enough for the bias. The slow_ramp bench (input_bias alone, 10 ms ramp)
+       confirms it: 12 ms after the start the virtual grounds are still 0.80 V below VCMI
+       at ss_cold (0.48 V at tt), with 16 mV between them.
+     - the project's rows slow_ramp_vg_cm and slow_ramp_vg_diff, unmet and listed as
+       open
    * - C2
      - A clock that starts 1 ms after VDD leaves the loop open during the pulse, so offset
        rails the outputs and about 19 mV stays on the virtual grounds when chopping starts.
      - Blocks start-up with a late clock
      - Not fixed yet. The timer should start at the first clock edges after VDD is valid.
-       A run of the startup bench with the clocks starting at 1 ms confirmed it without
-       mismatch: the gain came back, but 1.1 mV stayed between the virtual grounds at tt
-       (0.57 mV at ss_cold), against the 0.5 mV budget.
-     - listed as open, with a late-clock case still to add
+       The late_clock bench (the startup bench with the clocks starting at 1 ms) confirms it
+       without mismatch: the gain comes back, but 1.1 mV stays between the virtual grounds
+       at tt (1.5 mV at ff_hot), against the 0.5 mV budget.
+     - the project's row late_clock_vg, unmet and listed as open
    * - C3
      - The startup row judged settling against the run's own final value, so an output
        that settles to a wrong value passes.

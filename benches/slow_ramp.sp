@@ -1,0 +1,27 @@
+* slow_ramp: input_bias with a 10 ms supply ramp, state of the virtual grounds 2 ms later
+vdd vdd 0 dc {vdd} pwl(0 0 10m {vdd})
+rcm_top vdd vcmi 400k
+rcm_bot vcmi 0 600k
+ccm vcmi 0 2p
+
+* virtual grounds start at 0 V and 20 mV, loaded as in the macro
+xdut vgp vgn vcmi vdd 0 input_bias
+cgp vgp 0 8p
+cgn vgn 0 8p
+.ic v(vgp)=0 v(vgn)=20m
+
+* the released virtual grounds float on teraohms, so the default reltol leaves mV of error
+.option reltol=1e-5 gmin=1e-15
+
+.control
+save vgp vgn vcmi
+tran 2u 12m
+meas tran vgp_end find v(vgp) at=12m
+meas tran vgn_end find v(vgn) at=12m
+meas tran vcmi_end find v(vcmi) at=12m
+let vg_cm_err_mv = abs((vgp_end + vgn_end)/2 - vcmi_end)*1000
+let vg_diff_mv = abs(vgp_end - vgn_end)*1000
+echo "vg_cm_err_mv = $&vg_cm_err_mv"
+echo "vg_diff_mv = $&vg_diff_mv"
+.endc
+.end

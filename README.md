@@ -46,10 +46,11 @@ The SPICE port order of `magpie_ccia` is
 Each row is judged by `signoff` at the corners of signoff/magpie.limits.toml (tt, ss_cold,
 ss_hot, ff_cold, ff_hot), with 8 fixed mismatch seeds where the row says so. The value is
 the worst over those runs. Rows after `model_gain` are the project's own, kept from the
-design review.
+design review. The last three are the power-up cases C1 and C2 of the review, which are
+not fixed yet and stand in signoff/pending with their figures.
 
 <!-- results: begin -->
-Typed by tools/results_table.py from the table of signoff run signoff/magpie.toml (signoff 1.6c) on commit 7ab01b1, 2026-12-25.
+Typed by tools/results_table.py from the table of signoff run signoff/magpie.toml (signoff 1.6c), 2026-12-25, on the tree of the commit that adds this table.
 
 | Row | Limit | Value | Corner | View | Status |
 |---|---|---|---|---|---|
@@ -79,10 +80,14 @@ Typed by tools/results_table.py from the table of signoff run signoff/magpie.tom
 | sink_headroom | at least 300 mV | 649.29 mV | ff_hot | schematic | met on the schematic |
 | tail_headroom | at least 150 mV | 351.38 mV | ss_cold | schematic | met on the schematic |
 | open_loop_gain | at least 90 dB | 94.529 dB | ss_hot | schematic | met on the schematic |
+| slow_ramp_vg_cm | at most 20 mV | 795.26 mV | ss_cold | schematic | missed on the schematic |
+| slow_ramp_vg_diff | at most 0.5 mV | 15.716 mV | ss_cold | schematic | missed on the schematic |
+| late_clock_vg | at most 0.5 mV | 1.5124 mV | ff_hot | schematic | missed on the schematic |
 <!-- results: end -->
 
 The stretch rows are missed: 12 nV/rtHz of noise is probably out of reach with an
-nfet_01v8 pair, whose 1/f noise alone is about 13 nV/rtHz at tt after the noise gain, and the
+nfet_01v8 pair, whose 1/f noise alone is 12.8 nV/rtHz at tt after the noise gain (pair_1f_nv
+of the noise bench in the same run), and the
 offset is dominated by the Vth mismatch of the unchopped stage-1 cascodes. The model row is
 not measured, because the model is not built yet. The whole list of what is still open is
 signoff/pending.
@@ -91,7 +96,8 @@ signoff/pending.
 
 Two commands do all the set-up on a fresh machine of this kind (ngspice, xschem and
 signoff are part of it). The first builds the netlists and runs the macro at tt with
-+10 mV and then -10 mV through the bench bridge, and prints `gain = 50.1`:
++10 mV and then -10 mV through the bench bridge, and prints `gain = 50.106` (the
+function_typical figure of the run above):
 
 ```
 make demo
@@ -105,16 +111,16 @@ prints signoff/pending:
 .ci/run
 ```
 
-It fails when a test fails or a verdict is SIGNOFF FAIL or SIGNOFF ERROR. A whole sign-off
-run takes about 2 minutes on 8 cores.
+It fails when a test fails or a verdict is SIGNOFF FAIL or SIGNOFF ERROR. The whole
+sign-off run of the table above took about 2.5 minutes on 8 cores.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this machine (`signoff help`). Only a
-last line of SIGNOFF PASS is signed off. Today the verdict is SIGNOFF OPEN: every row that
-is built is met, and what remains (the model, the layout of ota_stage1, two planted faults,
-two power-up cases, make trim, the datasheet and the run at the crossings of the ranges) is
-listed in signoff/pending.
+last line of SIGNOFF PASS is signed off. The run above ends in SIGNOFF OPEN: every locked
+row that has its bench is met, and what remains (the model, the layout of ota_stage1, two
+planted faults, the two power-up cases, make trim, the datasheet and the run at the
+crossings of the ranges) is listed in signoff/pending.
 
 ## Layout of the repository
 
