@@ -20,15 +20,8 @@ echo "casc_vsd_mv = $&casc_vsd_mv"
 echo "sink_vds_mv = $&sink_vds_mv"
 echo "tail_vds_mv = $&tail_vds_mv"
 echo "o1_cm_err_mv = $&o1_cm_err_mv"
-ac dec 20 10 10meg
+ac dec 20 100 10meg
 let vd = v(voutp) - v(voutn)
-let gdb = vdb(vd)
-meas ac g_ref find gdb at=100
-let g_3db = g_ref - 3
-meas ac f3 when gdb=g_3db fall=last
-let gain_ac = 10^(g_ref/20)
-let bw_khz = f3/1000
-echo "gain_ac = $&gain_ac"
-echo "bw_khz = $&bw_khz"
+wrdata ac.txt vd
 .endc
 .end

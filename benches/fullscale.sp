@@ -5,7 +5,7 @@
 .param v1=10m v2=-10m t1=20u t2=320u
 
 .control
-save voutp voutn xdut.vgp xdut.vgn
+save voutp voutn xdut.vgp xdut.vgn vdd
 tran 100n 620u 0 100n
 let vd = v(voutp) - v(voutn)
 let vc = (v(voutp) + v(voutn))/2
@@ -16,10 +16,21 @@ meas tran cm_pos avg vc from=120u to=320u
 meas tran vg_pos avg vg from=120u to=320u
 meas tran vg_neg avg vg from=420u to=620u
 let gain = (out_pos - out_neg)/20m
+
+* distance of either output from a rail while +10 mV is applied, ripple included
+meas tran top_p max v(voutp) from=120u to=320u
+meas tran top_n max v(voutn) from=120u to=320u
+meas tran bottom_p min v(voutp) from=120u to=320u
+meas tran bottom_n min v(voutn) from=120u to=320u
+meas tran supply avg v(vdd) from=120u to=320u
+let lowest = min(bottom_p, bottom_n)
+let highest = max(top_p, top_n)
+let swing_margin_mv = 1000*min(lowest, supply - highest)
 let vout_cm = cm_pos
 let vg_dc_mv = 1000*max(abs(vg_pos), abs(vg_neg))
 echo "gain = $&gain"
 echo "vout_cm = $&vout_cm"
 echo "vg_dc_mv = $&vg_dc_mv"
+echo "swing_margin_mv = $&swing_margin_mv"
 .endc
 .end

@@ -137,29 +137,6 @@ let iy_b = -ac2.i(vprobe_b)
 let ti_b = iy_b/(1 - iy_b)
 let t_b = (tv_b*ti_b - 1)/(tv_b + ti_b + 2)
 
-let db_s = db(t_s)
-let ph_s = 180/pi*cph(t_s)
-let db_a = db(t_a)
-let ph_a = 180/pi*cph(t_a)
-let db_b = db(t_b)
-let ph_b = 180/pi*cph(t_b)
-meas ac fc_s when db_s=0 fall=last
-meas ac pc_s find ph_s when db_s=0 fall=last
-meas ac fc_a when db_a=0 fall=last
-meas ac pc_a find ph_a when db_a=0 fall=last
-meas ac fc_b when db_b=0 fall=last
-meas ac pc_b find ph_b when db_b=0 fall=last
-let pm_signal_deg = 180 + pc_s
-let pm_cmfb1_deg = 180 + pc_a
-let pm_cmfb2_deg = 180 + pc_b
-let fc_signal_khz = fc_s/1000
-let fc_cmfb1_khz = fc_a/1000
-let fc_cmfb2_khz = fc_b/1000
-echo "fc_signal_khz = $&fc_signal_khz"
-echo "fc_cmfb1_khz = $&fc_cmfb1_khz"
-echo "fc_cmfb2_khz = $&fc_cmfb2_khz"
-echo "pm_signal_deg = $&pm_signal_deg"
-echo "pm_cmfb1_deg = $&pm_cmfb1_deg"
-echo "pm_cmfb2_deg = $&pm_cmfb2_deg"
+wrdata loop.txt t_s t_a t_b
 .endc
 .end

@@ -13,10 +13,12 @@ meas tran out_max max vd from=120u to=620u
 meas tran out_min min vd from=120u to=620u
 meas tran vg_mean avg vg from=120u to=620u
 * referred to the input through the mid-code gain (235 + 16)/5
-let offset_uv = abs(out_mean)/50.2*1e6
+let offset_signed_uv = out_mean/50.2*1e6
+let offset_uv = abs(offset_signed_uv)
 let ripple_mv = (out_max - out_min)*1000
 let vg_dc_mv = abs(vg_mean)*1000
 echo "offset_uv = $&offset_uv"
+echo "offset_signed_uv = $&offset_signed_uv"
 echo "ripple_mv = $&ripple_mv"
 echo "vg_dc_mv = $&vg_dc_mv"
 .endc
