@@ -8,7 +8,7 @@ XSCHEM_HOME := build/xschem-home
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist demo test check clean
+.PHONY: all netlist demo test check clean offset-spread crossings
 
 all: netlist
 
@@ -28,6 +28,25 @@ demo: netlist
 
 test: netlist
 	$(PYTHON) -m pytest -q tests
+
+# 200 seeds of the offset bench and the split of the eight locked seeds, at tt, outside CI
+offset-spread: netlist
+	signoff sim signoff/magpie.toml offset --corner tt --samples 200 -j $(JOBS) --out build/offset_spread
+	signoff sim signoff/magpie.toml split --corner tt --samples 8 -j $(JOBS) --out build/offset_split
+	$(PYTHON) records/offset_spread.py build/offset_spread build/offset_split "make offset-spread" records/offset_spread.md
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_cold_lowp ff_cold_highp ss_cold_highv ff_cold_lowv ss_hot_lowp ff_hot_lowv
+CROSSING_BENCHES := switches powerup ota ac loop noise fullscale
+JOBS ?= $(shell nproc)
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+crossings: netlist
+	signoff sim records/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(JOBS) \
+	  --corner $(subst $(space),$(comma),$(CROSSINGS)) --out build/crossings
+	$(PYTHON) records/crossings.py build/crossings "make crossings" records/crossings.md $(CROSSINGS)
 
 # the whole sign-off: every configuration, then what is still open
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+"""Type records/crossings.md from the runs of make crossings."""
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from figures import RecordError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = ("signoff/magpie.limits.toml", "signoff/magpie.toml", "records/crossings.toml")
+
+
+def rows_and_corners():
+    rows, corners = {}, {}
+    for config in CONFIGS:
+        table = tomllib.loads((ROOT / config).read_text())
+        rows.update({row["name"]: row for row in table.get("spec", [])})
+        corners.update({corner["name"]: corner for corner in table.get("corner", [])})
+    return rows, corners
+
+
+def describe(corner):
+    passives = corner.get("res", "typical")
+    return f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, passives {passives}"
+
+
+def judge(row, value):
+    if row.get("stretch"):
+        return "stretch"
+    low, high = row.get("min"), row.get("max")
+    return "met" if (low is None or value >= low) and (high is None or value <= high) else "MISSED"
+
+
+def main(folder, command, out, *names):
+    rows, corners = rows_and_corners()
+    if unknown := [name for name in names if name not in corners]:
+        raise RecordError(f"unknown corners {unknown}")
+    values = Path(folder) / "spec" / "values.csv"
+    if not values.is_file():
+        raise RecordError(f"{values}: no values")
+    table = {}
+    with values.open() as handle:
+        for entry in csv.DictReader(handle):
+            if entry["row"] not in rows:
+                raise RecordError(f"{values}: unknown row {entry['row']}")
+            try:
+                table.setdefault(entry["row"], {})[entry["where"]] = (float(entry["value"]), entry["unit"], entry["netlist"])
+            except ValueError:
+                raise RecordError(f"{values}: '{entry['value']}' is not a number") from None
+
+    lines = ["# Crossings of the specification's ranges", "",
+             f"Typed by records/crossings.py from `{command}`.", "",
+             "| Corner | Process, supply, temperature, passives |", "|---|---|"]
+    lines += [f"| {name} | {describe(corners[name])} |" for name in names]
+    lines += ["", "| Row | Limit | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
+    missed = []
+    for name, found in sorted(table.items()):
+        row = rows[name]
+        limit = " ".join(part for part in (f"min {row['min']:g}" if "min" in row else "",
+                                           f"max {row['max']:g}" if "max" in row else "") if part)
+        cells = []
+        for corner in names:
+            if corner not in found:
+                cells.append("not run")
+                continue
+            value, unit, netlist = found[corner]
+            verdict = judge(row, value)
+            if verdict == "MISSED":
+                missed.append(f"{name} at {corner}")
+            cells.append(f"{value:.4g} {unit} {verdict}")
+        lines.append(f"| {name} | {limit} | " + " | ".join(cells) + " |")
+    views = sorted({netlist for found in table.values() for _, _, netlist in found.values()})
+    lines += ["", f"Views simulated: {', '.join(views)}.",
+              f"Missed: {', '.join(missed) if missed else 'none'}."]
+    Path(out).write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 5:
+        sys.exit("usage: crossings.py RUN_FOLDER 'command' OUT.md CORNER...")
+    try:
+        main(*sys.argv[1:])
+    except RecordError as error:
+        sys.exit(f"crossings: {error}")
