@@ -6,7 +6,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from figures import RecordError  # noqa: E402
+from figures import RecordError, tree  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("signoff/magpie.limits.toml", "signoff/magpie.toml", "records/crossings.toml")
@@ -51,7 +51,7 @@ def main(folder, command, out, *names):
                 raise RecordError(f"{values}: '{entry['value']}' is not a number") from None
 
     lines = ["# Crossings of the specification's ranges", "",
-             f"Typed by records/crossings.py from `{command}`.", "",
+             f"Typed by records/crossings.py from `{command}` on the {tree()}.", "",
              "| Corner | Process, supply, temperature, passives |", "|---|---|"]
     lines += [f"| {name} | {describe(corners[name])} |" for name in names]
     lines += ["", "| Row | Limit | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]

@@ -1,5 +1,6 @@
 """Figures printed by the runs of a `signoff sim` output folder."""
 import re
+import subprocess
 from pathlib import Path
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -41,3 +42,15 @@ def sample_number(run):
     if not match:
         raise RecordError(f"{run}: not a sample run")
     return int(match[1])
+
+
+def tree():
+    """The commit that a run was made on, marked when the work tree had changes."""
+    root = Path(__file__).resolve().parent.parent
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    if commit.returncode != 0:
+        raise RecordError("not in a git work tree")
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                            capture_output=True, text=True)
+    changed = " with uncommitted changes" if status.stdout.strip() else ""
+    return f"commit {commit.stdout.strip()}{changed}"

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from figures import RecordError, runs, sample_number  # noqa: E402
+from figures import RecordError, runs, sample_number, tree  # noqa: E402
 
 LIMIT = 60.0
 TARGET_SIGMA = 15.0
@@ -35,7 +35,7 @@ def main(folder, split_folder, command, out):
     lines = [
         "# Offset spread at tt",
         "",
-        f"Typed by records/offset_spread.py from `{command}` (schematic unless the run says otherwise).",
+        f"Typed by records/offset_spread.py from `{command}` on the {tree()}.",
         "",
         "| Figure | Value |",
         "|---|---|",
