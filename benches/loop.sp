@@ -5,19 +5,19 @@
 * The macro and its OTA again, with every loop opened onto ports so that a probe can sit in it.
 * The wiring must stay that of magpie_ccia and ota. Each copy has the bench-only DC path of
 * the held-phase fixture, around VCMI.
-.subckt ota_open VGP VGN OPI ONI CLK CLKB IREF VBPF VBPC VREF1 VCM C1D C1L C2D C2L VDD VSS
-xstage1 VGP VGN O1P O1N CLK CLKB IREF VBPF VBPC C1L VDD VSS ota_stage1
+.subckt ota_open VGP VGN OPI ONI CLK CLKB IREF VBPF VBPC VBNC VREF1 VCM C1D C1L C2D C2L VDD VSS
+xstage1 VGP VGN O1P O1N CLK CLKB IREF VBPF VBPC VBNC C1L VDD VSS ota_stage1
 xcmfb1 O1P O1N VREF1 C1D IREF VDD VSS cmfb1
 xstage2 O1P O1N OPI ONI C2L VDD VSS ota_stage2
 xcmfb2 OPI ONI VCM C2D IREF VDD VSS cmfb2
 .ends ota_open
 
 .subckt ccia_open VINP VINN OPI ONI VOUTP VOUTN CLK CLKB IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 C1D C1L C2D C2L VDD VSS
-xbias IREF VBPF VBPC VREF1 VCM VCMI VDD VSS bias
+xbias IREF VBPF VBPC VBNC VREF1 VCM VCMI VDD VSS bias
 xch1 VINP VINN CHP CHN CLK CLKB VDD VSS chop_in
 xcap CHP CHN FBP FBN VGP VGN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS cap_network
 xinb VGP VGN VCMI VDD VSS input_bias
-xota VGP VGN OPI ONI CLK CLKB IREF VBPF VBPC VREF1 VCM C1D C1L C2D C2L VDD VSS ota_open
+xota VGP VGN OPI ONI CLK CLKB IREF VBPF VBPC VBNC VREF1 VCM C1D C1L C2D C2L VDD VSS ota_open
 xch3 VOUTP VOUTN FBP FBN CLK CLKB VDD VSS chop_fb
 cwire_gp VGP VSS 150f
 cwire_gn VGN VSS 150f

@@ -6,8 +6,8 @@ vbias bsup 0 {vdd}
 iref bsup iref 10u
 vck clk 0 {vdd}
 vckb clkb 0 0
-xbias iref vbpf vbpc vref1 vcm vcmi vdd 0 bias
-xota vgp vgn voutp voutn clk clkb iref vbpf vbpc vref1 vcm vdd 0 ota
+xbias iref vbpf vbpc vbnc vref1 vcm vcmi vdd 0 bias
+xota vgp vgn voutp voutn clk clkb iref vbpf vbpc vbnc vref1 vcm vdd 0 ota
 cload_p voutp 0 2p
 cload_n voutn 0 2p
 

@@ -38,13 +38,15 @@ edc_p dcp 0 vol='v(xdut.vcmi) - (2*phase-1)*(v(voutp) - v(voutn))/2'
 rdc_n dcn xdut.vgn 1e12 noisy=0
 rdc_p dcp xdut.vgp 1e12 noisy=0
 
-* Gate steps as drain currents of gm times 1 mV, one device of each group, P side. A step
-* always adds to the device's own current.
-ipair xdut.xota.xstage1.fp xdut.xota.xstage1.tail dc 0 ac 0
+* Gate steps as drain currents of gm times 1 mV, one device of each group, P side, and both
+* units of the P sink. A step always adds to the device's own current.
+ipair xdut.xota.xstage1.dp xdut.xota.xstage1.tail dc 0 ac 0
+ipcasc xdut.xota.xstage1.fp xdut.xota.xstage1.dp dc 0
 ifold vdd xdut.xota.xstage1.fp dc 0
 iswitch xdut.xota.xstage1.fp xdut.xota.xstage1.cp dc 0
 icascode xdut.xota.xstage1.cp xdut.xota.o1p dc 0
-isink xdut.xota.o1p 0 dc 0
+isink xdut.xota.o1p xdut.xota.xstage1.sp dc 0
+isink2 xdut.xota.xstage1.sp 0 dc 0
 icmfb1 xdut.xota.xcmfb1.a xdut.xota.xcmfb1.t1 dc 0
 istage2 voutp 0 dc 0
 
@@ -58,17 +60,21 @@ op
 let vg = v(xdut.vgp) - v(xdut.vgn)
 set vg_a = "$&vg"
 let i_pair = 1m*@m.xdut.xota.xstage1.xm1.msky130_fd_pr__nfet_01v8[gm]
+let i_pcasc = 1m*@m.xdut.xota.xstage1.xm18.msky130_fd_pr__nfet_01v8[gm]
 let i_fold = 1m*@m.xdut.xota.xstage1.xm4.msky130_fd_pr__pfet_01v8[gm]
 let i_switch = 1m*@m.xdut.xota.xstage1.xm6.msky130_fd_pr__pfet_01v8_lvt[gm]
 let i_cascode = 1m*@m.xdut.xota.xstage1.xm14.msky130_fd_pr__pfet_01v8_lvt[gm]
 let i_sink = 1m*@m.xdut.xota.xstage1.xm16.msky130_fd_pr__nfet_01v8[gm]
+let i_sink2 = 1m*@m.xdut.xota.xstage1.xm20.msky130_fd_pr__nfet_01v8[gm]
 let i_cmfb1 = 1m*@m.xdut.xota.xcmfb1.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
 let i_stage2 = 1m*@m.xdut.xota.xstage2.xm1.msky130_fd_pr__nfet_01v8[gm]
 set i_pair = "$&i_pair"
+set i_pcasc = "$&i_pcasc"
 set i_fold = "$&i_fold"
 set i_switch = "$&i_switch"
 set i_cascode = "$&i_cascode"
 set i_sink = "$&i_sink"
+set i_sink2 = "$&i_sink2"
 set i_cmfb1 = "$&i_cmfb1"
 set i_stage2 = "$&i_stage2"
 
@@ -78,6 +84,12 @@ op
 let shift = 1e6*(v(xdut.vgp) - v(xdut.vgn) - $vg_a)
 set shift_pair = "$&shift"
 alter ipair dc = 0
+
+alter ipcasc dc = $i_pcasc
+op
+let shift = 1e6*(v(xdut.vgp) - v(xdut.vgn) - $vg_a)
+set shift_pcasc = "$&shift"
+alter ipcasc dc = 0
 
 alter ifold dc = $i_fold
 op
@@ -98,10 +110,12 @@ set shift_cascode = "$&shift"
 alter icascode dc = 0
 
 alter isink dc = $i_sink
+alter isink2 dc = $i_sink2
 op
 let shift = 1e6*(v(xdut.vgp) - v(xdut.vgn) - $vg_a)
 set shift_sink = "$&shift"
 alter isink dc = 0
+alter isink2 dc = 0
 
 alter icmfb1 dc = $i_cmfb1
 op
@@ -143,6 +157,7 @@ echo "static_uv = $&static_uv"
 echo "static_vg_uv = $&static_vg_uv"
 echo "noise_gain = $noise_gain"
 echo "shift_pair_uv = $shift_pair"
+echo "shift_pcasc_uv = $shift_pcasc"
 echo "shift_fold_uv = $shift_fold"
 echo "shift_switch_uv = $shift_switch"
 echo "shift_cascode_uv = $shift_cascode"

@@ -164,9 +164,54 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 900 0 0 {name=CD2 W=30 L=30 model=cap_mim
 C {devices/lab_pin.sym} 2800 870 2 0 {name=l100 lab=VCM}
 C {devices/lab_pin.sym} 2800 930 2 0 {name=l101 lab=VSS}
 T {1.8 pF: holds VCM against output swing} 2740 945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MB8 W=1.5 L=3 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 1170 2 0 {name=l204 lab=VDD}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l205 lab=VBPF}
+C {devices/lab_pin.sym} 20 1230 2 0 {name=l206 lab=VBNC}
+C {devices/lab_pin.sym} 20 1200 2 0 {name=l207 lab=VDD}
+T {half a 3/3 folding unit: 2.5 uA down the cascode replica} -60 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MB9 W=20 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 1170 2 0 {name=l208 lab=VBNC}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l209 lab=VBNC}
+C {devices/lab_pin.sym} 420 1230 2 0 {name=l210 lab=XR}
+C {devices/lab_pin.sym} 420 1200 2 0 {name=l211 lab=VSS}
+T {20/0.5 at 2.5 uA, about the density of the 500/0.5 pair cascodes} 340 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 1200 0 0 {name=RB3 L=26 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 1170 2 0 {name=l212 lab=XR}
+C {devices/lab_pin.sym} 800 1230 2 0 {name=l213 lab=XR1}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l214 lab=VSS}
+T {4 x 20 kohm, about 0.2 V at 2.5 uA: the pair Vds} 740 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1200 0 0 {name=RB4 L=26 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 1170 2 0 {name=l215 lab=XR1}
+C {devices/lab_pin.sym} 1200 1230 2 0 {name=l216 lab=XR2}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l217 lab=VSS}
+T {as RB3} 1140 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 1200 0 0 {name=RB5 L=26 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 1170 2 0 {name=l218 lab=XR2}
+C {devices/lab_pin.sym} 1600 1230 2 0 {name=l219 lab=XR3}
+C {devices/lab_pin.sym} 1580 1200 0 0 {name=l220 lab=VSS}
+T {as RB3} 1540 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 1200 0 0 {name=RB6 L=26 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 1170 2 0 {name=l221 lab=XR3}
+C {devices/lab_pin.sym} 2000 1230 2 0 {name=l222 lab=TR}
+C {devices/lab_pin.sym} 1980 1200 0 0 {name=l223 lab=VSS}
+T {as RB3} 1940 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=MB10 W=40 L=0.5 nf=2 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2420 1170 2 0 {name=l224 lab=VDD}
+C {devices/lab_pin.sym} 2380 1200 0 0 {name=l225 lab=VCMI}
+C {devices/lab_pin.sym} 2420 1230 2 0 {name=l226 lab=TR}
+C {devices/lab_pin.sym} 2420 1200 2 0 {name=l227 lab=VSS}
+T {pair replica at 2.5 uA with its gate on VCMI, as a follower: TR sits at the tail voltage} 2340 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1200 0 0 {name=MB11 W=2.5 L=1 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2820 1170 2 0 {name=l228 lab=TR}
+C {devices/lab_pin.sym} 2780 1200 0 0 {name=l229 lab=IREF}
+C {devices/lab_pin.sym} 2820 1230 2 0 {name=l230 lab=VSS}
+C {devices/lab_pin.sym} 2820 1200 2 0 {name=l231 lab=VSS}
+T {half a 5/1 finger: 5 uA, shared by MB9 and MB10} 2740 1245 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=IREF}
 C {devices/iopin.sym} -300 30 0 0 {name=p2 lab=VBPF}
 C {devices/iopin.sym} -300 60 0 0 {name=p3 lab=VBPC}
+C {devices/iopin.sym} -300 240 0 0 {name=p9 lab=VBNC}
 C {devices/iopin.sym} -300 90 0 0 {name=p4 lab=VREF1}
 C {devices/iopin.sym} -300 120 0 0 {name=p5 lab=VCM}
 C {devices/iopin.sym} -300 150 0 0 {name=p6 lab=VCMI}

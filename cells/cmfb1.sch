@@ -52,18 +52,24 @@ C {devices/lab_pin.sym} 2820 30 2 0 {name=l29 lab=B}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l30 lab=B}
 C {devices/lab_pin.sym} 2820 -30 2 0 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 2820 0 2 0 {name=l32 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M9 W=2 L=2 model=pfet_01v8 spiceprefix=X mult=1 nf=1}
-T {2/2 as M7: copies the sense current into M10} -60 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M9 W=4 L=2 model=pfet_01v8 spiceprefix=X mult=1 nf=2}
+T {two 2/2 fingers of M7: twice the sense current into M10, so VCMFB1 stays fast under the larger sink gates} -60 345 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 330 2 0 {name=l33 lab=VCMFB1}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l34 lab=A}
 C {devices/lab_pin.sym} 20 270 2 0 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} 20 300 2 0 {name=l36 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M10 W=5 L=20 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M10 W=10 L=20 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 270 2 0 {name=l37 lab=VCMFB1}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l38 lab=VCMFB1}
-C {devices/lab_pin.sym} 420 330 2 0 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} 420 330 2 0 {name=l39 lab=M10S}
 C {devices/lab_pin.sym} 420 300 2 0 {name=l40 lab=VSS}
-T {2.5 uA here sets 10 uA in the 20/20 sinks} 340 345 0 0 0.2 0.2 {}
+T {upper 10/20 of a series pair: 10/40 at 5 uA sets 10 uA in the 20/40 sinks} 340 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M11 W=10 L=20 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 270 2 0 {name=l41 lab=M10S}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l42 lab=VCMFB1}
+C {devices/lab_pin.sym} 820 330 2 0 {name=l43 lab=VSS}
+C {devices/lab_pin.sym} 820 300 2 0 {name=l44 lab=VSS}
+T {lower 10/20 under M10} 740 345 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=O1P}
 C {devices/iopin.sym} -300 30 0 0 {name=p2 lab=O1N}
 C {devices/iopin.sym} -300 60 0 0 {name=p3 lab=VREF1}

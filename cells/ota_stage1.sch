@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=1000 L=0.5 nf=50 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 lab=FP}
+C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 lab=DP}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=VGP}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l3 lab=TAIL}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=VSS}
 T {1000/0.5: lowest 1/f and thermal noise times the noise gain, weak inversion at 80 uA} -60 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 W=1000 L=0.5 nf=50 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 -30 2 0 {name=l5 lab=FN}
+C {devices/lab_pin.sym} 420 -30 2 0 {name=l5 lab=DN}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=VGN}
 C {devices/lab_pin.sym} 420 30 2 0 {name=l7 lab=TAIL}
 C {devices/lab_pin.sym} 420 0 2 0 {name=l8 lab=VSS}
@@ -97,15 +97,39 @@ T {matched to M14} 2340 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=M16 W=20 L=20 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2820 270 2 0 {name=l61 lab=O1P}
 C {devices/lab_pin.sym} 2780 300 0 0 {name=l62 lab=VCMFB1}
-C {devices/lab_pin.sym} 2820 330 2 0 {name=l63 lab=VSS}
+C {devices/lab_pin.sym} 2820 330 2 0 {name=l63 lab=SP}
 C {devices/lab_pin.sym} 2820 300 2 0 {name=l64 lab=VSS}
-T {20/20, 400 um2 for offset, strong inversion at 10 uA for low noise} 2740 345 0 0 0.2 0.2 {}
+T {upper 20/20 of a series pair: 20/40 with no model bin at L = 40, 800 um2 per side, half the gm of one unit at 10 uA} 2740 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M17 W=20 L=20 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 570 2 0 {name=l65 lab=O1N}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l66 lab=VCMFB1}
-C {devices/lab_pin.sym} 20 630 2 0 {name=l67 lab=VSS}
+C {devices/lab_pin.sym} 20 630 2 0 {name=l67 lab=SN}
 C {devices/lab_pin.sym} 20 600 2 0 {name=l68 lab=VSS}
-T {matched to M16} -60 645 0 0 0.2 0.2 {}
+T {matched to M16, upper unit of the O1N sink} -60 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=M18 W=500 L=0.5 nf=25 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 570 2 0 {name=l69 lab=FP}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l70 lab=VBNC}
+C {devices/lab_pin.sym} 420 630 2 0 {name=l71 lab=DP}
+C {devices/lab_pin.sym} 420 600 2 0 {name=l72 lab=VSS}
+T {pair cascode before CH2: the pair drain stays put, so its Cgd no longer carries the folding-node step of each CH2 edge onto VGP} 340 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=M19 W=500 L=0.5 nf=25 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 570 2 0 {name=l73 lab=FN}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l74 lab=VBNC}
+C {devices/lab_pin.sym} 820 630 2 0 {name=l75 lab=DN}
+C {devices/lab_pin.sym} 820 600 2 0 {name=l76 lab=VSS}
+T {matched to M18} 740 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M20 W=20 L=20 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 570 2 0 {name=l77 lab=SP}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l78 lab=VCMFB1}
+C {devices/lab_pin.sym} 1220 630 2 0 {name=l79 lab=VSS}
+C {devices/lab_pin.sym} 1220 600 2 0 {name=l80 lab=VSS}
+T {lower 20/20 under M16} 1140 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=M21 W=20 L=20 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1620 570 2 0 {name=l81 lab=SN}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l82 lab=VCMFB1}
+C {devices/lab_pin.sym} 1620 630 2 0 {name=l83 lab=VSS}
+C {devices/lab_pin.sym} 1620 600 2 0 {name=l84 lab=VSS}
+T {lower 20/20 under M17} 1540 645 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VGP}
 C {devices/iopin.sym} -300 30 0 0 {name=p2 lab=VGN}
 C {devices/iopin.sym} -300 60 0 0 {name=p3 lab=O1P}
@@ -115,6 +139,7 @@ C {devices/iopin.sym} -300 150 0 0 {name=p6 lab=CLKB}
 C {devices/iopin.sym} -300 180 0 0 {name=p7 lab=IREF}
 C {devices/iopin.sym} -300 210 0 0 {name=p8 lab=VBPF}
 C {devices/iopin.sym} -300 240 0 0 {name=p9 lab=VBPC}
+C {devices/iopin.sym} -300 360 0 0 {name=p13 lab=VBNC}
 C {devices/iopin.sym} -300 270 0 0 {name=p10 lab=VCMFB1}
 C {devices/iopin.sym} -300 300 0 0 {name=p11 lab=VDD}
 C {devices/iopin.sym} -300 330 0 0 {name=p12 lab=VSS}

@@ -6,7 +6,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -10 60 -10 60 240 -60 240 -60 -10 {}
+P 4 5 -60 -10 60 -10 60 260 -60 260 -60 -10 {}
 T {@symname} -50 -30 0 0 0.25 0.25 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=VGP dir=inout}
 L 4 -80 0 -60 0 {}
@@ -35,12 +35,15 @@ T {VBPF} -55 134 0 0 0.15 0.15 {}
 B 5 -62.5 157.5 -57.5 162.5 {name=VBPC dir=inout}
 L 4 -80 160 -60 160 {}
 T {VBPC} -55 154 0 0 0.15 0.15 {}
-B 5 -62.5 177.5 -57.5 182.5 {name=VCMFB1 dir=inout}
+B 5 -62.5 177.5 -57.5 182.5 {name=VBNC dir=inout}
 L 4 -80 180 -60 180 {}
-T {VCMFB1} -55 174 0 0 0.15 0.15 {}
-B 5 -62.5 197.5 -57.5 202.5 {name=VDD dir=inout}
+T {VBNC} -55 174 0 0 0.15 0.15 {}
+B 5 -62.5 197.5 -57.5 202.5 {name=VCMFB1 dir=inout}
 L 4 -80 200 -60 200 {}
-T {VDD} -55 194 0 0 0.15 0.15 {}
-B 5 -62.5 217.5 -57.5 222.5 {name=VSS dir=inout}
+T {VCMFB1} -55 194 0 0 0.15 0.15 {}
+B 5 -62.5 217.5 -57.5 222.5 {name=VDD dir=inout}
 L 4 -80 220 -60 220 {}
-T {VSS} -55 214 0 0 0.15 0.15 {}
+T {VDD} -55 214 0 0 0.15 0.15 {}
+B 5 -62.5 237.5 -57.5 242.5 {name=VSS dir=inout}
+L 4 -80 240 -60 240 {}
+T {VSS} -55 234 0 0 0.15 0.15 {}
