@@ -70,15 +70,18 @@ Findings
      - Sinks of 20/20 um (400 um²). The cascodes turned out to dominate: 40/8 um gave up
        to 104 uV over 40 runs (the first whole sign-off run), and growing them alone moved
        each seed's offset as the square root of their area (offset bench at tt, 8 seeds).
-       They are now 160/8 um (1280 um²), and the last run reads 55.5 uV at worst.
-     - offset row, 8 seeds at every corner
+       They are now 160/8 um (1280 um²), and the last run reads 55.5 uV at worst. The
+       cascodes acted through charge rather than conductance (Design failures, "Offset of
+       the unchopped cascodes"). The pair now has nfet cascodes before CH2 and each sink is
+       two 20/20 um units in series, and 200 seeds at tt read σ = 7.7 uV (offset bench).
+     - offset row, 8 seeds at every corner, and the split bench
    * - R7
      - The stage-1 stack does not close at ss_cold and ff_hot: folding source, sinks with
        their cascode and the stage-2 Vgs as the output CM.
      - Degrades A0 and CMFB1 margin
      - The cascode gate comes from a resistor and cascode replica, and the folding sources
-       copy a Sooch reference that sees their own Vsd. The sinks are single 20/20 um
-       devices. VCMI is 0.6 VDD for the tail, the stage-1 output CM is a replica of the
+       copy a Sooch reference that sees their own Vsd. Each sink is two 20/20 um units
+       in series. VCMI is 0.6 VDD for the tail, the stage-1 output CM is a replica of the
        stage-2 nfet Vgs, and the CMFB1 sense pairs are lvt.
      - the project's rows folding_headroom, cascode_headroom, sink_headroom and
        tail_headroom at every corner, and pm_cmfb1

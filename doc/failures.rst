@@ -90,16 +90,63 @@ Offset of the unchopped cascodes
 
 With cascodes of 40/8 um the first whole sign-off run gave up to 104 uV over 8 seeds at the
 five corners, against 60 uV. In `signoff sim ... offset --corner tt` (8 seeds) doubling the
-sinks' area left every seed where it was, while each doubling of the cascodes' area moved
-the large seeds by about 1/sqrt(2). Their Vth mismatch shifts the folding node, and the
-pair's drain conductance (16 uS at L = 0.5 um) turns that into a steady current after CH2.
-The cascodes are now 160/8 um and the CH2 switches 16/0.35 um (fixed in 909a203), and the
-worst of the 40 runs in the last whole sign-off run is 55.5 uV.
+sinks' width left every seed where it was, while each doubling of the cascodes' area moved
+the large seeds by about 1/sqrt(2). The cascodes went to 160/8 um and the CH2 switches to
+16/0.35 um (fixed in 909a203), and the worst of the 40 runs in the last whole sign-off run
+was 55.5 uV.
+
+The first reading of this was wrong. It held that a cascode's Vth mismatch moves its
+folding node and that the pair's drain conductance turns this into a steady current. The
+split bench shows that path is small: with the choppers held, a 1 mV step on one 160/8
+cascode gate moves the virtual grounds by 8.5 uV, against 40 uV for one 20/20 sink
+(`signoff sim signoff/magpie.toml split --corner tt` on 2935d11). What the cascodes do
+instead goes through charge. CP and CN sit a ΔVth apart, and CH2 hands each folding node
+from one to the other at every edge, so FP and FN step by ΔVth twice a period. The pair's
+gate-drain overlap (0.245 fF/um in the kit, about 0.25 pF at W = 1000 um) puts each step
+onto its virtual ground in step with the chopper, and the loop holds that like any
+unchopped offset. A sink does the same, more weakly, through the cascode's Vsg. Scratch
+runs of the offset deck at tt without mismatch, with a 1 mV gate step injected as a drain
+current, gave 55.0 uV for one cascode against 13.3 uV from the held-phase operating points,
+and 87.5 uV for one sink against 62.3 uV. With σVth of 0.30 mV per cascode and 0.17 mV per
+sink this adds to 31 uV σ over the four devices, as the 200-seed run of the second review
+measured. Doubling the sinks' width did nothing because a sink in strong inversion
+contributes gm times σVth, which goes as 1/L alone.
 
 Kit geometry limits
 -------------------
 
 nfet_01v8 has no model bin for L = 40 um, and the netlist stops with no valid model name
-(`signoff sim ... supply --corner tt`), so the sinks stay at 20/20 um. nfet_01v8 at exactly
-W = 0.42 um and L = 20 um returns NaN at Vds = 0 in the ss corners (powerup bench while
-input_bias was drawn), so the power-up pull-up nfets use L = 16 um.
+(`signoff sim ... supply --corner tt`), so the sinks are built of 20/20 um units. nfet_01v8
+at exactly W = 0.42 um and L = 20 um returns NaN at Vds = 0 in the ss corners (powerup
+bench while input_bias was drawn), so the power-up pull-up nfets use L = 16 um.
+
+Offset spread over 200 seeds
+----------------------------
+
+200 seeds of the offset bench at tt gave σ = 31 uV, and 10 of them exceeded 60 uV. Both
+terms of the note above were cut. nfet cascodes of 500/0.5 um (M18, M19) now sit between
+the pair and the folding nodes, before CH2, so the pair's drains no longer step and their
+own mismatch is chopped. Their gate VBNC comes from a replica in bias: a pair device on
+VCMI as a follower copies the tail voltage, four resistors of about 20 kohm at 2.5 uA add
+the pair's Vds, and a cascode replica on top gives the gate. The pair keeps 274 to 304 mV
+of Vds and its cascode 298 to 631 mV over the six corners (`signoff sim
+signoff/magpie.toml ac --corner C`). Each sink is now two 20/20 units in series (20/40,
+since L = 40 um has no model bin), which halves its contribution. A 1 mV step then moves
+the virtual grounds by 1.2 uV for one pfet cascode and by 25 uV for one sink. In the
+scratch runs one cascode now gives 2.5 uV of chopped offset against 1.9 uV static, and one
+sink 41.1 uV against 39.4 uV, so the charge path is gone. The chopped offset equals the
+held-phase static term within 0.6 uV on each of the 8 seeds (`signoff sim
+signoff/magpie.toml split --corner tt --samples 8`). The same 200 seeds read
+σ = 7.7 uV, mean 0.05 uV, worst 20.9 uV (`signoff sim signoff/magpie.toml offset --corner
+tt --samples 200`). Fixed in 82f7e1b.
+
+CMFB1 margin under the series sinks
+-----------------------------------
+
+The series sinks first came with a CMFB1 diode of two 5/20 units at 2.5 uA, which keeps
+the current ratio but halves the diode's gm while the sink gates on VCMFB1 double. The
+VCMFB1 pole should have moved down by about four, and pm_cmfb1 fell to 47.6 degrees at tt
+(`signoff sim signoff/magpie.toml loop --corner tt`). M9 now copies twice the sense
+current into a diode of two 10/20 units, and the same bench reads 61.5 degrees at tt and
+54.3 degrees at worst, at ff_hot_lowv. The supply bench reads 265.5 uA at tt with it
+(261.2 uA before). Fixed in 82f7e1b.
