@@ -85,12 +85,12 @@ Typed by tools/results_table.py from the table of signoff run signoff/magpie.tom
 | late_clock_vg | at most 0.5 mV | 1.5124 mV | ff_hot | schematic | missed on the schematic |
 <!-- results: end -->
 
-The stretch rows are missed: 12 nV/rtHz of noise is probably out of reach with an
-nfet_01v8 pair, whose 1/f noise alone is 12.8 nV/rtHz at tt after the noise gain (pair_1f_nv
-of the noise bench in the same run). The offset in that run came mostly from the
-unchopped pfet cascodes, whose mismatch stepped the folding nodes at every CH2 edge and
-reached the virtual grounds through the pair's gate-drain overlap (Design failures,
-"Offset of the unchopped cascodes"). Since then the pair has nfet cascodes before CH2. The model row is
+The stretch rows are missed: 12 nV/rtHz of noise is probably out of reach with an nfet_01v8
+pair, whose 1/f noise alone is 12.8 nV/rtHz at tt after the noise gain (pair_1f_nv of the
+noise bench in the same run). The offset in that run came mostly from the unchopped pfet
+cascodes, whose mismatch stepped the folding nodes at every CH2 edge and reached the
+virtual grounds through the pair's gate-drain overlap (Design failures, "Offset of the
+unchopped cascodes"). Since then the pair has nfet cascodes before CH2. The model row is
 not measured, because the model is not built yet. The whole list of what is still open is
 signoff/pending.
 
