@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 2020 330 2 0 {name=l53 lab=O1P}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l54 lab=VBPC}
 C {devices/lab_pin.sym} 2020 270 2 0 {name=l55 lab=CP}
 C {devices/lab_pin.sym} 2020 300 2 0 {name=l56 lab=VDD}
-T {1280 um2: its Vth mismatch times the folding-node conductance is offset; lvt keeps VBPC above ground at ss_cold} 1940 345 0 0 0.2 0.2 {}
+T {1280 um2 lvt: keeps VBPC above ground at ss_cold; behind the pair cascodes a 1 mV Vth step moves VG by about 1 uV} 1940 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 300 0 0 {name=M15 W=160 L=8 nf=16 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2420 330 2 0 {name=l57 lab=O1N}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l58 lab=VBPC}
@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} 2820 270 2 0 {name=l61 lab=O1P}
 C {devices/lab_pin.sym} 2780 300 0 0 {name=l62 lab=VCMFB1}
 C {devices/lab_pin.sym} 2820 330 2 0 {name=l63 lab=SP}
 C {devices/lab_pin.sym} 2820 300 2 0 {name=l64 lab=VSS}
-T {upper 20/20 of a series pair: 20/40 with no model bin at L = 40, 800 um2 per side, half the gm of one unit at 10 uA} 2740 345 0 0 0.2 0.2 {}
+T {upper 20/20 of a series pair, 20/40 with no model bin at L = 40: twice the area and 1/sqrt(2) of the gm of one unit, so half its offset} 2740 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M17 W=20 L=20 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 570 2 0 {name=l65 lab=O1N}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l66 lab=VCMFB1}
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 420 570 2 0 {name=l69 lab=FP}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l70 lab=VBNC}
 C {devices/lab_pin.sym} 420 630 2 0 {name=l71 lab=DP}
 C {devices/lab_pin.sym} 420 600 2 0 {name=l72 lab=VSS}
-T {pair cascode before CH2: the pair drain stays put, so its Cgd no longer carries the folding-node step of each CH2 edge onto VGP} 340 645 0 0 0.2 0.2 {}
+T {500/0.5 at 80 uA, before CH2: the pair drain stays put, so its Cgd no longer carries the folding-node step of each CH2 edge onto VGP} 340 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=M19 W=500 L=0.5 nf=25 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 570 2 0 {name=l73 lab=FN}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l74 lab=VBNC}
