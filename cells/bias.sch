@@ -180,7 +180,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 800 1200 0 0 {name=RB3 L=26 model=res_high
 C {devices/lab_pin.sym} 800 1170 2 0 {name=l212 lab=XR}
 C {devices/lab_pin.sym} 800 1230 2 0 {name=l213 lab=XR1}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l214 lab=VSS}
-T {4 x 20 kohm, about 0.2 V at 2.5 uA: the pair Vds} 740 1245 0 0 0.2 0.2 {}
+T {4 x 27 kohm, 0.28 V at 2.6 uA (tt): the pair Vds, which reads 0.3 V} 740 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1200 0 0 {name=RB4 L=26 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1170 2 0 {name=l215 lab=XR1}
 C {devices/lab_pin.sym} 1200 1230 2 0 {name=l216 lab=XR2}

@@ -127,7 +127,7 @@ Offset spread over 200 seeds
 terms of the note above were cut. nfet cascodes of 500/0.5 um (M18, M19) now sit between
 the pair and the folding nodes, before CH2, so the pair's drains no longer step and their
 own mismatch is chopped. Their gate VBNC comes from a replica in bias: a pair device on
-VCMI as a follower copies the tail voltage, four resistors of about 20 kohm at 2.5 uA add
+VCMI as a follower copies the tail voltage, four resistors of about 27 kohm at 2.6 uA add
 the pair's Vds, and a cascode replica on top gives the gate. The pair keeps 274 to 304 mV
 of Vds and its cascode 298 to 631 mV over the six corners (`signoff sim
 signoff/magpie.toml ac --corner C`). Each sink is now two 20/20 units in series (20/40,
