@@ -41,10 +41,10 @@ rdc_p dcp xdut.vgp 1e12 noisy=0
 * Gate steps as drain currents of gm times 1 mV, one device of each group, P side, and both
 * units of the P sink. A step always adds to the device's own current.
 ipair xdut.xota.xstage1.dp xdut.xota.xstage1.tail dc 0 ac 0
-ipcasc xdut.xota.xstage1.fp xdut.xota.xstage1.dp dc 0
-ifold vdd xdut.xota.xstage1.fp dc 0
+ipair_cascode xdut.xota.xstage1.fp xdut.xota.xstage1.dp dc 0
+ifolding vdd xdut.xota.xstage1.fp dc 0
 iswitch xdut.xota.xstage1.fp xdut.xota.xstage1.cp dc 0
-icascode xdut.xota.xstage1.cp xdut.xota.o1p dc 0
+ipfet_cascode xdut.xota.xstage1.cp xdut.xota.o1p dc 0
 isink xdut.xota.o1p xdut.xota.xstage1.sp dc 0
 isink2 xdut.xota.xstage1.sp 0 dc 0
 icmfb1 xdut.xota.xcmfb1.a xdut.xota.xcmfb1.t1 dc 0
@@ -60,19 +60,19 @@ op
 let vg = v(xdut.vgp) - v(xdut.vgn)
 set vg_a = "$&vg"
 let i_pair = 1m*@m.xdut.xota.xstage1.xm1.msky130_fd_pr__nfet_01v8[gm]
-let i_pcasc = 1m*@m.xdut.xota.xstage1.xm18.msky130_fd_pr__nfet_01v8[gm]
-let i_fold = 1m*@m.xdut.xota.xstage1.xm4.msky130_fd_pr__pfet_01v8[gm]
+let i_pair_cascode = 1m*@m.xdut.xota.xstage1.xm18.msky130_fd_pr__nfet_01v8[gm]
+let i_folding = 1m*@m.xdut.xota.xstage1.xm4.msky130_fd_pr__pfet_01v8[gm]
 let i_switch = 1m*@m.xdut.xota.xstage1.xm6.msky130_fd_pr__pfet_01v8_lvt[gm]
-let i_cascode = 1m*@m.xdut.xota.xstage1.xm14.msky130_fd_pr__pfet_01v8_lvt[gm]
+let i_pfet_cascode = 1m*@m.xdut.xota.xstage1.xm14.msky130_fd_pr__pfet_01v8_lvt[gm]
 let i_sink = 1m*@m.xdut.xota.xstage1.xm16.msky130_fd_pr__nfet_01v8[gm]
 let i_sink2 = 1m*@m.xdut.xota.xstage1.xm20.msky130_fd_pr__nfet_01v8[gm]
 let i_cmfb1 = 1m*@m.xdut.xota.xcmfb1.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
 let i_stage2 = 1m*@m.xdut.xota.xstage2.xm1.msky130_fd_pr__nfet_01v8[gm]
 set i_pair = "$&i_pair"
-set i_pcasc = "$&i_pcasc"
-set i_fold = "$&i_fold"
+set i_pair_cascode = "$&i_pair_cascode"
+set i_folding = "$&i_folding"
 set i_switch = "$&i_switch"
-set i_cascode = "$&i_cascode"
+set i_pfet_cascode = "$&i_pfet_cascode"
 set i_sink = "$&i_sink"
 set i_sink2 = "$&i_sink2"
 set i_cmfb1 = "$&i_cmfb1"
@@ -85,17 +85,17 @@ let shift = 1e6*(v(xdut.vgp) - v(xdut.vgn) - $vg_a)
 set shift_pair = "$&shift"
 alter ipair dc = 0
 
-alter ipcasc dc = $i_pcasc
+alter ipair_cascode dc = $i_pair_cascode
 op
 let shift = 1e6*(v(xdut.vgp) - v(xdut.vgn) - $vg_a)
-set shift_pcasc = "$&shift"
-alter ipcasc dc = 0
+set shift_pair_cascode = "$&shift"
+alter ipair_cascode dc = 0
 
-alter ifold dc = $i_fold
+alter ifolding dc = $i_folding
 op
 let shift = 1e6*(v(xdut.vgp) - v(xdut.vgn) - $vg_a)
-set shift_fold = "$&shift"
-alter ifold dc = 0
+set shift_folding = "$&shift"
+alter ifolding dc = 0
 
 alter iswitch dc = $i_switch
 op
@@ -103,11 +103,11 @@ let shift = 1e6*(v(xdut.vgp) - v(xdut.vgn) - $vg_a)
 set shift_switch = "$&shift"
 alter iswitch dc = 0
 
-alter icascode dc = $i_cascode
+alter ipfet_cascode dc = $i_pfet_cascode
 op
 let shift = 1e6*(v(xdut.vgp) - v(xdut.vgn) - $vg_a)
-set shift_cascode = "$&shift"
-alter icascode dc = 0
+set shift_pfet_cascode = "$&shift"
+alter ipfet_cascode dc = 0
 
 alter isink dc = $i_sink
 alter isink2 dc = $i_sink2
@@ -157,10 +157,10 @@ echo "static_uv = $&static_uv"
 echo "static_vg_uv = $&static_vg_uv"
 echo "noise_gain = $noise_gain"
 echo "shift_pair_uv = $shift_pair"
-echo "shift_pcasc_uv = $shift_pcasc"
-echo "shift_fold_uv = $shift_fold"
+echo "shift_pair_cascode_uv = $shift_pair_cascode"
+echo "shift_folding_uv = $shift_folding"
 echo "shift_switch_uv = $shift_switch"
-echo "shift_cascode_uv = $shift_cascode"
+echo "shift_pfet_cascode_uv = $shift_pfet_cascode"
 echo "shift_sink_uv = $shift_sink"
 echo "shift_cmfb1_uv = $shift_cmfb1"
 echo "shift_stage2_uv = $shift_stage2"
