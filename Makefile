@@ -8,7 +8,7 @@ XSCHEM_HOME := build/xschem-home
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist demo test check clean offset-spread crossings
+.PHONY: all netlist demo test check clean offset-spread crossings noise-share
 
 all: netlist
 
@@ -32,8 +32,12 @@ test: netlist
 # 200 seeds of the offset bench and the split of the eight locked seeds, at tt, outside CI
 offset-spread: netlist
 	signoff sim signoff/magpie.toml offset --corner tt --samples 200 -j $(JOBS) --out build/offset_spread
-	signoff sim signoff/magpie.toml split --corner tt --samples 8 -j $(JOBS) --out build/offset_split
+	signoff sim records/diagnostics.toml split --schematic --corner tt --samples 8 -j $(JOBS) --out build/offset_split
 	$(PYTHON) records/offset_spread.py build/offset_spread build/offset_split "make offset-spread" records/offset_spread.md
+
+# the input pair's share of the noise, read by device name on the schematic
+noise-share: netlist
+	signoff sim records/diagnostics.toml noise_share --schematic --corner tt -j 1 --out build/noise_share
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold_lowp ff_cold_highp ss_cold_highv ff_cold_lowv ss_hot_lowp ff_hot_lowv
