@@ -118,16 +118,3 @@ C {devices/iopin.sym} -300 240 0 0 {name=p9 lab=VBPC}
 C {devices/iopin.sym} -300 270 0 0 {name=p10 lab=VCMFB1}
 C {devices/iopin.sym} -300 300 0 0 {name=p11 lab=VDD}
 C {devices/iopin.sym} -300 330 0 0 {name=p12 lab=VSS}
-C {devices/capa.sym} 0 1200 0 0 {name=CW1 value=50f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 0 1170 2 0 {name=lw1 lab=FP}
-C {devices/lab_pin.sym} 0 1230 2 0 {name=lw2 lab=VSS}
-C {devices/capa.sym} 200 1200 0 0 {name=CW2 value=50f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 200 1170 2 0 {name=lw3 lab=FN}
-C {devices/lab_pin.sym} 200 1230 2 0 {name=lw4 lab=VSS}
-C {devices/capa.sym} 400 1200 0 0 {name=CW3 value=30f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 400 1170 2 0 {name=lw5 lab=O1P}
-C {devices/lab_pin.sym} 400 1230 2 0 {name=lw6 lab=VSS}
-C {devices/capa.sym} 600 1200 0 0 {name=CW4 value=30f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 600 1170 2 0 {name=lw7 lab=O1N}
-C {devices/lab_pin.sym} 600 1230 2 0 {name=lw8 lab=VSS}
-T {Wire loads CW1 to CW4 are estimates until the cell is drawn} 0 1280 0 0 0.3 0.3 {}
