@@ -8,7 +8,7 @@ XSCHEM_HOME := build/xschem-home
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist demo test check clean
+.PHONY: all netlist layout demo test check clean
 
 all: netlist
 
@@ -21,6 +21,21 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# Magic writes its unit cells beside the GDS, and a stale top cell would be read back
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/ota_stage1.gds
+
+build/layout/ota_stage1.gds: layout/ota_stage1.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota_stage1.tcl >magic.log 2>&1
+	@grep '^drc:\|^size:' build/layout/magic.log
+	@test -s $@
+
+# the picture beside the script, redrawn by hand after a layout change
+layout/ota_stage1.png: build/layout/ota_stage1.gds layout/picture.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/picture.py
 
 # the macro at tt, +10 mV then -10 mV through the bench bridge
 demo: netlist

@@ -1,0 +1,393 @@
+# ota_stage1 layout, drawn with the kit's device generators and straight wires
+# Run from build/layout (make layout): writes ota_stage1.gds there.
+
+# Devices: finger width and length, fingers per unit, and each group's row of units.
+# A row letter is one unit; D is a dummy with every terminal on the group's supply.
+# Unit nets are {gate even-stripes odd-stripes}, stripes counted from the left.
+set groups {
+    tail {
+        device nfet_01v8 w 5 l 1 nf 8 dummy_nf 2
+        row DAAD
+        units {A {IREF TAIL VSS}}
+    }
+    pair {
+        device nfet_01v8 w 20 l 0.5 nf 5 dummy_nf 2
+        row DABBAABBAABBAABBAABBAD
+        units {A {VGP FP TAIL} B {VGN FN TAIL}}
+    }
+    folding {
+        device pfet_01v8 w 3 l 3 nf 3 dummy_nf 1
+        row DABBAABBAABBAD
+        units {A {VBPF FP VDD} B {VBPF FN VDD}}
+    }
+    switches {
+        device pfet_01v8_lvt w 4 l 0.35 nf 4 dummy_nf 2
+        row DABCED
+        units {A {GA CP FP} B {GB CN FP} C {GB CP FN} E {GA CN FN}}
+    }
+    cascodes_low {
+        device pfet_01v8_lvt w 10 l 8 nf 2 dummy_nf 1
+        row DABBAABBAD
+        units {A {VBPC O1P CP} B {VBPC O1N CN}}
+    }
+    cascodes_high {
+        device pfet_01v8_lvt w 10 l 8 nf 2 dummy_nf 1
+        row DBAABBAABD
+        units {A {VBPC O1P CP} B {VBPC O1N CN}}
+    }
+    sinks {
+        device nfet_01v8 w 20 l 20 nf 1 dummy_nf 1
+        row DABD
+        units {A {VCMFB1 O1P VSS} B {VCMFB1 O1N VSS}}
+    }
+    clock_n {
+        device nfet_01v8 w 1 l 0.15 nf 1 dummy_nf 1
+        row DABD
+        units {A {CLK GA VSS} B {CLKB GB VSS}}
+    }
+    clock_p {
+        device pfet_01v8 w 2 l 0.15 nf 1 dummy_nf 1
+        row DABD
+        units {A {CLK GA VDD} B {CLKB GB VDD}}
+    }
+}
+
+# Groups from bottom to top, all centred on x = 0
+set stack {tail pair folding switches cascodes_low cascodes_high sinks clock_n clock_p}
+
+# Vertical metal3 tracks, innermost first. The two sides mirror each other, so that
+# FP and FN (and VGP and VGN) see the same neighbours, and the clock tracks stay in the
+# middle and end at the switch gates, far from the pair.
+set left_tracks {VGP FP CP O1P TAIL IREF VSS VDD}
+set right_tracks {VGN FN CN O1N VBPF VBPC VCMFB1 VSS VDD}
+set centre_tracks {CLK -3.0 GA -1.5 GB 1.5 CLKB 3.0}
+set port_edges {VGP bottom VGN bottom IREF bottom VSS bottom VDD top
+    O1P top O1N top VBPF top VBPC top VCMFB1 top CLK top CLKB top}
+set ports {VGP VGN O1P O1N CLK CLKB IREF VBPF VBPC VCMFB1 VDD VSS}
+
+# Spacings in um
+set unit_gap 0.8
+set ring_side 1.0
+set ring_bottom 1.0
+set ring_top 0.7
+set group_gap 2.6
+set track_pitch 1.2
+set track_width 0.6
+set track_clearance 2.0
+
+# Helpers
+
+proc q {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+
+proc via1 {x y} {
+    box values [q [expr {$x - 0.135}]]um [q [expr {$y - 0.135}]]um \
+        [q [expr {$x + 0.135}]]um [q [expr {$y + 0.135}]]um
+    sky130::via1_draw
+}
+
+proc via2 {x y} {
+    box values [q [expr {$x - 0.145}]]um [q [expr {$y - 0.145}]]um \
+        [q [expr {$x + 0.145}]]um [q [expr {$y + 0.145}]]um
+    sky130::via2_draw
+}
+
+# Read a unit's stripes and gate contacts back from its saved .mag, in um
+proc unit_shape {cell} {
+    set scale 0.01
+    set section ""
+    set stripes {}
+    set gates {}
+    set xmin 1e9
+    set xmax -1e9
+    set file [open $cell.mag]
+    foreach line [split [read $file] "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
+            set scale [expr {0.01 * $a / $b}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> section]} {
+        } elseif {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            set box [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+            switch -- $section {
+                ndiffc - pdiffc { lappend stripes $box }
+                polycont { lappend gates $box }
+            }
+            if {[lsearch {checkpaint nwell properties} $section] < 0} {
+                set xmin [expr {min($xmin, [lindex $box 0])}]
+                set xmax [expr {max($xmax, [lindex $box 2])}]
+            }
+        }
+    }
+    close $file
+    return [dict create stripes [lsort -real -index 0 $stripes] \
+        gates [lsort -real -index 0 $gates] xmin $xmin xmax $xmax]
+}
+
+proc make_unit {device w l nf} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$device \
+        w $w l $l nf $nf guard 0 botc 0]
+    load $cell
+    save $cell
+    return $cell
+}
+
+# Unit cells
+set shapes {}
+dict for {name group} $groups {
+    dict with group {
+        dict set cells $name unit [make_unit $device $w $l $nf]
+        dict set cells $name dummy [make_unit $device $w $l $dummy_nf]
+    }
+    foreach kind {unit dummy} {
+        set cell [dict get $cells $name $kind]
+        dict set shapes $cell [unit_shape $cell]
+    }
+}
+
+load ota_stage1
+box values 0 0 0 0
+
+# Buses and rings drawn so far, for the tracks
+set buses {}
+set rings {}
+
+proc add_bus {net y x1 x2 width} {
+    global buses
+    rect metal2 $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}]
+    dict lappend buses $net [list $y $x1 $x2 $width]
+}
+
+proc draw_group {name group base} {
+    global cells shapes unit_gap ring_side ring_bottom ring_top rings
+    dict with group {}
+    set supply [expr {[string index $device 0] eq "n" ? "VSS" : "VDD"}]
+
+    # Nets of the row
+    set sd_nets {}
+    set gate_nets {}
+    foreach letter [lsort -unique [split [string map {D ""} $row] ""]] {
+        lassign [dict get $group units $letter] gate even odd
+        foreach net [list $even $odd] {
+            if {$net ne $supply && [lsearch $sd_nets $net] < 0} { lappend sd_nets $net }
+        }
+        if {$gate ne $supply && [lsearch $gate_nets $gate] < 0} { lappend gate_nets $gate }
+    }
+
+    # Stripes too short for their buses reach down to buses below the row
+    set below [expr {($w - 0.5) / max(1, [llength $sd_nets]) < 0.8}]
+    set y0 [expr {$base + $ring_bottom + ($below ? 0.8 * [llength $sd_nets] : 0)}]
+
+    # Unit positions: the row is centred on x = 0, every stripe bottom at y0
+    set places {}
+    set width 0
+    foreach letter [split $row ""] {
+        set cell [dict get $cells $name [expr {$letter eq "D" ? "dummy" : "unit"}]]
+        set shape [dict get $shapes $cell]
+        set span [expr {[dict get $shape xmax] - [dict get $shape xmin]}]
+        lappend places [list $letter $cell $width]
+        set width [expr {$width + $span + $unit_gap}]
+    }
+    set width [expr {$width - $unit_gap}]
+    set left [expr {-$width / 2}]
+
+    # Stripe and gate geometry of every unit in the cell
+    set stripe_bottom 0
+    set stripe_top 0
+    set gate_top 0
+    set units {}
+    foreach place $places {
+        lassign $place letter cell offset
+        set shape [dict get $shapes $cell]
+        set first [lindex [dict get $shape stripes] 0]
+        set x [q [expr {$left + $offset - [dict get $shape xmin]}]]
+        set y [q [expr {$y0 - [lindex $first 1] + 0.06}]]
+        box values ${x}um ${y}um ${x}um ${y}um
+        getcell $cell child 0 0
+        set stripes {}
+        foreach s [dict get $shape stripes] {
+            lassign $s x1 y1 x2 y2
+            lappend stripes [list [expr {$x + ($x1 + $x2) / 2}] \
+                [expr {$y + $y1 - 0.06}] [expr {$y + $y2 + 0.06}]]
+        }
+        set gates {}
+        foreach g [dict get $shape gates] {
+            lassign $g x1 y1 x2 y2
+            lappend gates [list [expr {$x + $x1 - 0.06}] [expr {$x + $x2 + 0.06}] \
+                [expr {$y + ($y1 + $y2) / 2}]]
+        }
+        set stripe_top [lindex $stripes 0 2]
+        set gate_top [expr {[lindex $gates 0 2] + 0.115}]
+        lappend units [list $letter $stripes $gates]
+    }
+
+    # Bus heights: source and drain buses across the stripes, gate buses above the straps
+    set low [expr {$y0 + 0.25}]
+    set high [expr {$stripe_top - 0.25}]
+    set pitch [expr {($high - $low) / max(1, [llength $sd_nets])}]
+    set bus_width [expr {max(0.36, min(1.5, $pitch - 0.3))}]
+    set bus_y {}
+    set i 0
+    foreach net $sd_nets {
+        if {$below} {
+            dict set bus_y $net [expr {$y0 - 0.75 - 0.8 * $i}]
+        } else {
+            dict set bus_y $net [expr {$low + ($i + 0.5) * $pitch}]
+        }
+        incr i
+    }
+    if {$below} { set bus_width 0.4 }
+    set i 0
+    foreach net $gate_nets {
+        dict set bus_y $net [expr {$gate_top + 0.75 + 0.9 * $i}]
+        incr i
+    }
+    set ring_y1 $base
+    set ring_y2 [expr {$gate_top + 0.9 * [llength $gate_nets] + $ring_top}]
+    set ring_x1 [expr {$left - $ring_side}]
+    set ring_x2 [expr {-$left + $ring_side}]
+
+    # Stripes to their buses or down to the ring, gates to theirs or up to the ring
+    foreach unit $units {
+        lassign $unit letter stripes gates
+        if {$letter eq "D"} {
+            set nets [list $supply $supply $supply]
+        } else {
+            set nets [dict get $group units $letter]
+        }
+        set k 0
+        foreach stripe $stripes {
+            lassign $stripe x ya yb
+            set net [lindex $nets [expr {1 + $k % 2}]]
+            if {$net eq $supply} {
+                rect metal1 [expr {$x - 0.115}] [expr {$ring_y1 - 0.115}] [expr {$x + 0.115}] $ya
+            } else {
+                set y [dict get $bus_y $net]
+                if {$below} { rect metal1 [expr {$x - 0.115}] [expr {$y - 0.13}] [expr {$x + 0.115}] $ya }
+                via1 $x $y
+            }
+            incr k
+        }
+        set gx1 [lindex $gates 0 0]
+        set gx2 [lindex $gates end 1]
+        set gy [lindex $gates 0 2]
+        rect metal1 $gx1 [expr {$gy - 0.115}] $gx2 [expr {$gy + 0.115}]
+        set middle [lindex $gates [expr {[llength $gates] / 2}]]
+        set jog [expr {([lindex $middle 0] + [lindex $middle 1]) / 2}]
+        set net [lindex $nets 0]
+        if {$net eq $supply} {
+            set top [expr {$ring_y2 + 0.115}]
+        } else {
+            set top [expr {[dict get $bus_y $net] + 0.13}]
+        }
+        rect metal1 [expr {$jog - 0.15}] $gy [expr {$jog + 0.15}] $top
+        if {$net ne $supply} { via1 $jog [dict get $bus_y $net] }
+    }
+
+    # Buses span the row, the tracks extend them later
+    foreach net [concat $sd_nets $gate_nets] {
+        set width [expr {[lsearch $sd_nets $net] >= 0 ? $bus_width : 0.5}]
+        add_bus $net [dict get $bus_y $net] [expr {$left - 0.2}] [expr {-$left + 0.2}] $width
+    }
+
+    # Guard ring: p-tap round nfets, n-well tie round pfets, metal1 on top
+    box values [q $ring_x1]um [q $ring_y1]um [q $ring_x2]um [q $ring_y2]um
+    if {$supply eq "VSS"} {
+        sky130::subconn_guard_draw
+    } else {
+        sky130::nwell_draw
+    }
+    foreach {x1 y1 x2 y2} [list $ring_x1 $ring_y1 $ring_x2 $ring_y1 $ring_x1 $ring_y2 $ring_x2 $ring_y2 \
+            $ring_x1 $ring_y1 $ring_x1 $ring_y2 $ring_x2 $ring_y1 $ring_x2 $ring_y2] {
+        rect metal1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
+        if {$x1 == $x2} {
+            rect mcon [expr {$x1 - 0.085}] [expr {$y1 + 0.4}] [expr {$x1 + 0.085}] [expr {$y2 - 0.4}]
+        } else {
+            rect mcon [expr {$x1 + 0.4}] [expr {$y1 - 0.085}] [expr {$x2 - 0.4}] [expr {$y1 + 0.085}]
+        }
+    }
+    lappend rings [list $supply $ring_x1 $ring_y1 $ring_x2 $ring_y2]
+    return $ring_y2
+}
+
+# Groups
+set y 0
+foreach name $stack {
+    set top [draw_group $name [dict get $groups $name] $y]
+    set y [expr {$top + $group_gap}]
+}
+
+# Tracks beside the groups, each bus extended to its own track
+set ring_edge 0
+foreach ring $rings {
+    set ring_edge [expr {max($ring_edge, [lindex $ring 3])}]
+}
+set bottom [expr {[lindex $rings 0 2] - 1.5}]
+set top [expr {[lindex $rings end 4] + 1.5}]
+set track_x {}
+set i 0
+foreach net $left_tracks {
+    dict lappend track_x $net [expr {-($ring_edge + $track_clearance + $i * $track_pitch)}]
+    incr i
+}
+set i 0
+foreach net $right_tracks {
+    dict lappend track_x $net [expr {$ring_edge + $track_clearance + $i * $track_pitch}]
+    incr i
+}
+dict for {net x} $centre_tracks {
+    dict lappend track_x $net $x
+}
+
+dict for {net places} $track_x {
+    foreach x $places {
+        set ys {}
+        if {[dict exists $buses $net]} {
+            foreach bus [dict get $buses $net] {
+                lassign $bus y x1 x2 width
+                if {$x < $x1} { rect metal2 [expr {$x - 0.3}] [expr {$y - $width / 2}] $x1 [expr {$y + $width / 2}] }
+                if {$x > $x2} { rect metal2 $x2 [expr {$y - $width / 2}] [expr {$x + 0.3}] [expr {$y + $width / 2}] }
+                via2 $x $y
+                lappend ys $y
+            }
+        }
+        foreach ring $rings {
+            lassign $ring supply x1 y1 x2 y2
+            if {$supply ne $net} continue
+            set corner [expr {$x < 0 ? $x1 : $x2}]
+            via1 $corner $y1
+            rect metal2 [expr {min($x, $corner) - 0.2}] [expr {$y1 - 0.18}] [expr {max($x, $corner) + 0.2}] [expr {$y1 + 0.18}]
+            via2 $x $y1
+            lappend ys $y1
+        }
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+        if {[dict exists $port_edges $net]} {
+            if {[dict get $port_edges $net] eq "bottom"} { set y1 $bottom } else { set y2 $top }
+        }
+        rect metal3 [expr {$x - $track_width / 2}] $y1 [expr {$x + $track_width / 2}] $y2
+        if {[dict exists $port_edges $net]} {
+            set label_y [expr {[dict get $port_edges $net] eq "bottom" ? $y1 + 0.3 : $y2 - 0.3}]
+        } else {
+            set label_y [expr {($y1 + $y2) / 2}]
+        }
+        box values [q [expr {$x - 0.1}]]um [q [expr {$label_y - 0.1}]]um [q [expr {$x + 0.1}]]um [q [expr {$label_y + 0.1}]]um
+        label $net c metal3
+        set index [lsearch $ports $net]
+        if {$index >= 0} { port make [expr {$index + 1}] }
+    }
+}
+
+select top cell
+drc check
+drc catchup
+puts "drc: [drc list count total]"
+puts "size: [box values]"
+
+gds write ota_stage1
+quit -noprompt
