@@ -44,21 +44,26 @@ echo "dq_fall_fc = $&dq_fall_fc"
 echo "dq_rise_fc = $&dq_rise_fc"
 echo "dq_fc = $&dq_fc"
 
-* folding-node settling after the falling edge: last time FP is 1 mV off its value at 5 us
+* folding-node settling after the falling edge: last time FP is off its value at 5 us
+* by more than 1% of its peak excursion
 meas tran fp_final find v(xota.xstage1.fp) at=5u
 let fp_error = abs(v(xota.xstage1.fp) - fp_final)
+meas tran fp_peak max fp_error from=2u to=5u
+let fold_peak_mv = fp_peak * 1e3
+let band = 0.01 * fp_peak
 let t = time
 let n = length(t) - 1
 let fold_settle_ns = 0
 while n > 0
   if t[n] > 2u
-    if t[n] < 5u & fp_error[n] > 1m
+    if t[n] < 5u & fp_error[n] > band
       let fold_settle_ns = (t[n] - 2u) * 1e9
       break
     end
   end
   let n = n - 1
 end
+echo "fold_peak_mv = $&fold_peak_mv"
 echo "fold_settle_ns = $&fold_settle_ns"
 .endc
 .end

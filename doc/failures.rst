@@ -103,3 +103,25 @@ nfet_01v8 has no model bin for L = 40 um, and the netlist stops with no valid mo
 (`signoff sim ... supply --corner tt`), so the sinks stay at 20/20 um. nfet_01v8 at exactly
 W = 0.42 um and L = 20 um returns NaN at Vds = 0 in the ss corners (powerup bench while
 input_bias was drawn), so the power-up pull-up nfets use L = 16 um.
+
+Clock buses shorted in the first layout
+---------------------------------------
+
+The first drawing of ota_stage1 put the GA and GB buses of the clock inverters across
+their stripes, like every other group. The inverter fingers are only 1 um and 2 um wide,
+so the two buses overlapped and LVS found GA and GB as one net (`signoff extract
+signoff/ota_stage1.toml`). Where a row's buses do not fit across its stripes, the script now
+puts them below the row and extends the stripes down to them, and the same command then
+matched. Fixed in the commit that first draws the cell.
+
+CMFB1 ringing without stage 2
+-----------------------------
+
+The first deck of the CH2 charge row drove stage 1 with only cmfb1 on O1P and O1N. After
+the first clock edge the output common mode rang up from 0.68 V to swings between 0.41 V
+and 1.01 V with a period of about 0.3 us, and the virtual grounds moved by up to 17 uV with
+it. Without stage 2 and its Miller capacitors the CMFB1 loop has no phase margin. The deck
+now drives the whole OTA with its 2 pF loads, and the virtual grounds then step once at
+each edge and stay there. Seen in `signoff sim signoff/ota_stage1.toml ch2_charge --corner
+tt` on the extracted netlist, with the waveform dumped from a copy of the run folder.
+Fixed in the commit that adds the ota_stage1 configuration.
