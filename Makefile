@@ -10,7 +10,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all netlist layout demo test check clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -47,7 +47,7 @@ test: netlist
 # the whole sign-off: every configuration, then what is still open
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: test
+check: test layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
