@@ -9,10 +9,11 @@
 vdd vdd 0 {vdd}
 vbias bsup 0 {vdd}
 iref bsup iref 10u
-xbias iref vbpf vbpc vref1 vcm vcmi vdd 0 bias
-xota vgp vgn voutp voutn clk clkb iref vbpf vbpc vref1 vcm vdd 0 ota
+xbias iref vbpf vbpc vbnc vref1 vcm vcmi vdd 0 bias
+xota vgp vgn voutp voutn clk clkb iref vbpf vbpc vbnc vref1 vcm vdd 0 ota
 cload_outp voutp 0 2p
 cload_outn voutn 0 2p
+.nodeset v(voutp)={vdd/2} v(voutn)={vdd/2} v(xota.o1p)=0.62 v(xota.o1n)=0.62
 
 * Each virtual ground carries Cin + Cfb at mid-code plus 0.1 pF of wiring to a node held
 * at VCMI. Bench only: 1 Tohm (noiseless) stands for the pseudo-resistors that set its DC.

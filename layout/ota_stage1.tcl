@@ -13,7 +13,12 @@ set groups {
     pair {
         device nfet_01v8 w 20 l 0.5 nf 5 dummy_nf 2
         row DABBAABBAABBAABBAABBAD
-        units {A {VGP FP TAIL} B {VGN FN TAIL}}
+        units {A {VGP DP TAIL} B {VGN DN TAIL}}
+    }
+    pair_cascodes {
+        device nfet_01v8 w 20 l 0.5 nf 5 dummy_nf 2
+        row DABBAABBAABD
+        units {A {VBNC FP DP} B {VBNC FN DN}}
     }
     folding {
         device pfet_01v8 w 3 l 3 nf 3 dummy_nf 1
@@ -37,8 +42,8 @@ set groups {
     }
     sinks {
         device nfet_01v8 w 20 l 20 nf 1 dummy_nf 1
-        row DABD
-        units {A {VCMFB1 O1P VSS} B {VCMFB1 O1N VSS}}
+        row DAEBCD
+        units {A {VCMFB1 O1P SP} B {VCMFB1 O1N SN} C {VCMFB1 SP VSS} E {VCMFB1 SN VSS}}
     }
     clock_n {
         device nfet_01v8 w 1 l 0.15 nf 1 dummy_nf 1
@@ -53,17 +58,17 @@ set groups {
 }
 
 # Groups from bottom to top, all centred on x = 0
-set stack {tail pair folding switches cascodes_low cascodes_high sinks clock_n clock_p}
+set stack {tail pair pair_cascodes folding switches cascodes_low cascodes_high sinks clock_n clock_p}
 
 # Vertical metal3 tracks, innermost first. The two sides mirror each other, so that
 # FP and FN (and VGP and VGN) see the same neighbours, and the clock tracks stay in the
 # middle and end at the switch gates, far from the pair.
-set left_tracks {VGP FP CP O1P TAIL IREF VSS VDD}
-set right_tracks {VGN FN CN O1N VBPF VBPC VCMFB1 VSS VDD}
+set left_tracks {VGP DP FP CP O1P TAIL IREF VBNC VSS VDD}
+set right_tracks {VGN DN FN CN O1N VBPF VBPC VCMFB1 VSS VDD}
 set centre_tracks {CLK -3.0 GA -1.5 GB 1.5 CLKB 3.0}
 set port_edges {VGP bottom VGN bottom IREF bottom VSS bottom VDD top
-    O1P top O1N top VBPF top VBPC top VCMFB1 top CLK top CLKB top}
-set ports {VGP VGN O1P O1N CLK CLKB IREF VBPF VBPC VCMFB1 VDD VSS}
+    O1P top O1N top VBPF top VBPC top VBNC top VCMFB1 top CLK top CLKB top}
+set ports {VGP VGN O1P O1N CLK CLKB IREF VBPF VBPC VBNC VCMFB1 VDD VSS}
 
 # Spacings in um
 set unit_gap 0.8
@@ -129,12 +134,17 @@ proc unit_shape {cell} {
         gates [lsort -real -index 0 $gates] xmin $xmin xmax $xmax]
 }
 
+# Groups with equal devices share their unit cells
 proc make_unit {device w l nf} {
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$device \
-        w $w l $l nf $nf guard 0 botc 0]
-    load $cell
-    save $cell
-    return $cell
+    global made
+    set key [list $device $w $l $nf]
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__$device \
+            w $w l $l nf $nf guard 0 botc 0]
+        load $made($key)
+        save $made($key)
+    }
+    return $made($key)
 }
 
 # Unit cells
