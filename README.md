@@ -9,8 +9,9 @@ folding nodes, and fed back through chopped 100 fF capacitors. The gain is the r
 input to the feedback capacitance, so it is set by MIM matching and trimmed with TRIM[4:0].
 
 Every analog block is drawn at transistor level in xschem with the kit's devices, and the
-two levels above them (`ota`, `magpie_ccia`) are hand-written SPICE. Nothing is drawn in
-Magic yet, so every figure below comes from the schematic.
+two levels above them (`ota`, `magpie_ccia`) are hand-written SPICE. ota_stage1 is also
+drawn in Magic, but the macro's benches still simulate its schematic, so every figure in
+the table of results comes from the schematic.
 
 ## Block diagram
 
@@ -94,6 +95,55 @@ unchopped cascodes"). Since then the pair has nfet cascodes before CH2. The mode
 not measured, because the model is not built yet. The whole list of what is still open is
 signoff/pending.
 
+## Layout of ota_stage1
+
+ota_stage1 is drawn by layout/ota_stage1.tcl, a Magic script that places the kit's own
+device generators and joins their terminals with straight wires. `make layout` writes
+build/layout/ota_stage1.gds, and layout/ota_stage1.png shows the cell. Each group is one
+row of unit cells with a dummy at each end, inside its own guard ring: a p-tap ring round
+the nfets and an n-well tie round the pfets. The device stripes are metal1, each row's
+buses run across it in metal2, and vertical metal3 tracks on both sides join the rows. The
+left tracks mirror the right ones (VGP and VGN, DP and DN, FP and FN, CP and CN, O1P and
+O1N), so both halves see the same neighbours. The clock tracks come down the middle from
+the inverters and end at the CH2 gates, far from the input pair.
+
+| Group, bottom to top | Devices | Unit | Order |
+|---|---|---|---|
+| tail | M3 | 8 fingers of 5/1 | two units |
+| input pair | M1 (A), M2 (B) | 5 fingers of 20/0.5 | ABBA five times |
+| pair cascodes | M18 (A), M19 (B) | 5 fingers of 20/0.5 | ABBAABBAAB |
+| folding sources | M4 (A), M5 (B) | 3 fingers of 3/3 | ABBA three times |
+| CH2 switches | M6 to M9 | 4 fingers of 4/0.35 | M6 M8 M9 M7, mirrored about the centre |
+| cascodes | M14 (A), M15 (B) | 2 fingers of 10/8 | two rows, ABBAABBA under BAABBAAB |
+| sinks | M16, M17 upper, M20, M21 lower | 20/20 | M16 M21 M17 M20 |
+| clock inverters | M10 to M13 | one finger | GA inverter left, GB right |
+
+The units, their order and the track lists are parameters at the top of the script. The
+pair cascodes have five units each, so their row cannot be a true common centroid, and its
+two centroids are 0.2 units apart.
+
+signoff/ota_stage1.toml judges the drawn cell alone: DRC, LVS and one row, the
+differential charge that one CH2 clock edge leaves on VGP and VGN (benches/ch2_charge.sp).
+The bench drives the whole OTA with its bias and both CMFB loops, loads each virtual ground
+with 5.1 pF to a node held at VCMI, and switches CLK and CLKB with 2 ns edges through
+50 ohm. It also prints the peak step of FP after an edge and the time it takes to settle
+within 1% of it, and these two are not judged. The planted fault
+tests/faults/ch2_clock_by_vgp.patch moves the CLK pin to the bottom edge beside the inputs,
+so the CLK track runs down next to the VGP track.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ch2_charge, at most 0.1 fC | 1.4e-8 fC | 1.1e-8 fC | 6.2e-9 fC |
+| ch2_charge with the fault | 2.37 fC | 2.22 fC | 2.50 fC |
+| fold_peak_mv | 10.7 mV | 6.4 mV | 13.2 mV |
+| fold_settle_ns | 2.5 ns | 2.5 ns | 2.4 ns |
+
+Every figure above comes from the extracted layout in `signoff run
+signoff/ota_stage1.toml`, which ends in SIGNOFF PASS with zero DRC errors, LVS matched and
+an area of 29,689 um2 (187.5 by 158.3 um). The macro's configuration does not use the
+layout yet, because the noise bench reads the input pair's noise by device name and the
+extracted netlist renumbers its devices.
+
 ## Running it
 
 Two commands do all the set-up on a fresh machine of this kind (ngspice, xschem and
@@ -129,6 +179,7 @@ crossings of the ranges) is listed in signoff/pending.
 | Path | Contents |
 |---|---|
 | cells/ | Leaf cells, xschem schematics and symbols |
+| layout/ | Magic script of the ota_stage1 layout, and its picture |
 | spice/ | `ota` and `magpie_ccia`, hand-written SPICE |
 | benches/ | ngspice decks, the bench fixtures and the Python trim and start-up measurements |
 | magpie/ | Measurement code: records, period averages, gain fit, code choice, settling, loop figures |
