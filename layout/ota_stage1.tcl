@@ -82,24 +82,24 @@ set track_clearance 2.0
 
 # Helpers
 
-proc q {value} {
+proc on_grid {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
     paint $layer
 }
 
 proc via1 {x y} {
-    box values [q [expr {$x - 0.135}]]um [q [expr {$y - 0.135}]]um \
-        [q [expr {$x + 0.135}]]um [q [expr {$y + 0.135}]]um
+    box values [on_grid [expr {$x - 0.135}]]um [on_grid [expr {$y - 0.135}]]um \
+        [on_grid [expr {$x + 0.135}]]um [on_grid [expr {$y + 0.135}]]um
     sky130::via1_draw
 }
 
 proc via2 {x y} {
-    box values [q [expr {$x - 0.145}]]um [q [expr {$y - 0.145}]]um \
-        [q [expr {$x + 0.145}]]um [q [expr {$y + 0.145}]]um
+    box values [on_grid [expr {$x - 0.145}]]um [on_grid [expr {$y - 0.145}]]um \
+        [on_grid [expr {$x + 0.145}]]um [on_grid [expr {$y + 0.145}]]um
     sky130::via2_draw
 }
 
@@ -207,16 +207,15 @@ proc draw_group {name group base} {
     set left [expr {-$width / 2}]
 
     # Stripe and gate geometry of every unit in the cell
-    set stripe_bottom 0
     set stripe_top 0
     set gate_top 0
-    set units {}
+    set placed {}
     foreach place $places {
         lassign $place letter cell offset
         set shape [dict get $shapes $cell]
         set first [lindex [dict get $shape stripes] 0]
-        set x [q [expr {$left + $offset - [dict get $shape xmin]}]]
-        set y [q [expr {$y0 - [lindex $first 1] + 0.06}]]
+        set x [on_grid [expr {$left + $offset - [dict get $shape xmin]}]]
+        set y [on_grid [expr {$y0 - [lindex $first 1] + 0.06}]]
         box values ${x}um ${y}um ${x}um ${y}um
         getcell $cell child 0 0
         set stripes {}
@@ -233,7 +232,7 @@ proc draw_group {name group base} {
         }
         set stripe_top [lindex $stripes 0 2]
         set gate_top [expr {[lindex $gates 0 2] + 0.115}]
-        lappend units [list $letter $stripes $gates]
+        lappend placed [list $letter $stripes $gates]
     }
 
     # Bus heights: source and drain buses across the stripes, gate buses above the straps
@@ -263,7 +262,7 @@ proc draw_group {name group base} {
     set ring_x2 [expr {-$left + $ring_side}]
 
     # Stripes to their buses or down to the ring, gates to theirs or up to the ring
-    foreach unit $units {
+    foreach unit $placed {
         lassign $unit letter stripes gates
         if {$letter eq "D"} {
             set nets [list $supply $supply $supply]
@@ -272,7 +271,7 @@ proc draw_group {name group base} {
         }
         set k 0
         foreach stripe $stripes {
-            lassign $stripe x ya yb
+            lassign $stripe x ya
             set net [lindex $nets [expr {1 + $k % 2}]]
             if {$net eq $supply} {
                 rect metal1 [expr {$x - 0.115}] [expr {$ring_y1 - 0.115}] [expr {$x + 0.115}] $ya
@@ -306,7 +305,7 @@ proc draw_group {name group base} {
     }
 
     # Guard ring: p-tap round nfets, n-well tie round pfets, metal1 on top
-    box values [q $ring_x1]um [q $ring_y1]um [q $ring_x2]um [q $ring_y2]um
+    box values [on_grid $ring_x1]um [on_grid $ring_y1]um [on_grid $ring_x2]um [on_grid $ring_y2]um
     if {$supply eq "VSS"} {
         sky130::subconn_guard_draw
     } else {
@@ -328,8 +327,8 @@ proc draw_group {name group base} {
 # Groups
 set y 0
 foreach name $stack {
-    set top [draw_group $name [dict get $groups $name] $y]
-    set y [expr {$top + $group_gap}]
+    set group_top [draw_group $name [dict get $groups $name] $y]
+    set y [expr {$group_top + $group_gap}]
 }
 
 # Tracks beside the groups, each bus extended to its own track
@@ -386,7 +385,7 @@ dict for {net places} $track_x {
         } else {
             set label_y [expr {($y1 + $y2) / 2}]
         }
-        box values [q [expr {$x - 0.1}]]um [q [expr {$label_y - 0.1}]]um [q [expr {$x + 0.1}]]um [q [expr {$label_y + 0.1}]]um
+        box values [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$label_y - 0.1}]]um [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$label_y + 0.1}]]um
         label $net c metal3
         set index [lsearch $ports $net]
         if {$index >= 0} { port make [expr {$index + 1}] }
