@@ -4,6 +4,9 @@
 # Devices: finger width and length, fingers per unit, and each group's row of units.
 # A row letter is one unit; D is a dummy with every terminal on the group's supply.
 # Unit nets are {gate even-stripes odd-stripes}, stripes counted from the left.
+# bus_order, where given, stacks the source and drain buses from the bottom up. In the
+# switches FP and FN go nearest the gate buses, side by side, so that CP and CN shield
+# neither, and the two cascode rows take opposite orders so that their sum is balanced.
 set groups {
     tail {
         device nfet_01v8 w 5 l 1 nf 8 dummy_nf 2
@@ -19,6 +22,7 @@ set groups {
         device nfet_01v8 w 20 l 0.5 nf 5 dummy_nf 2
         row DABBAABBAABD
         units {A {VBNC FP DP} B {VBNC FN DN}}
+        bus_order {DP FP FN DN}
     }
     folding {
         device pfet_01v8 w 3 l 3 nf 3 dummy_nf 1
@@ -29,16 +33,19 @@ set groups {
         device pfet_01v8_lvt w 4 l 0.35 nf 4 dummy_nf 2
         row DABCED
         units {A {GA CP FP} B {GB CN FP} C {GB CP FN} E {GA CN FN}}
+        bus_order {CP CN FP FN}
     }
     cascodes_low {
         device pfet_01v8_lvt w 10 l 8 nf 2 dummy_nf 1
         row DABBAABBAD
         units {A {VBPC O1P CP} B {VBPC O1N CN}}
+        bus_order {O1P CP O1N CN}
     }
     cascodes_high {
         device pfet_01v8_lvt w 10 l 8 nf 2 dummy_nf 1
         row DBAABBAABD
         units {A {VBPC O1P CP} B {VBPC O1N CN}}
+        bus_order {O1N CN O1P CP}
     }
     sinks {
         device nfet_01v8 w 20 l 20 nf 1 dummy_nf 1
@@ -58,16 +65,18 @@ set groups {
 }
 
 # Groups from bottom to top, all centred on x = 0
-set stack {tail pair pair_cascodes folding switches cascodes_low cascodes_high sinks clock_n clock_p}
+set stack {tail pair pair_cascodes folding switches clock_n clock_p cascodes_low cascodes_high sinks}
 
 # Vertical metal3 tracks, innermost first. The two sides mirror each other, so that
-# FP and FN (and VGP and VGN) see the same neighbours, and the clock tracks stay in the
-# middle and end at the switch gates, far from the pair.
+# FP and FN (and VGP and VGN) see the same neighbours. The clock inverters sit right
+# above the switches, so the clock tracks stay short, in the middle and far from the
+# pair, and cross no other row. GA and GB each get a mirrored pair of tracks, because
+# M6 mirrors M7 and M8 mirrors M9. CLK and CLKB are reached from above, on their tracks.
 set left_tracks {VGP DP FP CP O1P TAIL IREF VBNC VSS VDD}
 set right_tracks {VGN DN FN CN O1N VBPF VBPC VCMFB1 VSS VDD}
-set centre_tracks {CLK -3.0 GA -1.5 GB 1.5 CLKB 3.0}
+set centre_tracks {GA -1.5 GA 1.5 GB -3.0 GB 3.0 CLK -4.5 CLKB 4.5}
 set port_edges {VGP bottom VGN bottom IREF bottom VSS bottom VDD top
-    O1P top O1N top VBPF top VBPC top VBNC top VCMFB1 top CLK top CLKB top}
+    O1P top O1N top VBPF top VBPC top VBNC top VCMFB1 top}
 set ports {VGP VGN O1P O1N CLK CLKB IREF VBPF VBPC VBNC VCMFB1 VDD VSS}
 
 # Spacings in um
@@ -173,6 +182,51 @@ proc add_bus {net y x1 x2 width} {
     dict lappend buses $net [list $y $x1 $x2 $width]
 }
 
+# Buses whose reaches do not overlap share a height, so that a mirrored pair of nets
+# (FP on the left switches, FN on the right ones) can sit at the same height
+proc bus_levels {nets reaches} {
+    set levels {}
+    set level_of {}
+    foreach net $nets {
+        lassign [dict get $reaches $net] x1 x2
+        set level 0
+        while {$level < [llength $levels]} {
+            set free 1
+            foreach other [lindex $levels $level] {
+                lassign $other o1 o2
+                if {$x1 < $o2 + 1.0 && $o1 < $x2 + 1.0} { set free 0 }
+            }
+            if {$free} break
+            incr level
+        }
+        if {$level == [llength $levels]} { lappend levels {} }
+        lset levels $level [concat [lindex $levels $level] [list [list $x1 $x2]]]
+        dict set level_of $net $level
+    }
+    return $level_of
+}
+
+# The gate jog sits on the middle gate, or for an even count on the one nearer the
+# centre line, so that mirrored units get mirrored jogs
+proc jog_index {count x} {
+    return [expr {$x < 0 ? $count / 2 : ($count - 1) / 2}]
+}
+
+# How far a net's bus reaches: its own stripes or gates, and on towards its track
+proc bus_reach {net xs} {
+    global left_tracks right_tracks centre_tracks
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    if {[lsearch $left_tracks $net] >= 0} { set x1 -1e6 }
+    if {[lsearch $right_tracks $net] >= 0} { set x2 1e6 }
+    foreach {track x} $centre_tracks {
+        if {$track ne $net} continue
+        set x1 [expr {min($x1, $x - 0.5)}]
+        set x2 [expr {max($x2, $x + 0.5)}]
+    }
+    return [list $x1 $x2]
+}
+
 proc draw_group {name group base} {
     global cells shapes unit_gap ring_side ring_bottom ring_top rings
     dict with group {}
@@ -188,10 +242,7 @@ proc draw_group {name group base} {
         }
         if {$gate ne $supply && [lsearch $gate_nets $gate] < 0} { lappend gate_nets $gate }
     }
-
-    # Stripes too short for their buses reach down to buses below the row
-    set below [expr {($w - 0.5) / max(1, [llength $sd_nets]) < 0.8}]
-    set y0 [expr {$base + $ring_bottom + ($below ? 0.8 * [llength $sd_nets] : 0)}]
+    if {[dict exists $group bus_order]} { set sd_nets [dict get $group bus_order] }
 
     # Unit positions: the row is centred on x = 0, every stripe bottom at y0
     set places {}
@@ -205,6 +256,37 @@ proc draw_group {name group base} {
     }
     set width [expr {$width - $unit_gap}]
     set left [expr {-$width / 2}]
+
+    # Bus heights by level, from where each net's stripes and gate jogs sit along the row
+    set xs {}
+    foreach place $places {
+        lassign $place letter cell offset
+        if {$letter eq "D"} continue
+        set shape [dict get $shapes $cell]
+        set x [on_grid [expr {$left + $offset - [dict get $shape xmin]}]]
+        lassign [dict get $group units $letter] gate even odd
+        set k 0
+        foreach stripe [dict get $shape stripes] {
+            set net [expr {$k % 2 ? $odd : $even}]
+            dict lappend xs $net [expr {$x + ([lindex $stripe 0] + [lindex $stripe 2]) / 2}]
+            incr k
+        }
+        set gates [dict get $shape gates]
+        set middle [lindex $gates [jog_index [llength $gates] $x]]
+        dict lappend xs $gate [expr {$x + ([lindex $middle 0] + [lindex $middle 2]) / 2}]
+    }
+    set reaches {}
+    foreach net [concat $sd_nets $gate_nets] {
+        dict set reaches $net [bus_reach $net [dict get $xs $net]]
+    }
+    set sd_level [bus_levels $sd_nets $reaches]
+    set gate_level [bus_levels $gate_nets $reaches]
+    set sd_count [expr {1 + max(0, [tcl::mathfunc::max -1 {*}[dict values $sd_level]])}]
+    set gate_count [expr {1 + [tcl::mathfunc::max -1 {*}[dict values $gate_level]]}]
+
+    # Stripes too short for their buses reach down to buses below the row
+    set below [expr {($w - 0.5) / $sd_count < 0.8}]
+    set y0 [expr {$base + $ring_bottom + ($below ? 0.8 * $sd_count : 0)}]
 
     # Stripe and gate geometry of every unit in the cell
     set stripe_top 0
@@ -232,38 +314,34 @@ proc draw_group {name group base} {
         }
         set stripe_top [lindex $stripes 0 2]
         set gate_top [expr {[lindex $gates 0 2] + 0.115}]
-        lappend placed [list $letter $stripes $gates]
+        lappend placed [list $letter $stripes $gates $x]
     }
 
     # Bus heights: source and drain buses across the stripes, gate buses above the straps
     set low [expr {$y0 + 0.25}]
     set high [expr {$stripe_top - 0.25}]
-    set pitch [expr {($high - $low) / max(1, [llength $sd_nets])}]
+    set pitch [expr {($high - $low) / $sd_count}]
     set bus_width [expr {max(0.36, min(1.5, $pitch - 0.3))}]
     set bus_y {}
-    set i 0
-    foreach net $sd_nets {
+    dict for {net level} $sd_level {
         if {$below} {
-            dict set bus_y $net [expr {$y0 - 0.75 - 0.8 * $i}]
+            dict set bus_y $net [expr {$y0 - 0.75 - 0.8 * $level}]
         } else {
-            dict set bus_y $net [expr {$low + ($i + 0.5) * $pitch}]
+            dict set bus_y $net [expr {$low + ($level + 0.5) * $pitch}]
         }
-        incr i
     }
     if {$below} { set bus_width 0.4 }
-    set i 0
-    foreach net $gate_nets {
-        dict set bus_y $net [expr {$gate_top + 0.75 + 0.9 * $i}]
-        incr i
+    dict for {net level} $gate_level {
+        dict set bus_y $net [expr {$gate_top + 0.75 + 0.9 * $level}]
     }
     set ring_y1 $base
-    set ring_y2 [expr {$gate_top + 0.9 * [llength $gate_nets] + $ring_top}]
+    set ring_y2 [expr {$gate_top + 0.9 * $gate_count + $ring_top}]
     set ring_x1 [expr {$left - $ring_side}]
     set ring_x2 [expr {-$left + $ring_side}]
 
     # Stripes to their buses or down to the ring, gates to theirs or up to the ring
     foreach unit $placed {
-        lassign $unit letter stripes gates
+        lassign $unit letter stripes gates origin
         if {$letter eq "D"} {
             set nets [list $supply $supply $supply]
         } else {
@@ -286,7 +364,7 @@ proc draw_group {name group base} {
         set gx2 [lindex $gates end 1]
         set gy [lindex $gates 0 2]
         rect metal1 $gx1 [expr {$gy - 0.115}] $gx2 [expr {$gy + 0.115}]
-        set middle [lindex $gates [expr {[llength $gates] / 2}]]
+        set middle [lindex $gates [jog_index [llength $gates] $origin]]
         set jog [expr {([lindex $middle 0] + [lindex $middle 1]) / 2}]
         set net [lindex $nets 0]
         if {$net eq $supply} {
@@ -298,10 +376,12 @@ proc draw_group {name group base} {
         if {$net ne $supply} { via1 $jog [dict get $bus_y $net] }
     }
 
-    # Buses span the row, the tracks extend them later
+    # Buses over their own stripes and jogs, the tracks extend them later
     foreach net [concat $sd_nets $gate_nets] {
         set width [expr {[lsearch $sd_nets $net] >= 0 ? $bus_width : 0.5}]
-        add_bus $net [dict get $bus_y $net] [expr {$left - 0.2}] [expr {-$left + 0.2}] $width
+        set spots [dict get $xs $net]
+        add_bus $net [dict get $bus_y $net] [expr {[tcl::mathfunc::min {*}$spots] - 0.2}] \
+            [expr {[tcl::mathfunc::max {*}$spots] + 0.2}] $width
     }
 
     # Guard ring: p-tap round nfets, n-well tie round pfets, metal1 on top
@@ -349,7 +429,7 @@ foreach net $right_tracks {
     dict lappend track_x $net [expr {$ring_edge + $track_clearance + $i * $track_pitch}]
     incr i
 }
-dict for {net x} $centre_tracks {
+foreach {net x} $centre_tracks {
     dict lappend track_x $net $x
 }
 
