@@ -104,8 +104,10 @@ row of unit cells with a dummy at each end, inside its own guard ring: a p-tap r
 the nfets and an n-well tie round the pfets. The device stripes are metal1, each row's
 buses run across it in metal2, and vertical metal3 tracks on both sides join the rows. The
 left tracks mirror the right ones (VGP and VGN, DP and DN, FP and FN, CP and CN, O1P and
-O1N), so both halves see the same neighbours. The clock tracks come down the middle from
-the inverters and end at the CH2 gates, far from the input pair.
+O1N), so both halves see the same neighbours. The clock inverters sit right above the CH2
+switches, so the clock tracks are short, stay in the middle, far from the input pair, and
+cross no other row. In the switch row the FP and FN buses share one height, mirrored about
+the centre, and GA and GB each have a mirrored pair of tracks.
 
 | Group, bottom to top | Devices | Unit | Order |
 |---|---|---|---|
@@ -114,9 +116,9 @@ the inverters and end at the CH2 gates, far from the input pair.
 | pair cascodes | M18 (A), M19 (B) | 5 fingers of 20/0.5 | ABBAABBAAB |
 | folding sources | M4 (A), M5 (B) | 3 fingers of 3/3 | ABBA three times |
 | CH2 switches | M6 to M9 | 4 fingers of 4/0.35 | M6 M8 M9 M7, mirrored about the centre |
+| clock inverters | M10 to M13 | one finger | two rows, GA inverter left, GB right |
 | cascodes | M14 (A), M15 (B) | 2 fingers of 10/8 | two rows, ABBAABBA under BAABBAAB |
 | sinks | M16, M17 upper, M20, M21 lower | 20/20 | M16 M21 M17 M20 |
-| clock inverters | M10 to M13 | one finger | GA inverter left, GB right |
 
 The units, their order and the track lists are parameters at the top of the script. The
 pair cascodes have five units each, so their row cannot be a true common centroid, and its
@@ -133,14 +135,14 @@ so the CLK track runs down next to the VGP track.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ch2_charge, at most 0.1 fC | 1.4e-8 fC | 1.1e-8 fC | 6.2e-9 fC |
-| ch2_charge with the fault | 2.37 fC | 2.22 fC | 2.50 fC |
-| fold_peak_mv | 10.7 mV | 6.4 mV | 13.2 mV |
-| fold_settle_ns | 2.5 ns | 2.5 ns | 2.4 ns |
+| ch2_charge, at most 0.1 fC | 1.7e-9 fC | 3.6e-9 fC | 4.6e-9 fC |
+| ch2_charge with the fault | 2.81 fC | 2.63 fC | 2.97 fC |
+| fold_peak_mv | 9.9 mV | 5.5 mV | 12.9 mV |
+| fold_settle_ns | 2.3 ns | 16.0 ns | 2.2 ns |
 
 Every figure above comes from the extracted layout in `signoff run
 signoff/ota_stage1.toml`, which ends in SIGNOFF PASS with zero DRC errors, LVS matched and
-an area of 29,689 um2 (187.5 by 158.3 um). The macro's configuration does not use the
+an area of 29,352 um2 (187.5 by 156.5 um). The macro's configuration does not use the
 layout yet, because the noise bench reads the input pair's noise by device name and the
 extracted netlist renumbers its devices.
 
