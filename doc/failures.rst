@@ -172,3 +172,17 @@ now drives the whole OTA with its 2 pF loads, and the virtual grounds then step 
 each edge and stay there. Seen in `signoff sim signoff/ota_stage1.toml ch2_charge --corner
 tt` on the extracted netlist, with the waveform dumped from a copy of the run folder.
 Fixed in the commit that adds the ota_stage1 configuration.
+
+Folding nodes unequally coupled to GA
+-------------------------------------
+
+In the first drawn cell every bus of a row ran across the whole row, stacked in the order
+the nets appear. In the switch row that put FN just under the gate buses and FP two buses
+lower, and the extracted netlist gave 1.23 fF from GA to FN against 0.57 fF to FP
+(`signoff extract signoff/ota_stage1.toml`). GA and GB move in opposite directions at each
+edge, so such a difference kicks FP and FN apart. A bus now reaches only over its own
+stripes and on towards its track, buses that do not overlap share a height, and in the
+switch row FP and FN sit side by side, mirrored about the centre, nearest the gate buses.
+GA and GB each have a mirrored pair of tracks, and the clock inverters sit right above the
+switches. The same command then gave 0.747 fF and 0.729 fF from GA, and 0.576 fF from GB to
+each. Fixed in ffca36b.
