@@ -159,7 +159,7 @@ their stripes, like every other group. The inverter fingers are only 1 um and 2 
 so the two buses overlapped and LVS found GA and GB as one net (`signoff extract
 signoff/ota_stage1.toml`). Where a row's buses do not fit across its stripes, the script now
 puts them below the row and extends the stripes down to them, and the same command then
-matched. Fixed in the commit that first draws the cell.
+matched. Fixed in 2de77cc.
 
 CMFB1 ringing without stage 2
 -----------------------------
@@ -171,7 +171,7 @@ it. Without stage 2 and its Miller capacitors the CMFB1 loop has no phase margin
 now drives the whole OTA with its 2 pF loads, and the virtual grounds then step once at
 each edge and stay there. Seen in `signoff sim signoff/ota_stage1.toml ch2_charge --corner
 tt` on the extracted netlist, with the waveform dumped from a copy of the run folder.
-Fixed in the commit that adds the ota_stage1 configuration.
+Fixed in 4359653.
 
 Folding nodes unequally coupled to GA
 -------------------------------------
