@@ -30,7 +30,7 @@ rclk clk_source clk 50
 rclkb clkb_source clkb 50
 
 .control
-save vgp vgn hold xota.xstage1.fp voutp voutn xota.o1p xota.o1n
+save vgp vgn xota.xstage1.fp
 tran 1n 11u
 
 * charge on the loads across each edge, from the differential step after 3 us
