@@ -8,9 +8,9 @@ XSCHEM_HOME := build/xschem-home
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist demo test check clean offset-spread crossings noise-share
+.PHONY: all netlist layout demo test check clean offset-spread crossings noise-share
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -22,15 +22,30 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	  -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
+# Magic writes its unit cells beside the GDS, and a stale top cell would be read back
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/ota_stage1.gds
+
+build/layout/ota_stage1.gds: layout/ota_stage1.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota_stage1.tcl >magic.log 2>&1
+	@grep '^drc:\|^size:' build/layout/magic.log
+	@test -s $@
+
+# the picture beside the script, redrawn by hand after a layout change
+layout/ota_stage1.png: build/layout/ota_stage1.gds layout/picture.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/picture.py
+
 # the macro at tt, +10 mV then -10 mV through the bench bridge
-demo: netlist
+demo: netlist layout
 	signoff sim signoff/magpie.toml fullscale --corner tt
 
 test: netlist
 	$(PYTHON) -m pytest -q tests
 
 # 200 seeds of the offset bench and the split of the eight locked seeds, at tt, outside CI
-offset-spread: netlist
+offset-spread: netlist layout
 	signoff sim signoff/magpie.toml offset --corner tt --samples 200 -j $(JOBS) --out build/offset_spread
 	signoff sim records/diagnostics.toml split --schematic --corner tt --samples 8 -j $(JOBS) --out build/offset_split
 	$(PYTHON) records/offset_spread.py build/offset_spread build/offset_split "make offset-spread" records/offset_spread.md
@@ -47,7 +62,7 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-crossings: netlist
+crossings: netlist layout
 	signoff sim records/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(JOBS) \
 	  --corner $(subst $(space),$(comma),$(CROSSINGS)) --out build/crossings
 	$(PYTHON) records/crossings.py build/crossings "make crossings" records/crossings.md $(CROSSINGS)
@@ -55,7 +70,7 @@ crossings: netlist
 # the whole sign-off: every configuration, then what is still open
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: test
+check: test layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -150,3 +150,39 @@ VCMFB1 pole should have moved down by about four, and pm_cmfb1 fell to 47.6 degr
 current into a diode of two 10/20 units, and the same bench reads 61.5 degrees at tt and
 54.3 degrees at worst, at ff_hot_lowv. The supply bench reads 265.5 uA at tt with it
 (261.2 uA before). Fixed in 82f7e1b.
+
+Clock buses shorted in the first layout
+---------------------------------------
+
+The first drawing of ota_stage1 put the GA and GB buses of the clock inverters across
+their stripes, like every other group. The inverter fingers are only 1 um and 2 um wide,
+so the two buses overlapped and LVS found GA and GB as one net (`signoff extract
+signoff/ota_stage1.toml`). Where a row's buses do not fit across its stripes, the script now
+puts them below the row and extends the stripes down to them, and the same command then
+matched. Fixed in 2de77cc.
+
+CMFB1 ringing without stage 2
+-----------------------------
+
+The first deck of the CH2 charge row drove stage 1 with only cmfb1 on O1P and O1N. After
+the first clock edge the output common mode rang up from 0.68 V to swings between 0.41 V
+and 1.01 V with a period of about 0.3 us, and the virtual grounds moved by up to 17 uV with
+it. Without stage 2 and its Miller capacitors the CMFB1 loop has no phase margin. The deck
+now drives the whole OTA with its 2 pF loads, and the virtual grounds then step once at
+each edge and stay there. Seen in `signoff sim signoff/ota_stage1.toml ch2_charge --corner
+tt` on the extracted netlist, with the waveform dumped from a copy of the run folder.
+Fixed in 4359653.
+
+Folding nodes unequally coupled to GA
+-------------------------------------
+
+In the first drawn cell every bus of a row ran across the whole row, stacked in the order
+the nets appear. In the switch row that put FN just under the gate buses and FP two buses
+lower, and the extracted netlist gave 1.23 fF from GA to FN against 0.57 fF to FP
+(`signoff extract signoff/ota_stage1.toml`). GA and GB move in opposite directions at each
+edge, so such a difference kicks FP and FN apart. A bus now reaches only over its own
+stripes and on towards its track, buses that do not overlap share a height, and in the
+switch row FP and FN sit side by side, mirrored about the centre, nearest the gate buses.
+GA and GB each have a mirrored pair of tracks, and the clock inverters sit right above the
+switches. The same command then gave 0.747 fF and 0.729 fF from GA, and 0.576 fF from GB to
+each. Fixed in ffca36b.
