@@ -32,3 +32,6 @@ cload_n voutn 0 2p
 
 * start at the common mode with the bridge balanced
 .ic v(voutp)={vdd/2} v(voutn)={vdd/2} v(xdut.xota.o1p)={o1cm} v(xdut.xota.o1n)={o1cm}
+
+* power-up window already over: clock detector on, timer run out
+.ic v(xdut.xinb.act)=0 v(xdut.xinb.vt)={vdd}

@@ -16,7 +16,7 @@ xcmfb2 OPI ONI VCM C2D IREF VDD VSS cmfb2
 xbias IREF VBPF VBPC VREF1 VCM VCMI VDD VSS bias
 xch1 VINP VINN CHP CHN CLK CLKB VDD VSS chop_in
 xcap CHP CHN FBP FBN VGP VGN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS cap_network
-xinb VGP VGN VCMI VDD VSS input_bias
+xinb VGP VGN VCMI VDD VSS CLK CLKB input_bias
 xota VGP VGN OPI ONI CLK CLKB IREF VBPF VBPC VREF1 VCM C1D C1L C2D C2L VDD VSS ota_open
 xch3 VOUTP VOUTN FBP FBN CLK CLKB VDD VSS chop_fb
 cwire_gp VGP VSS 150f

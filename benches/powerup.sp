@@ -7,8 +7,12 @@ rcm_top vdd vcmi 400k
 rcm_bot vcmi 0 600k
 ccm vcmi 0 2p
 
+* 100 kHz clocks from the start, as in the startup bench
+vck clk 0 pulse({vdd} 0 5u 2n 2n {5u-2n} 10u)
+vckb clkb 0 pulse(0 {vdd} 5u 2n 2n {5u-2n} 10u)
+
 * virtual grounds start at 0 V and 20 mV
-xdut vgp vgn vcmi vdd_cell 0 input_bias
+xdut vgp vgn vcmi vdd_cell 0 clk clkb input_bias
 cgp vgp 0 8p
 cgn vgn 0 8p
 .ic v(vgp)=0 v(vgn)=20m
@@ -17,7 +21,7 @@ cgn vgn 0 8p
 vcm_probe vcm_probe 0 dc {0.6*vdd} pwl(0 0 10u {0.6*vdd})
 vstep_p vgp_probe vcm_probe 1m
 vstep_n vcm_probe vgn_probe 1m
-xprobe vgp_probe vgn_probe vcm_probe vdd 0 input_bias
+xprobe vgp_probe vgn_probe vcm_probe vdd 0 clk clkb input_bias
 
 * The released virtual grounds float on teraohms, so the default reltol leaves
 * mV of charge error on them. gmin is lowered so it does not swamp the fA currents.
@@ -25,13 +29,13 @@ xprobe vgp_probe vgn_probe vcm_probe vdd 0 input_bias
 
 .control
 set num_threads=1
-save vdd xdut.pup vgp vgn vcmi
+save vdd xdut.pup_l xdut.act xdut.vt xdut.vs xdut.still vgp vgn vcmi
 tran 0.2u 1m
 
 * pulse width and state after release
 let half = v(vdd)[length(v(vdd)) - 1] / 2
-meas tran t_rise when v(xdut.pup)=$&half rise=1
-meas tran t_fall when v(xdut.pup)=$&half fall=1
+meas tran t_rise when v(xdut.pup_l)=$&half rise=last
+meas tran t_fall when v(xdut.pup_l)=$&half fall=last
 meas tran vgp_end avg v(vgp) from=0.8m to=1m
 meas tran vgn_end avg v(vgn) from=0.8m to=1m
 meas tran vcmi_end avg v(vcmi) from=0.8m to=1m
@@ -51,11 +55,11 @@ op
 let ip_above = i(vstep_p)
 let in_below = i(vstep_n)
 let idd = i(vmeas) * 1e6
-let released = v(xdut.vt) gt 0.95 * v(vdd) and v(xprobe.vt) gt 0.95 * v(vdd) and abs(v(vcmi) - 0.6 * v(vdd)) lt 1m
+let released = v(xdut.pup_l) lt 0.05 * v(vdd) and v(xprobe.pup_l) lt 0.05 * v(vdd) and abs(v(vcmi) - 0.6 * v(vdd)) lt 1m
 alter vstep_p dc=-1m
 alter vstep_n dc=-1m
 op
-let released = op1.released and v(xprobe.vt) gt 0.95 * v(vdd)
+let released = op1.released and v(xprobe.pup_l) lt 0.05 * v(vdd)
 let r_p = 2m / abs(op1.ip_above - i(vstep_p))
 let r_n = 2m / abs(op1.in_below - i(vstep_n))
 let leak_p = abs(op1.ip_above + i(vstep_p)) / 2

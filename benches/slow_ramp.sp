@@ -4,8 +4,13 @@ rcm_top vdd vcmi 400k
 rcm_bot vcmi 0 600k
 ccm vcmi 0 2p
 
+* 100 kHz clocks from the start, their swing following the supply
+vphase phase 0 pulse(1 0 5u 50n 50n {5u-50n} 10u)
+bck clk 0 v=v(vdd)*v(phase)
+bckb clkb 0 v=v(vdd)*(1-v(phase))
+
 * virtual grounds start at 0 V and 20 mV, loaded as in the macro
-xdut vgp vgn vcmi vdd 0 input_bias
+xdut vgp vgn vcmi vdd 0 clk clkb input_bias
 cgp vgp 0 8p
 cgn vgn 0 8p
 .ic v(vgp)=0 v(vgn)=20m
@@ -14,8 +19,8 @@ cgn vgn 0 8p
 .option reltol=1e-5 gmin=1e-15
 
 .control
-save vgp vgn vcmi
-tran 2u 12m
+save vgp vgn vcmi xdut.pup_l xdut.still xdut.flag xdut.vt xdut.vs vdd
+tran 2u 12.02m
 meas tran vgp_end find v(vgp) at=12m
 meas tran vgn_end find v(vgn) at=12m
 meas tran vcmi_end find v(vcmi) at=12m

@@ -10,177 +10,399 @@ C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VGN}
 C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=VCMI}
 C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=VSS}
-T {timer: reference and charging current, on only while PUP is high} -60 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RREF W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 -30 2 0 {name=l1 lab=PB}
-C {devices/lab_pin.sym} 0 30 2 0 {name=l2 lab=REN}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=VSS}
-T {180 kohm: 2.4 to 4.6 uA reference} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MREF W=10 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 30 2 0 {name=l4 lab=PB}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l5 lab=PB}
-C {devices/lab_pin.sym} 320 -30 2 0 {name=l6 lab=VDD}
-C {devices/lab_pin.sym} 320 0 2 0 {name=l7 lab=VDD}
-T {10/1: about 500:1 over the MC stack} 240 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MEN W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -30 2 0 {name=l8 lab=REN}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l9 lab=PUP}
-C {devices/lab_pin.sym} 620 30 2 0 {name=l10 lab=VSS}
-C {devices/lab_pin.sym} 620 0 2 0 {name=l11 lab=VSS}
-T {0.42/1: opens the reference after the pulse} 540 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MOFF W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 30 2 0 {name=l12 lab=PB}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l13 lab=PUP}
-C {devices/lab_pin.sym} 920 -30 2 0 {name=l14 lab=VDD}
-C {devices/lab_pin.sym} 920 0 2 0 {name=l15 lab=VDD}
-T {0.42/1: holds PB at VDD, MC stack off} 840 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MC1 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 30 2 0 {name=l16 lab=T1}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l17 lab=PB}
-C {devices/lab_pin.sym} 1220 -30 2 0 {name=l18 lab=VDD}
-C {devices/lab_pin.sym} 1220 0 2 0 {name=l19 lab=VDD}
-T {4 x 0.42/20 in series: 4 to 10 nA into CT} 1140 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MC2 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 30 2 0 {name=l20 lab=T2}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l21 lab=PB}
-C {devices/lab_pin.sym} 1520 -30 2 0 {name=l22 lab=T1}
-C {devices/lab_pin.sym} 1520 0 2 0 {name=l23 lab=VDD}
-T {stack unit} 1440 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MC3 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 30 2 0 {name=l24 lab=T3}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l25 lab=PB}
-C {devices/lab_pin.sym} 1820 -30 2 0 {name=l26 lab=T2}
-C {devices/lab_pin.sym} 1820 0 2 0 {name=l27 lab=VDD}
-T {stack unit} 1740 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MC4 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 30 2 0 {name=l28 lab=VT}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l29 lab=PB}
-C {devices/lab_pin.sym} 2120 -30 2 0 {name=l30 lab=T3}
-C {devices/lab_pin.sym} 2120 0 2 0 {name=l31 lab=VDD}
-T {stack unit} 2040 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=CT model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 -30 2 0 {name=l32 lab=VT}
-C {devices/lab_pin.sym} 2400 30 2 0 {name=l33 lab=VSS}
-T {2.3 pF: pulse 150 to 420 us over the corners} 2340 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=ML W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 30 2 0 {name=l34 lab=VT}
-C {devices/lab_pin.sym} 2680 0 0 0 {name=l35 lab=PUP}
-C {devices/lab_pin.sym} 2720 -30 2 0 {name=l36 lab=VDD}
-C {devices/lab_pin.sym} 2720 0 2 0 {name=l37 lab=VDD}
-T {0.42/4 latch: snaps VT to VDD and holds it.
-Weak, so it cannot charge CT while VDD ramps} 2640 45 0 0 0.2 0.2 {}
-T {pulse logic: PUP_B opens the isolation switches before PUP_L and PUP_LB open the resistive paths} -60 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MI1N W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 270 2 0 {name=l38 lab=PUP}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l39 lab=VT}
-C {devices/lab_pin.sym} 20 330 2 0 {name=l40 lab=VSS}
-C {devices/lab_pin.sym} 20 300 2 0 {name=l41 lab=VSS}
-T {0.42/2: little crowbar current on the slow VT ramp} -60 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MI1P W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 330 2 0 {name=l42 lab=PUP}
-C {devices/lab_pin.sym} 280 300 0 0 {name=l43 lab=VT}
-C {devices/lab_pin.sym} 320 270 2 0 {name=l44 lab=VDD}
-C {devices/lab_pin.sym} 320 300 2 0 {name=l45 lab=VDD}
-T {0.42/2: trip near 0.65 V at every corner} 240 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MI2N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 270 2 0 {name=l46 lab=PUP_B}
-C {devices/lab_pin.sym} 580 300 0 0 {name=l47 lab=PUP}
-C {devices/lab_pin.sym} 620 330 2 0 {name=l48 lab=VSS}
-C {devices/lab_pin.sym} 620 300 2 0 {name=l49 lab=VSS}
-T {0.42/0.5: small loads, low leakage} 540 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=MI2P W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 330 2 0 {name=l50 lab=PUP_B}
-C {devices/lab_pin.sym} 880 300 0 0 {name=l51 lab=PUP}
-C {devices/lab_pin.sym} 920 270 2 0 {name=l52 lab=VDD}
-C {devices/lab_pin.sym} 920 300 2 0 {name=l53 lab=VDD}
-T {1/0.5: balances the 0.42/0.5 nfet} 840 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MI3N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 270 2 0 {name=l54 lab=PUP_L}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l55 lab=PUP_B}
-C {devices/lab_pin.sym} 1220 330 2 0 {name=l56 lab=VSS}
-C {devices/lab_pin.sym} 1220 300 2 0 {name=l57 lab=VSS}
-T {as MI2N} 1140 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=MI3P W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 330 2 0 {name=l58 lab=PUP_L}
-C {devices/lab_pin.sym} 1480 300 0 0 {name=l59 lab=PUP_B}
-C {devices/lab_pin.sym} 1520 270 2 0 {name=l60 lab=VDD}
-C {devices/lab_pin.sym} 1520 300 2 0 {name=l61 lab=VDD}
-T {as MI2P} 1440 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MI4N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 270 2 0 {name=l62 lab=PUP_LB}
-C {devices/lab_pin.sym} 1780 300 0 0 {name=l63 lab=PUP_L}
-C {devices/lab_pin.sym} 1820 330 2 0 {name=l64 lab=VSS}
-C {devices/lab_pin.sym} 1820 300 2 0 {name=l65 lab=VSS}
-T {as MI2N} 1740 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 300 0 0 {name=MI4P W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 330 2 0 {name=l66 lab=PUP_LB}
-C {devices/lab_pin.sym} 2080 300 0 0 {name=l67 lab=PUP_L}
-C {devices/lab_pin.sym} 2120 270 2 0 {name=l68 lab=VDD}
-C {devices/lab_pin.sym} 2120 300 2 0 {name=l69 lab=VDD}
-T {as MI2P} 2040 345 0 0 0.2 0.2 {}
-T {VGP: power-up switches and pseudo-resistor} -60 480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MS1P W=0.42 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 570 2 0 {name=l70 lab=SWP}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l71 lab=PUP_L}
-C {devices/lab_pin.sym} 20 630 2 0 {name=l72 lab=VCMI}
-C {devices/lab_pin.sym} 20 600 2 0 {name=l73 lab=VSS}
+C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=CLK}
+C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=CLKB}
+T {reference, always on} -60 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MREF W=10 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 30 2 0 {name=l1 lab=PB}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=PB}
+C {devices/lab_pin.sym} 20 -30 2 0 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=VDD}
+T {10/1: about 500:1 over the 0.42/20 stacks} -60 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=RREF W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 -30 2 0 {name=l5 lab=PB}
+C {devices/lab_pin.sym} 300 30 2 0 {name=l6 lab=VSS}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l7 lab=VSS}
+T {about 360 kohm: 1.2 to 2.3 uA} 240 45 0 0 0.2 0.2 {}
+T {clock detector: ACT is pumped low while the clock runs and pulled up when it stops} -60 180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MK1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 270 2 0 {name=l8 lab=PMP}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l9 lab=CLK}
+C {devices/lab_pin.sym} 20 330 2 0 {name=l10 lab=VSS}
+C {devices/lab_pin.sym} 20 300 2 0 {name=l11 lab=VSS}
+T {0.42/0.5: empties CK1 in phase A} -60 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MK2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 270 2 0 {name=l12 lab=ACT}
+C {devices/lab_pin.sym} 280 300 0 0 {name=l13 lab=CLKB}
+C {devices/lab_pin.sym} 320 330 2 0 {name=l14 lab=PMP}
+C {devices/lab_pin.sym} 320 300 2 0 {name=l15 lab=VSS}
+T {0.42/0.5: shares ACT onto CK1 in phase B} 240 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=CK1 W=6 L=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 330 2 0 {name=l16 lab=VDD}
+C {devices/lab_pin.sym} 580 300 0 0 {name=l17 lab=PMP}
+C {devices/lab_pin.sym} 620 270 2 0 {name=l18 lab=VDD}
+C {devices/lab_pin.sym} 620 300 2 0 {name=l19 lab=VDD}
+T {gate cap, 0.6 pF inverted: each phase B takes a third off ACT} 540 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=CK2 W=6 L=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 330 2 0 {name=l20 lab=VDD}
+C {devices/lab_pin.sym} 880 300 0 0 {name=l21 lab=ACT}
+C {devices/lab_pin.sym} 920 270 2 0 {name=l22 lab=VDD}
+C {devices/lab_pin.sym} 920 300 2 0 {name=l23 lab=VDD}
+T {0.3 pF: ACT moves 0.1 V in the 5 us
+before a chopping bench's first edge} 840 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MU1 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 330 2 0 {name=l24 lab=U1}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l25 lab=PB}
+C {devices/lab_pin.sym} 1220 270 2 0 {name=l26 lab=VDD}
+C {devices/lab_pin.sym} 1220 300 2 0 {name=l27 lab=VDD}
+T {4 x 0.42/20 in series: a few nA pull-up,
+ACT rises past the trip 40 to 90 us after the clock stops} 1140 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=MU2 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 330 2 0 {name=l28 lab=U2}
+C {devices/lab_pin.sym} 1480 300 0 0 {name=l29 lab=PB}
+C {devices/lab_pin.sym} 1520 270 2 0 {name=l30 lab=U1}
+C {devices/lab_pin.sym} 1520 300 2 0 {name=l31 lab=VDD}
+T {stack unit} 1440 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 300 0 0 {name=MU3 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 330 2 0 {name=l32 lab=U3}
+C {devices/lab_pin.sym} 1780 300 0 0 {name=l33 lab=PB}
+C {devices/lab_pin.sym} 1820 270 2 0 {name=l34 lab=U2}
+C {devices/lab_pin.sym} 1820 300 2 0 {name=l35 lab=VDD}
+T {stack unit} 1740 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 300 0 0 {name=MU4 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 330 2 0 {name=l36 lab=ACT}
+C {devices/lab_pin.sym} 2080 300 0 0 {name=l37 lab=PB}
+C {devices/lab_pin.sym} 2120 270 2 0 {name=l38 lab=U3}
+C {devices/lab_pin.sym} 2120 300 2 0 {name=l39 lab=VDD}
+T {stack unit} 2040 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MF1N W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 270 2 0 {name=l40 lab=FLAG}
+C {devices/lab_pin.sym} 2380 300 0 0 {name=l41 lab=ACT}
+C {devices/lab_pin.sym} 2420 330 2 0 {name=l42 lab=VSS}
+C {devices/lab_pin.sym} 2420 300 2 0 {name=l43 lab=VSS}
+T {0.42/2: little crowbar current on the slow ACT edge} 2340 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 300 0 0 {name=MF1P W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 330 2 0 {name=l44 lab=FLAG}
+C {devices/lab_pin.sym} 2680 300 0 0 {name=l45 lab=ACT}
+C {devices/lab_pin.sym} 2720 270 2 0 {name=l46 lab=VDD}
+C {devices/lab_pin.sym} 2720 300 2 0 {name=l47 lab=VDD}
+T {as MF1N} 2640 345 0 0 0.2 0.2 {}
+T {slow copy of VCMI: a switched-capacitor RC of about 0.7 ms, reset to VCMI while no clock runs} -60 480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MV1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 630 2 0 {name=l48 lab=NS}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l49 lab=CLK}
+C {devices/lab_pin.sym} 20 570 2 0 {name=l50 lab=VCMI}
+C {devices/lab_pin.sym} 20 600 2 0 {name=l51 lab=VCMI}
+T {0.42/0.5: wells on VCMI, so no junction
+bias on the copy} -60 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MV2 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 630 2 0 {name=l52 lab=VS}
+C {devices/lab_pin.sym} 280 600 0 0 {name=l53 lab=CLKB}
+C {devices/lab_pin.sym} 320 570 2 0 {name=l54 lab=NS}
+C {devices/lab_pin.sym} 320 600 2 0 {name=l55 lab=VCMI}
+T {as MV1} 240 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=CV1 W=1 L=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 570 2 0 {name=l56 lab=VSS}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l57 lab=NS}
+C {devices/lab_pin.sym} 620 630 2 0 {name=l58 lab=VSS}
+C {devices/lab_pin.sym} 620 600 2 0 {name=l59 lab=VSS}
+T {gate cap, about 13 fF} 540 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=CV2 W=10 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 570 2 0 {name=l60 lab=VSS}
+C {devices/lab_pin.sym} 880 600 0 0 {name=l61 lab=VS}
+C {devices/lab_pin.sym} 920 630 2 0 {name=l62 lab=VSS}
+C {devices/lab_pin.sym} 920 600 2 0 {name=l63 lab=VSS}
+T {gate cap, about 1 pF: 75 x CV1, 0.75 ms at 100 kHz} 840 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MV3 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 630 2 0 {name=l64 lab=VS}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l65 lab=FLAG}
+C {devices/lab_pin.sym} 1220 570 2 0 {name=l66 lab=VCMI}
+C {devices/lab_pin.sym} 1220 600 2 0 {name=l67 lab=VCMI}
+T {2/0.5 lvt: the copy follows VCMI with no clock,
+fast enough at ss_cold for a 10 us supply ramp} 1140 645 0 0 0.2 0.2 {}
+T {rise detector: STILL falls while VCMI is more than about 25 mV above its slow copy} -60 780 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MB1 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 930 2 0 {name=l68 lab=B1}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l69 lab=PB}
+C {devices/lab_pin.sym} 20 870 2 0 {name=l70 lab=VDD}
+C {devices/lab_pin.sym} 20 900 2 0 {name=l71 lab=VDD}
+T {2 x 0.42/20: a few nA for the tail} -60 945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 900 0 0 {name=MB2 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 930 2 0 {name=l72 lab=NB}
+C {devices/lab_pin.sym} 280 900 0 0 {name=l73 lab=PB}
+C {devices/lab_pin.sym} 320 870 2 0 {name=l74 lab=B1}
+C {devices/lab_pin.sym} 320 900 2 0 {name=l75 lab=VDD}
+T {stack unit} 240 945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=MBD W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 870 2 0 {name=l76 lab=NB}
+C {devices/lab_pin.sym} 580 900 0 0 {name=l77 lab=NB}
+C {devices/lab_pin.sym} 620 930 2 0 {name=l78 lab=VSS}
+C {devices/lab_pin.sym} 620 900 2 0 {name=l79 lab=VSS}
+T {1/4 diode} 540 945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=MT W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 870 2 0 {name=l80 lab=TAIL}
+C {devices/lab_pin.sym} 880 900 0 0 {name=l81 lab=NB}
+C {devices/lab_pin.sym} 920 930 2 0 {name=l82 lab=VSS}
+C {devices/lab_pin.sym} 920 900 2 0 {name=l83 lab=VSS}
+T {1/4: tail equal to the stack} 840 945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MP1A W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 870 2 0 {name=l84 lab=D1}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l85 lab=VS}
+C {devices/lab_pin.sym} 1220 930 2 0 {name=l86 lab=TAIL}
+C {devices/lab_pin.sym} 1220 900 2 0 {name=l87 lab=VSS}
+T {4/4 units, weak inversion: twice the width on the copy
+side gives n Vt ln 2, 18 to 30 mV, of threshold} 1140 945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=MP1B W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 870 2 0 {name=l88 lab=D1}
+C {devices/lab_pin.sym} 1480 900 0 0 {name=l89 lab=VS}
+C {devices/lab_pin.sym} 1520 930 2 0 {name=l90 lab=TAIL}
+C {devices/lab_pin.sym} 1520 900 2 0 {name=l91 lab=VSS}
+T {second unit on the copy} 1440 945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=MP2 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 870 2 0 {name=l92 lab=CMO}
+C {devices/lab_pin.sym} 1780 900 0 0 {name=l93 lab=VCMI}
+C {devices/lab_pin.sym} 1820 930 2 0 {name=l94 lab=TAIL}
+C {devices/lab_pin.sym} 1820 900 2 0 {name=l95 lab=VSS}
+T {one unit on VCMI} 1740 945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 900 0 0 {name=ML1 W=4 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 930 2 0 {name=l96 lab=D1}
+C {devices/lab_pin.sym} 2080 900 0 0 {name=l97 lab=D1}
+C {devices/lab_pin.sym} 2120 870 2 0 {name=l98 lab=VDD}
+C {devices/lab_pin.sym} 2120 900 2 0 {name=l99 lab=VDD}
+T {4/8: 32 um2 for matching} 2040 945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 900 0 0 {name=ML2 W=4 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 930 2 0 {name=l100 lab=CMO}
+C {devices/lab_pin.sym} 2380 900 0 0 {name=l101 lab=D1}
+C {devices/lab_pin.sym} 2420 870 2 0 {name=l102 lab=VDD}
+C {devices/lab_pin.sym} 2420 900 2 0 {name=l103 lab=VDD}
+T {as ML1} 2340 945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 900 0 0 {name=MO1N W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 870 2 0 {name=l104 lab=RISE}
+C {devices/lab_pin.sym} 2680 900 0 0 {name=l105 lab=CMO}
+C {devices/lab_pin.sym} 2720 930 2 0 {name=l106 lab=VSS}
+C {devices/lab_pin.sym} 2720 900 2 0 {name=l107 lab=VSS}
+T {0.42/2: slow comparator edge} 2640 945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 900 0 0 {name=MO1P W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 930 2 0 {name=l108 lab=RISE}
+C {devices/lab_pin.sym} 2980 900 0 0 {name=l109 lab=CMO}
+C {devices/lab_pin.sym} 3020 870 2 0 {name=l110 lab=VDD}
+C {devices/lab_pin.sym} 3020 900 2 0 {name=l111 lab=VDD}
+T {as MO1N} 2940 945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 900 0 0 {name=MO2N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3320 870 2 0 {name=l112 lab=STILL}
+C {devices/lab_pin.sym} 3280 900 0 0 {name=l113 lab=RISE}
+C {devices/lab_pin.sym} 3320 930 2 0 {name=l114 lab=VSS}
+C {devices/lab_pin.sym} 3320 900 2 0 {name=l115 lab=VSS}
+T {0.42/0.5} 3240 945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 900 0 0 {name=MO2P W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 930 2 0 {name=l116 lab=STILL}
+C {devices/lab_pin.sym} 3580 900 0 0 {name=l117 lab=RISE}
+C {devices/lab_pin.sym} 3620 870 2 0 {name=l118 lab=VDD}
+C {devices/lab_pin.sym} 3620 900 2 0 {name=l119 lab=VDD}
+T {1/0.5} 3540 945 0 0 0.2 0.2 {}
+T {timer: RST clears CT while no clock runs or VCMI still rises} -60 1080 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MR1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 2 0 {name=l120 lab=RST}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l121 lab=FLAG}
+C {devices/lab_pin.sym} 20 1230 2 0 {name=l122 lab=RN}
+C {devices/lab_pin.sym} 20 1200 2 0 {name=l123 lab=VSS}
+T {NAND of FLAG and STILL} -60 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MR2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1170 2 0 {name=l124 lab=RN}
+C {devices/lab_pin.sym} 280 1200 0 0 {name=l125 lab=STILL}
+C {devices/lab_pin.sym} 320 1230 2 0 {name=l126 lab=VSS}
+C {devices/lab_pin.sym} 320 1200 2 0 {name=l127 lab=VSS}
+T {as MR1} 240 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MR3 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1230 2 0 {name=l128 lab=RST}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=l129 lab=FLAG}
+C {devices/lab_pin.sym} 620 1170 2 0 {name=l130 lab=VDD}
+C {devices/lab_pin.sym} 620 1200 2 0 {name=l131 lab=VDD}
+T {1/0.5} 540 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=MR4 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1230 2 0 {name=l132 lab=RST}
+C {devices/lab_pin.sym} 880 1200 0 0 {name=l133 lab=STILL}
+C {devices/lab_pin.sym} 920 1170 2 0 {name=l134 lab=VDD}
+C {devices/lab_pin.sym} 920 1200 2 0 {name=l135 lab=VDD}
+T {1/0.5} 840 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MCLR W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1170 2 0 {name=l136 lab=VT}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l137 lab=RST}
+C {devices/lab_pin.sym} 1220 1230 2 0 {name=l138 lab=VSS}
+C {devices/lab_pin.sym} 1220 1200 2 0 {name=l139 lab=VSS}
+T {0.42/0.5: overrides ML at once} 1140 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1200 0 0 {name=MC1 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1230 2 0 {name=l140 lab=T1}
+C {devices/lab_pin.sym} 1480 1200 0 0 {name=l141 lab=PB}
+C {devices/lab_pin.sym} 1520 1170 2 0 {name=l142 lab=VDD}
+C {devices/lab_pin.sym} 1520 1200 2 0 {name=l143 lab=VDD}
+T {4 x 0.42/20 in series: 2 to 5 nA into CT} 1440 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=MC2 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1230 2 0 {name=l144 lab=T2}
+C {devices/lab_pin.sym} 1780 1200 0 0 {name=l145 lab=PB}
+C {devices/lab_pin.sym} 1820 1170 2 0 {name=l146 lab=T1}
+C {devices/lab_pin.sym} 1820 1200 2 0 {name=l147 lab=VDD}
+T {stack unit} 1740 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1200 0 0 {name=MC3 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1230 2 0 {name=l148 lab=T3}
+C {devices/lab_pin.sym} 2080 1200 0 0 {name=l149 lab=PB}
+C {devices/lab_pin.sym} 2120 1170 2 0 {name=l150 lab=T2}
+C {devices/lab_pin.sym} 2120 1200 2 0 {name=l151 lab=VDD}
+T {stack unit} 2040 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MC4 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1230 2 0 {name=l152 lab=VT}
+C {devices/lab_pin.sym} 2380 1200 0 0 {name=l153 lab=PB}
+C {devices/lab_pin.sym} 2420 1170 2 0 {name=l154 lab=T3}
+C {devices/lab_pin.sym} 2420 1200 2 0 {name=l155 lab=VDD}
+T {stack unit} 2340 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1200 0 0 {name=CT model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 1170 2 0 {name=l156 lab=VT}
+C {devices/lab_pin.sym} 2700 1230 2 0 {name=l157 lab=VSS}
+T {1.6 pF: window of 150 to 430 us over the corners} 2640 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1200 0 0 {name=ML W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 1230 2 0 {name=l158 lab=VT}
+C {devices/lab_pin.sym} 2980 1200 0 0 {name=l159 lab=PUP}
+C {devices/lab_pin.sym} 3020 1170 2 0 {name=l160 lab=VDD}
+C {devices/lab_pin.sym} 3020 1200 2 0 {name=l161 lab=VDD}
+T {0.42/4 latch: holds VT at VDD once the
+window has ended} 2940 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 1200 0 0 {name=MI1N W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3320 1170 2 0 {name=l162 lab=PUP}
+C {devices/lab_pin.sym} 3280 1200 0 0 {name=l163 lab=VT}
+C {devices/lab_pin.sym} 3320 1230 2 0 {name=l164 lab=VSS}
+C {devices/lab_pin.sym} 3320 1200 2 0 {name=l165 lab=VSS}
+T {0.42/2: little crowbar current on the slow VT ramp} 3240 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 1200 0 0 {name=MI1P W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 1230 2 0 {name=l166 lab=PUP}
+C {devices/lab_pin.sym} 3580 1200 0 0 {name=l167 lab=VT}
+C {devices/lab_pin.sym} 3620 1170 2 0 {name=l168 lab=VDD}
+C {devices/lab_pin.sym} 3620 1200 2 0 {name=l169 lab=VDD}
+T {0.42/2: trip near 0.65 V at every corner} 3540 1245 0 0 0.2 0.2 {}
+T {window: PUP_B opens the isolation switches before PUP_L and PUP_LB open the resistive paths} -60 1380 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MW1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1470 2 0 {name=l170 lab=PUP_B}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l171 lab=PUP}
+C {devices/lab_pin.sym} 20 1530 2 0 {name=l172 lab=WN}
+C {devices/lab_pin.sym} 20 1500 2 0 {name=l173 lab=VSS}
+T {NAND of PUP and FLAG: no window without a clock} -60 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1500 0 0 {name=MW2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1470 2 0 {name=l174 lab=WN}
+C {devices/lab_pin.sym} 280 1500 0 0 {name=l175 lab=FLAG}
+C {devices/lab_pin.sym} 320 1530 2 0 {name=l176 lab=VSS}
+C {devices/lab_pin.sym} 320 1500 2 0 {name=l177 lab=VSS}
+T {as MW1} 240 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1500 0 0 {name=MW3 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1530 2 0 {name=l178 lab=PUP_B}
+C {devices/lab_pin.sym} 580 1500 0 0 {name=l179 lab=PUP}
+C {devices/lab_pin.sym} 620 1470 2 0 {name=l180 lab=VDD}
+C {devices/lab_pin.sym} 620 1500 2 0 {name=l181 lab=VDD}
+T {1/0.5} 540 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1500 0 0 {name=MW4 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1530 2 0 {name=l182 lab=PUP_B}
+C {devices/lab_pin.sym} 880 1500 0 0 {name=l183 lab=FLAG}
+C {devices/lab_pin.sym} 920 1470 2 0 {name=l184 lab=VDD}
+C {devices/lab_pin.sym} 920 1500 2 0 {name=l185 lab=VDD}
+T {1/0.5} 840 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=MI3N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1470 2 0 {name=l186 lab=PUP_L}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=l187 lab=PUP_B}
+C {devices/lab_pin.sym} 1220 1530 2 0 {name=l188 lab=VSS}
+C {devices/lab_pin.sym} 1220 1500 2 0 {name=l189 lab=VSS}
+T {0.42/0.5: small loads, low leakage} 1140 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1500 0 0 {name=MI3P W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1530 2 0 {name=l190 lab=PUP_L}
+C {devices/lab_pin.sym} 1480 1500 0 0 {name=l191 lab=PUP_B}
+C {devices/lab_pin.sym} 1520 1470 2 0 {name=l192 lab=VDD}
+C {devices/lab_pin.sym} 1520 1500 2 0 {name=l193 lab=VDD}
+T {1/0.5: balances the 0.42/0.5 nfet} 1440 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1500 0 0 {name=MI4N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1470 2 0 {name=l194 lab=PUP_LB}
+C {devices/lab_pin.sym} 1780 1500 0 0 {name=l195 lab=PUP_L}
+C {devices/lab_pin.sym} 1820 1530 2 0 {name=l196 lab=VSS}
+C {devices/lab_pin.sym} 1820 1500 2 0 {name=l197 lab=VSS}
+T {as MI3N} 1740 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1500 0 0 {name=MI4P W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1530 2 0 {name=l198 lab=PUP_LB}
+C {devices/lab_pin.sym} 2080 1500 0 0 {name=l199 lab=PUP_L}
+C {devices/lab_pin.sym} 2120 1470 2 0 {name=l200 lab=VDD}
+C {devices/lab_pin.sym} 2120 1500 2 0 {name=l201 lab=VDD}
+T {as MI3P} 2040 1545 0 0 0.2 0.2 {}
+T {VGP: power-up T-switch and pseudo-resistor} -60 1680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MS1P W=0.42 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1770 2 0 {name=l202 lab=SWP}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l203 lab=PUP_L}
+C {devices/lab_pin.sym} 20 1830 2 0 {name=l204 lab=VCMI}
+C {devices/lab_pin.sym} 20 1800 2 0 {name=l205 lab=VSS}
 T {0.42/16: quick pull-up from a low VG, nearly off at VCMI.
-Not L=20: the kit's 0.42/20 nfet gives NaN at Vds=0 in ss} -60 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 600 0 0 {name=MS2P W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 630 2 0 {name=l74 lab=SWP}
-C {devices/lab_pin.sym} 280 600 0 0 {name=l75 lab=PUP_LB}
-C {devices/lab_pin.sym} 320 570 2 0 {name=l76 lab=VCMI}
-C {devices/lab_pin.sym} 320 600 2 0 {name=l77 lab=VCMI}
+Not L=20: the kit's 0.42/20 nfet gives NaN at Vds=0 in ss} -60 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1800 0 0 {name=MS2P W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 1830 2 0 {name=l206 lab=SWP}
+C {devices/lab_pin.sym} 280 1800 0 0 {name=l207 lab=PUP_LB}
+C {devices/lab_pin.sym} 320 1770 2 0 {name=l208 lab=VCMI}
+C {devices/lab_pin.sym} 320 1800 2 0 {name=l209 lab=VCMI}
 T {0.42/20 lvt: 0.6 to 2.1 Mohm at VCMI with MS1P.
-lvt stays on at ss_cold with only VCMI of drive} 240 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 600 0 0 {name=MS3P W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 630 2 0 {name=l78 lab=VGP}
-C {devices/lab_pin.sym} 580 600 0 0 {name=l79 lab=PUP_B}
-C {devices/lab_pin.sym} 620 570 2 0 {name=l80 lab=SWP}
-C {devices/lab_pin.sym} 620 600 2 0 {name=l81 lab=VCMI}
+lvt stays on at ss_cold with only VCMI of drive} 240 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=MS4P W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1830 2 0 {name=l210 lab=SWP}
+C {devices/lab_pin.sym} 580 1800 0 0 {name=l211 lab=PUP_L}
+C {devices/lab_pin.sym} 620 1770 2 0 {name=l212 lab=VCMI}
+C {devices/lab_pin.sym} 620 1800 2 0 {name=l213 lab=VCMI}
+T {0.42/1: ties the middle node to VCMI while the switch is open,
+so MS3P has no voltage across it and cannot leak into VG} 540 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1800 0 0 {name=MS3P W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 1830 2 0 {name=l214 lab=VGP}
+C {devices/lab_pin.sym} 880 1800 0 0 {name=l215 lab=PUP_B}
+C {devices/lab_pin.sym} 920 1770 2 0 {name=l216 lab=SWP}
+C {devices/lab_pin.sym} 920 1800 2 0 {name=l217 lab=VCMI}
 T {0.42/0.35 lvt: least charge into VG, opens first.
-Keeps the MS1P junction off VG} 540 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=MR1P W=1.5 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 630 2 0 {name=l82 lab=XP}
-C {devices/lab_pin.sym} 880 600 0 0 {name=l83 lab=XP}
-C {devices/lab_pin.sym} 920 570 2 0 {name=l84 lab=VCMI}
-C {devices/lab_pin.sym} 920 600 2 0 {name=l85 lab=VCMI}
+Keeps the MS1P junction off VG} 840 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=MR1P W=1.5 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1830 2 0 {name=l218 lab=XP}
+C {devices/lab_pin.sym} 1180 1800 0 0 {name=l219 lab=XP}
+C {devices/lab_pin.sym} 1220 1770 2 0 {name=l220 lab=VCMI}
+C {devices/lab_pin.sym} 1220 1800 2 0 {name=l221 lab=VCMI}
 T {1.5/20 = 30 um2 for Vth matching.
-Well on VCMI so no junction bias at VG} 840 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MR2P W=1.5 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 630 2 0 {name=l86 lab=XP}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l87 lab=XP}
-C {devices/lab_pin.sym} 1220 570 2 0 {name=l88 lab=VGP}
-C {devices/lab_pin.sym} 1220 600 2 0 {name=l89 lab=VCMI}
-T {as MR1P, turned back to back} 1140 645 0 0 0.2 0.2 {}
-T {VGN: matched copy} -60 780 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MS1N W=0.42 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 870 2 0 {name=l90 lab=SWN}
-C {devices/lab_pin.sym} -20 900 0 0 {name=l91 lab=PUP_L}
-C {devices/lab_pin.sym} 20 930 2 0 {name=l92 lab=VCMI}
-C {devices/lab_pin.sym} 20 900 2 0 {name=l93 lab=VSS}
-T {as MS1P} -60 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 900 0 0 {name=MS2N W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 930 2 0 {name=l94 lab=SWN}
-C {devices/lab_pin.sym} 280 900 0 0 {name=l95 lab=PUP_LB}
-C {devices/lab_pin.sym} 320 870 2 0 {name=l96 lab=VCMI}
-C {devices/lab_pin.sym} 320 900 2 0 {name=l97 lab=VCMI}
-T {as MS2P} 240 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 900 0 0 {name=MS3N W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 930 2 0 {name=l98 lab=VGN}
-C {devices/lab_pin.sym} 580 900 0 0 {name=l99 lab=PUP_B}
-C {devices/lab_pin.sym} 620 870 2 0 {name=l100 lab=SWN}
-C {devices/lab_pin.sym} 620 900 2 0 {name=l101 lab=VCMI}
-T {as MS3P} 540 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 900 0 0 {name=MR1N W=1.5 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 930 2 0 {name=l102 lab=XN}
-C {devices/lab_pin.sym} 880 900 0 0 {name=l103 lab=XN}
-C {devices/lab_pin.sym} 920 870 2 0 {name=l104 lab=VCMI}
-C {devices/lab_pin.sym} 920 900 2 0 {name=l105 lab=VCMI}
-T {as MR1P} 840 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MR2N W=1.5 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 930 2 0 {name=l106 lab=XN}
-C {devices/lab_pin.sym} 1180 900 0 0 {name=l107 lab=XN}
-C {devices/lab_pin.sym} 1220 870 2 0 {name=l108 lab=VGN}
-C {devices/lab_pin.sym} 1220 900 2 0 {name=l109 lab=VCMI}
-T {as MR2P} 1140 945 0 0 0.2 0.2 {}
+Well on VCMI so no junction bias at VG} 1140 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1800 0 0 {name=MR2P W=1.5 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1830 2 0 {name=l222 lab=XP}
+C {devices/lab_pin.sym} 1480 1800 0 0 {name=l223 lab=XP}
+C {devices/lab_pin.sym} 1520 1770 2 0 {name=l224 lab=VGP}
+C {devices/lab_pin.sym} 1520 1800 2 0 {name=l225 lab=VCMI}
+T {as MR1P, turned back to back} 1440 1845 0 0 0.2 0.2 {}
+T {VGN: matched copy} -60 1980 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MS1N W=0.42 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2070 2 0 {name=l226 lab=SWN}
+C {devices/lab_pin.sym} -20 2100 0 0 {name=l227 lab=PUP_L}
+C {devices/lab_pin.sym} 20 2130 2 0 {name=l228 lab=VCMI}
+C {devices/lab_pin.sym} 20 2100 2 0 {name=l229 lab=VSS}
+T {as MS1P} -60 2145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2100 0 0 {name=MS2N W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 2130 2 0 {name=l230 lab=SWN}
+C {devices/lab_pin.sym} 280 2100 0 0 {name=l231 lab=PUP_LB}
+C {devices/lab_pin.sym} 320 2070 2 0 {name=l232 lab=VCMI}
+C {devices/lab_pin.sym} 320 2100 2 0 {name=l233 lab=VCMI}
+T {as MS2P} 240 2145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2100 0 0 {name=MS4N W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2130 2 0 {name=l234 lab=SWN}
+C {devices/lab_pin.sym} 580 2100 0 0 {name=l235 lab=PUP_L}
+C {devices/lab_pin.sym} 620 2070 2 0 {name=l236 lab=VCMI}
+C {devices/lab_pin.sym} 620 2100 2 0 {name=l237 lab=VCMI}
+T {as MS4P} 540 2145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2100 0 0 {name=MS3N W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 2130 2 0 {name=l238 lab=VGN}
+C {devices/lab_pin.sym} 880 2100 0 0 {name=l239 lab=PUP_B}
+C {devices/lab_pin.sym} 920 2070 2 0 {name=l240 lab=SWN}
+C {devices/lab_pin.sym} 920 2100 2 0 {name=l241 lab=VCMI}
+T {as MS3P} 840 2145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2100 0 0 {name=MR1N W=1.5 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2130 2 0 {name=l242 lab=XN}
+C {devices/lab_pin.sym} 1180 2100 0 0 {name=l243 lab=XN}
+C {devices/lab_pin.sym} 1220 2070 2 0 {name=l244 lab=VCMI}
+C {devices/lab_pin.sym} 1220 2100 2 0 {name=l245 lab=VCMI}
+T {as MR1P} 1140 2145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2100 0 0 {name=MR2N W=1.5 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2130 2 0 {name=l246 lab=XN}
+C {devices/lab_pin.sym} 1480 2100 0 0 {name=l247 lab=XN}
+C {devices/lab_pin.sym} 1520 2070 2 0 {name=l248 lab=VGN}
+C {devices/lab_pin.sym} 1520 2100 2 0 {name=l249 lab=VCMI}
+T {as MR2P} 1440 2145 0 0 0.2 0.2 {}

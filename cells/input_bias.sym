@@ -6,7 +6,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -10 60 -10 60 90 -60 90 -60 -10 {}
+P 4 5 -60 -10 60 -10 60 130 -60 130 -60 -10 {}
 T {@symname} -50 -30 0 0 0.25 0.25 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=VGP dir=inout}
 L 4 -80 0 -60 0 {}
@@ -23,3 +23,9 @@ T {VDD} -55 54 0 0 0.15 0.15 {}
 B 5 -62.5 77.5 -57.5 82.5 {name=VSS dir=inout}
 L 4 -80 80 -60 80 {}
 T {VSS} -55 74 0 0 0.15 0.15 {}
+B 5 -62.5 97.5 -57.5 102.5 {name=CLK dir=in}
+L 4 -80 100 -60 100 {}
+T {CLK} -55 94 0 0 0.15 0.15 {}
+B 5 -62.5 117.5 -57.5 122.5 {name=CLKB dir=in}
+L 4 -80 120 -60 120 {}
+T {CLKB} -55 114 0 0 0.15 0.15 {}

@@ -3,7 +3,7 @@
 xbias IREF VBPF VBPC VREF1 VCM VCMI VDD VSS bias
 xch1 VINP VINN CHP CHN CLK CLKB VDD VSS chop_in
 xcap CHP CHN FBP FBN VGP VGN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS cap_network
-xinb VGP VGN VCMI VDD VSS input_bias
+xinb VGP VGN VCMI VDD VSS CLK CLKB input_bias
 xota VGP VGN VOUTP VOUTN CLK CLKB IREF VBPF VBPC VREF1 VCM VDD VSS ota
 xch3 VOUTP VOUTN FBP FBN CLK CLKB VDD VSS chop_fb
 
