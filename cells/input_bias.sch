@@ -18,12 +18,12 @@ C {devices/lab_pin.sym} 20 30 2 0 {name=l1 lab=PB}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=PB}
 C {devices/lab_pin.sym} 20 -30 2 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=VDD}
-T {10/1: about 500:1 over the 0.42/20 stacks} -60 45 0 0 0.2 0.2 {}
+T {10/1 diode: each 0.42/20 stack copies 4.5 to 8 nA of it} -60 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=RREF W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -30 2 0 {name=l5 lab=PB}
 C {devices/lab_pin.sym} 300 30 2 0 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l7 lab=VSS}
-T {about 360 kohm: 1.2 to 2.3 uA} 240 45 0 0 0.2 0.2 {}
+T {about 360 kohm: 1.3 to 2.6 uA, always on} 240 45 0 0 0.2 0.2 {}
 T {clock detector: ACT is pumped low while the clock runs and pulled up when it stops} -60 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MK1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 2 0 {name=l8 lab=PMP}
@@ -55,8 +55,8 @@ C {devices/lab_pin.sym} 1220 330 2 0 {name=l24 lab=U1}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l25 lab=PB}
 C {devices/lab_pin.sym} 1220 270 2 0 {name=l26 lab=VDD}
 C {devices/lab_pin.sym} 1220 300 2 0 {name=l27 lab=VDD}
-T {4 x 0.42/20 in series: a few nA pull-up,
-ACT rises past the trip 40 to 90 us after the clock stops} 1140 345 0 0 0.2 0.2 {}
+T {4 x 0.42/20 in series: 4.5 to 8 nA of pull-up.
+ACT passes the trip about 35 us after the clock stops (ff_hot)} 1140 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=MU2 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 330 2 0 {name=l28 lab=U2}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l29 lab=PB}
@@ -120,13 +120,13 @@ C {devices/lab_pin.sym} 1220 570 2 0 {name=l66 lab=VCMI}
 C {devices/lab_pin.sym} 1220 600 2 0 {name=l67 lab=VCMI}
 T {2/0.5 lvt: the copy follows VCMI with no clock,
 fast enough at ss_cold for a 10 us supply ramp} 1140 645 0 0 0.2 0.2 {}
-T {rise detector: STILL falls while VCMI is more than about 25 mV above its slow copy} -60 780 0 0 0.3 0.3 {}
+T {rise detector: STILL falls while VCMI is more than 21 to 44 mV above its slow copy} -60 780 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MB1 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 930 2 0 {name=l68 lab=B1}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l69 lab=PB}
 C {devices/lab_pin.sym} 20 870 2 0 {name=l70 lab=VDD}
 C {devices/lab_pin.sym} 20 900 2 0 {name=l71 lab=VDD}
-T {2 x 0.42/20: a few nA for the tail} -60 945 0 0 0.2 0.2 {}
+T {2 x 0.42/20: 9 to 15 nA for the tail} -60 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 900 0 0 {name=MB2 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 930 2 0 {name=l72 lab=NB}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l73 lab=PB}
@@ -150,8 +150,8 @@ C {devices/lab_pin.sym} 1220 870 2 0 {name=l84 lab=D1}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l85 lab=VS}
 C {devices/lab_pin.sym} 1220 930 2 0 {name=l86 lab=TAIL}
 C {devices/lab_pin.sym} 1220 900 2 0 {name=l87 lab=VSS}
-T {4/4 units, weak inversion: twice the width on the copy
-side gives n Vt ln 2, 18 to 30 mV, of threshold} 1140 945 0 0 0.2 0.2 {}
+T {4/4 units in weak inversion: twice the width on the copy
+side gives n Vt ln 2, 21 to 44 mV over the corners} 1140 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=MP1B W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 870 2 0 {name=l88 lab=D1}
 C {devices/lab_pin.sym} 1480 900 0 0 {name=l89 lab=VS}
@@ -236,7 +236,7 @@ C {devices/lab_pin.sym} 1520 1230 2 0 {name=l140 lab=T1}
 C {devices/lab_pin.sym} 1480 1200 0 0 {name=l141 lab=PB}
 C {devices/lab_pin.sym} 1520 1170 2 0 {name=l142 lab=VDD}
 C {devices/lab_pin.sym} 1520 1200 2 0 {name=l143 lab=VDD}
-T {4 x 0.42/20 in series: 2 to 5 nA into CT} 1440 1245 0 0 0.2 0.2 {}
+T {4 x 0.42/20 in series: 4.5 to 8 nA into CT} 1440 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=MC2 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1230 2 0 {name=l144 lab=T2}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l145 lab=PB}
