@@ -106,21 +106,26 @@ Findings
        virtual grounds are never tied to VCMI and the pseudo-resistors alone take tens
        of ms.
      - Degrades start-up on slow supplies
-     - Not fixed yet. It needs a supply-level detector that holds the timer until VDD is
-       high enough for the bias. The slow_ramp bench (input_bias alone, 10 ms ramp)
-       confirms it: 12 ms after the start the virtual grounds are still 0.80 V below VCMI
-       at ss_cold (0.48 V at tt), with 16 mV between them.
-     - the project's rows slow_ramp_vg_cm and slow_ramp_vg_diff, unmet and listed as
-       open
+     - The window is held open while VCMI still rises. A switched-capacitor copy of VCMI
+       (about 0.75 ms at 100 kHz) lags it by about 80 mV on a 10 ms ramp, and a comparator
+       with 21 to 44 mV of threshold clears the timer while VCMI is ahead of its copy. On
+       the slow_ramp bench (input_bias alone, clocks from the start) the window closes
+       about 1.2 ms after the ramp at tt. 2 ms after the ramp the virtual grounds are
+       within 0.18 mV of VCMI and 0.001 mV of each other at all six corners
+       (`signoff sim signoff/magpie.toml slow_ramp --corner NAME` at each corner).
+     - the project's rows slow_ramp_vg_cm and slow_ramp_vg_diff at every corner
    * - C2
      - A clock that starts 1 ms after VDD leaves the loop open during the pulse, so offset
        rails the outputs and about 19 mV stays on the virtual grounds when chopping starts.
      - Blocks start-up with a late clock
-     - Not fixed yet. The timer should start at the first clock edges after VDD is valid.
-       The late_clock bench (the startup bench with the clocks starting at 1 ms) confirms it
-       without mismatch: the gain comes back, but 1.1 mV stays between the virtual grounds
-       at tt (1.5 mV at ff_hot), against the 0.5 mV budget.
-     - the project's row late_clock_vg, unmet and listed as open
+     - The window starts at the first clock edges. A charge pump on CLK and CLKB holds a
+       detector node low only while the clock runs. With no clock the switch stays open
+       and the timer is cleared, so a clock that stops and starts again gives a new
+       window. The late_clock bench leaves at most 0.0042 mV between the virtual grounds
+       (ss_cold), and the noise bench, whose clock is held, reads 19.14 nV/rtHz at worst
+       (ff_hot_lowv) with the switch open (`signoff sim signoff/magpie.toml late_clock
+       --corner NAME` and `... noise --corner NAME` at each corner).
+     - the project's row late_clock_vg, and noise at every corner
    * - C3
      - The startup row judged settling against the run's own final value, so an output
        that settles to a wrong value passes.

@@ -103,3 +103,58 @@ nfet_01v8 has no model bin for L = 40 um, and the netlist stops with no valid mo
 (`signoff sim ... supply --corner tt`), so the sinks stay at 20/20 um. nfet_01v8 at exactly
 W = 0.42 um and L = 20 um returns NaN at Vds = 0 in the ss corners (powerup bench while
 input_bias was drawn), so the power-up pull-up nfets use L = 16 um.
+
+Floating middle node of the power-up switch
+-------------------------------------------
+
+While the power-up switch was open, nothing drove the node between its resistive pair
+(MS1P, MS2P) and its isolation pfet MS3P. At ff_hot the junction of MS1P pulled that node
+well below VCMI, so MS3P had a few hundred mV across it and leaked into the virtual ground,
+and the pseudo-resistors turned the leak into DC. On seed 7 the operating point of the
+chopping fixture put VGP 5.86 mV and VGN 1.86 mV below VCMI, 4.0 mV apart
+(`signoff sim signoff/magpie.toml vg_op --corner ff_hot --samples 8` on the circuit before
+the fix). MS4P and MS4N now tie the middle node to VCMI while the switch is open. The same
+run then gives at most 0.07 uV between the grounds, and the worst over all six corners and
+eight seeds is 0.37 uV. Fixed in 4c5ee5b.
+
+Clock detector dropping out between phases
+------------------------------------------
+
+With 0.2 pF on ACT and 0.2 pF on the pump node, each phase B took only half of ACT away, and
+the pull-up stack put about 0.3 V back before the next one. ACT then crossed the trip of its
+inverter and the first window ended after 7.4 us at tt (`signoff sim signoff/magpie.toml
+powerup --corner tt`). The pump capacitor is now twice the ACT capacitor (0.6 pF and
+0.3 pF), so a phase B takes two thirds off ACT, and ACT stays below 0.15 V while the clock
+runs. Fixed in 4c5ee5b.
+
+Slow copy of VCMI left behind at ss_cold
+----------------------------------------
+
+A 0.42/1 pfet held the slow copy on VCMI while no clock ran. At ss_cold it had only the
+1.0 V of VCMI as drive and charged the 1 pF copy at 85 mV/us, so the copy was still 0.6 V
+low at the first clock edges. The rise detector then held the window open for longer than
+the 1 ms of the powerup bench, which found no falling edge (`signoff sim
+signoff/magpie.toml powerup --corner ss_cold`). The hold device is now a 2/0.5 lvt pfet,
+and the window reads 155 us there. Fixed in 4c5ee5b.
+
+Slow copy pulled down by the window itself
+------------------------------------------
+
+When the window opens, VCMI sags while it charges the virtual grounds from 0 V (by 0.5 V at
+ff_hot in the powerup bench, whose VCMI divider has 240 kohm). A back-to-back pfet pair from
+VCMI to the slow copy, meant as its DC path, conducted at that difference and pulled the
+copy down with VCMI. The recovery of VCMI then looked like a rise, and the window lasted
+494 us at ff_hot against 238 us at ff_hot_lowv (`signoff sim signoff/magpie.toml powerup
+--corner ff_hot`). The pair is gone. Every device on the copy has its well on VCMI, so the
+copy still has no DC path to anything else, and the window now reads 311 us at ff_hot.
+Fixed in 4c5ee5b.
+
+Offset seeds drawn afresh by the new input_bias
+-----------------------------------------------
+
+The new devices in input_bias come before bias and ota_stage1 in the netlist, so every
+later device draws a different mismatch sample for the same seed. At ff_hot seed 7 now
+reads 68.8 uV against the 60 uV row, where it read 51.8 uV with the old leak. The spread
+is that of the old circuit, a signed σ of 34.5 uV over 30 seeds against 33.6 uV before
+(`signoff sim signoff/magpie.toml offset --corner ff_hot` on both circuits), so this is
+the offset spread of the unchopped devices and stays open with it. Not fixed here.
