@@ -201,25 +201,25 @@ C {devices/lab_pin.sym} 3620 870 2 0 {name=l118 lab=VDD}
 C {devices/lab_pin.sym} 3620 900 2 0 {name=l119 lab=VDD}
 T {1/0.5} 3540 945 0 0 0.2 0.2 {}
 T {timer: RST clears CT while no clock runs or VCMI still rises} -60 1080 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MR1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MX1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 2 0 {name=l120 lab=RST}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l121 lab=FLAG}
 C {devices/lab_pin.sym} 20 1230 2 0 {name=l122 lab=RN}
 C {devices/lab_pin.sym} 20 1200 2 0 {name=l123 lab=VSS}
 T {NAND of FLAG and STILL} -60 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MR2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MX2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1170 2 0 {name=l124 lab=RN}
 C {devices/lab_pin.sym} 280 1200 0 0 {name=l125 lab=STILL}
 C {devices/lab_pin.sym} 320 1230 2 0 {name=l126 lab=VSS}
 C {devices/lab_pin.sym} 320 1200 2 0 {name=l127 lab=VSS}
-T {as MR1} 240 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MR3 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {as MX1} 240 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MX3 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1230 2 0 {name=l128 lab=RST}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l129 lab=FLAG}
 C {devices/lab_pin.sym} 620 1170 2 0 {name=l130 lab=VDD}
 C {devices/lab_pin.sym} 620 1200 2 0 {name=l131 lab=VDD}
 T {1/0.5} 540 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=MR4 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=MX4 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1230 2 0 {name=l132 lab=RST}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=l133 lab=STILL}
 C {devices/lab_pin.sym} 920 1170 2 0 {name=l134 lab=VDD}
