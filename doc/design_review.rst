@@ -146,3 +146,109 @@ Findings
        run over 10 Hz to 1 kHz, referred through gm1 and the noise gain, to the chopped
        floor.
      - listed as open with the model
+
+Second round
+------------
+
+The first circuit met every locked row at the five corners on the eight locked seeds. The
+second round looked one step outside those cases: 200 seeds of the offset bench at tt, the
+crossings of the specification's ranges, and operating points of single seeds. An
+independent reading of the revised plan and the landed circuit added R15 to R19. The
+failing cases below are the figures of that round (Design review of the plan, section
+"Second round"). The fixes stay inside the revised plan (Architecture, section "Revision
+after the first circuit"): pair cascodes before CH2, series sinks, a true T-switch and a
+clock-timed window in input_bias, and the drawn first stage. No topology beyond it was
+built, so no further review was held. Figures in the fixes come from the schematic, or
+from the schematic with the extracted ota_stage1 where they say so, and name their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R11
+     - 200 seeds of the offset bench at tt read σ = 31 uV and a worst of 93 uV, and 10 of
+       them exceed 60 uV. The eight locked seeds pass by the draw.
+     - Blocks offset yield
+     - The mechanism was settled first (R19). nfet cascodes of 500/0.5 um now sit between
+       the pair and the folding nodes, before CH2, and each sink is two 20/20 um units in
+       series. On the schematic 200 seeds at tt read σ = 7.7 uV, worst 20.9 uV, none over
+       60 uV (`signoff sim signoff/magpie.toml offset --corner tt --samples 200`, on
+       82f7e1b). The record of `make offset-spread` repeats it on the extracted stage 1.
+     - the project's row offset_spread (signed offset, 30 seeds at tt, mean ± 3σ within
+       ±60 uV), and the record of `make offset-spread`
+   * - R12
+     - The middle node of each power-up switch floats while the switch is open. At ff_hot
+       the off isolation pfet has 0.4 V across it and leaks into the virtual ground, so
+       seed 7 puts VGP 5.9 mV and VGN 1.9 mV below VCMI and the output carries 0.71 V of
+       ripple.
+     - Blocks offset at hot corners
+     - A true T-switch. MS4P and MS4N tie the middle node to VCMI while the switch is
+       open, so the off isolation device sees microvolts.
+     - the project's rows vg_op_diff and vg_op_vcmi at every corner and on the eight
+       seeds, and the planted fault floating_tee
+   * - R13
+     - At ff, 1.71 V and 85 C the same leak leaves 11 mV between the grounds on seed 7,
+       1.9 V of differential ripple and 118 uV of offset.
+     - Blocks offset at the crossing
+     - R12, and the crossing is the project's corner ff_hot_lowv, where the locked rows
+       with no corner list run too.
+     - the project's row offset_lowv (8 seeds at ff_hot_lowv), and every row without a
+       corner list
+   * - R14
+     - No row holds the outputs inside the stage-2 range while the chopped ripple rides
+       on the signal.
+     - Degrades swing margin
+     - A row with +10 mV applied, ripple included.
+     - the project's row output_swing (at least 250 mV from each rail), every corner,
+       8 seeds
+   * - R15
+     - A window gated only by clock activity keeps the switch closed while the clock is
+       held, as in the noise, loop and ac benches. At 85 C its 1 to 10 MOhm adds 20 to
+       63 nV/rtHz at the input.
+     - Blocks noise
+     - The switch is open with no clock. A charge pump on CLK and CLKB holds a detector
+       node low only while the clock runs, the window starts at the first edges, and a
+       clock that stops clears the timer with the switch open.
+     - noise at every corner, and the late_clock bench
+   * - R16
+     - With the switch closed at the operating point the R12 check cannot fail, and a
+       window that starts at the first clock edge covers most of the offset window at
+       ss_hot.
+     - Degrades the R12 check
+     - The chopping fixture starts with .ic on the detector and timer nodes in their
+       released state, and vg_op reads the grounds only when the switch is open.
+     - vg_op_diff and vg_op_vcmi, and the planted fault floating_tee
+   * - R17
+     - A bias-valid flag that follows the folding reference fires at 1.47 to 1.59 V on a
+       10 ms ramp, and VCMI still rises by 0.07 to 0.25 V after it.
+     - Blocks slow_ramp_vg_cm
+     - The window is held open while VCMI runs ahead of a switched-capacitor copy of
+       itself (case C1 above).
+     - slow_ramp_vg_cm and slow_ramp_vg_diff at every corner
+   * - R18
+     - A row on folding-node settling cannot fail for a real layout slip. The slip that
+       matters is 1 fF more from a CH2 clock line to one virtual ground, which carries
+       1.8 fC per edge.
+     - Degrades the layout check
+     - The drawn ota_stage1 is judged by the charge one CH2 edge puts between VGP and VGN,
+       with the grounds loaded as in the macro. The settling is printed. FP, FN, CP, CN,
+       DP, DN, TAIL, GA and GB are labelled in the top cell.
+     - the row ch2_charge of signoff/ota_stage1.toml (at most 0.1 fC), and the planted
+       fault ch2_clock_by_vgp
+   * - R19
+     - The plan put the unchopped cascodes at 6 uV σ. A 1 mV gate step moves the grounds
+       by 40 uV for one sink and 8.5 uV for one cascode, and the chopped loop reads 2.4
+       to 4 times the static term.
+     - Blocks the R11 budget
+     - The split bench settled it. The cascodes acted through charge: CP and CN sit a
+       ΔVth apart, so FP and FN step at every CH2 edge and the pair's gate-drain overlap
+       (about 0.25 pF) carries each step onto its virtual ground. The pair cascodes hold
+       the pair's drains still. On the eight seeds the chopped offset now equals the
+       static term within 0.6 uV (Design failures, "Offset of the unchopped cascodes"
+       and "Offset spread over 200 seeds").
+     - the split bench, printed per seed in the record of `make offset-spread`
