@@ -46,7 +46,7 @@ echo "pulse_us = $&pulse"
 echo "vg_cm_err_mv = $&cm_err"
 echo "vg_diff_mv = $&diff"
 
-* Released state. The tight reltol stalls gmin stepping on the floating switch
+* Released state. The tight reltol stalls gmin stepping on the teraohm
 * nodes and ngspice then falls back to a transient op, so loosen it here and
 * check that both ops land in the released state.
 option reltol=1e-3
