@@ -107,11 +107,12 @@ Findings
        of ms.
      - Degrades start-up on slow supplies
      - The window is held open while VCMI still rises. A switched-capacitor copy of VCMI
-       (about 0.75 ms at 100 kHz) lags it by about 80 mV on a 10 ms ramp, and a comparator
-       with 21 to 44 mV of threshold clears the timer while VCMI is ahead of its copy. On
-       the slow_ramp bench (input_bias alone, clocks from the start) the window closes
-       about 1.2 ms after the ramp at tt. 2 ms after the ramp the virtual grounds are
-       within 0.18 mV of VCMI and 0.001 mV of each other at all six corners
+       (about 0.75 ms at 100 kHz) lags it by 85 to 105 mV on a 10 ms ramp, and a
+       comparator with 21 to 44 mV of threshold clears the timer while VCMI is ahead of its
+       copy. On the slow_ramp bench (input_bias alone, clocks from the start) the window
+       closes 0.76 ms (ff_hot) to 1.36 ms (ss_cold) after the ramp. 2 ms after the ramp the
+       virtual grounds are within 0.18 mV of VCMI and 0.001 mV of each other at all six
+       corners
        (`signoff sim signoff/magpie.toml slow_ramp --corner NAME` at each corner).
      - the project's rows slow_ramp_vg_cm and slow_ramp_vg_diff at every corner
    * - C2
