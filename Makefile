@@ -56,14 +56,14 @@ noise-share: netlist
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold_lowp ff_cold_highp ss_cold_highv ff_cold_lowv ss_hot_lowp ff_hot_lowv
-CROSSING_BENCHES := switches powerup ota ac loop noise fullscale
+CROSSING_BENCHES := switches powerup vg_op ota ac loop noise fullscale
 JOBS ?= $(shell nproc)
 comma := ,
 empty :=
 space := $(empty) $(empty)
 
 crossings: netlist layout
-	signoff sim records/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(JOBS) \
+	signoff sim records/crossings.toml $(CROSSING_BENCHES) --samples 1 -j $(JOBS) \
 	  --corner $(subst $(space),$(comma),$(CROSSINGS)) --out build/crossings
 	$(PYTHON) records/crossings.py build/crossings "make crossings" records/crossings.md $(CROSSINGS)
 

@@ -5,41 +5,56 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-TABLE = ROOT / "build/signoff/magpie/spec/table.md"
+CONFIGS = ("magpie", "ota_stage1")
 BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
 
 
-def row_names():
-    names = {}
-    for config in ("signoff/magpie.limits.toml", "signoff/magpie.toml"):
-        for row in tomllib.loads((ROOT / config).read_text()).get("spec", []):
-            names[row["about"]] = row["name"]
-    return names
+def configuration(name):
+    """(row names by their 'about', the view of the run) of one configuration."""
+    table = tomllib.loads((ROOT / f"signoff/{name}.toml").read_text())
+    rows = list(table.get("spec", []))
+    if "include" in table:
+        rows += tomllib.loads((ROOT / table["include"]).read_text()).get("spec", [])
+    drawn = [cell["name"] for cell in table.get("cell", []) if cell.get("layout")]
+    if table.get("kind") == "analog":
+        view = "extracted"
+    elif drawn:
+        view = f"schematic, {', '.join(drawn)} extracted"
+    else:
+        view = "schematic"
+    return {row["about"]: row["name"] for row in rows}, view
 
 
-def main(run):
-    if not TABLE.is_file():
-        sys.exit(f"{TABLE}: no sign-off table; run signoff run signoff/magpie.toml first")
-    names = row_names()
-    lines = [line for line in TABLE.read_text().splitlines() if line.startswith("|")]
+def rows_of(name):
+    table = ROOT / f"build/signoff/{name}/spec/table.md"
+    if not table.is_file():
+        sys.exit(f"{table}: no sign-off table; run signoff run signoff/{name}.toml first")
+    names, view = configuration(name)
+    lines = [line for line in table.read_text().splitlines() if line.startswith("|")]
     header = [cell.strip() for cell in lines[0].strip("|").split("|")]
     expected = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
     if header != expected:
-        sys.exit(f"{TABLE}: unexpected columns {header}")
-
-    out = [BEGIN,
-           f"Typed by tools/results_table.py from the table of {run}.",
-           "",
-           "| Row | Limit | Value | Corner | View | Status |",
-           "|---|---|---|---|---|---|"]
+        sys.exit(f"{table}: unexpected columns {header}")
+    out = []
     for line in lines[2:]:
         about, limit, worst, unit, where, _, _, status = [cell.strip() for cell in line.strip("|").split("|")]
         if about not in names:
-            sys.exit(f"{TABLE}: no row is about '{about}'")
-        view = "schematic" if "schematic" in status else "extracted" if "extracted" in status else "none"
+            sys.exit(f"{table}: no row is about '{about}'")
+        shown = view if worst else "none"
         value = f"{worst} {unit}" if worst else "not measured"
-        out.append(f"| {names[about]} | {limit} {unit} | {value} | {where or '-'} | {view} | {status} |")
+        out.append(f"| {names[about]} | {limit} {unit} | {value} | {where or '-'} | {shown} | {status} |")
+    return out
+
+
+def main(run):
+    out = [BEGIN,
+           f"Typed by tools/results_table.py from the tables of {run}.",
+           "",
+           "| Row | Limit | Value | Corner | View | Status |",
+           "|---|---|---|---|---|---|"]
+    for name in CONFIGS:
+        out += rows_of(name)
     out.append(END)
 
     readme = ROOT / "README.md"
