@@ -33,6 +33,13 @@ def judge(row, value):
     return "met" if (low is None or value >= low) and (high is None or value <= high) else "MISSED"
 
 
+def worse(row, value, than):
+    """Whether `value` lies further on the failing side of the row than `than`."""
+    if "max" in row:
+        return value > than
+    return value < than
+
+
 def main(folder, command, out, *names):
     rows, corners = rows_and_corners()
     if unknown := [name for name in names if name not in corners]:
@@ -46,9 +53,13 @@ def main(folder, command, out, *names):
             if entry["row"] not in rows:
                 raise RecordError(f"{values}: unknown row {entry['row']}")
             try:
-                table.setdefault(entry["row"], {})[entry["where"]] = (float(entry["value"]), entry["unit"], entry["netlist"])
+                value = float(entry["value"])
             except ValueError:
                 raise RecordError(f"{values}: '{entry['value']}' is not a number") from None
+            corner = entry["where"].split(" sample ")[0]
+            found = table.setdefault(entry["row"], {})
+            if corner not in found or worse(rows[entry["row"]], value, found[corner][0]):
+                found[corner] = (value, entry["unit"], entry["netlist"])
 
     lines = ["# Crossings of the specification's ranges", "",
              f"Typed by records/crossings.py from `{command}` on the {tree()}.", "",

@@ -43,3 +43,10 @@ def test_spread_needs_every_seed():
 def test_not_a_sample_run():
     with pytest.raises(RecordError, match="not a sample run"):
         sample_number("tt")
+
+
+def test_worse_follows_the_limit():
+    import crossings
+    assert crossings.worse({"max": 60}, 50, 40) and not crossings.worse({"max": 60}, 40, 50)
+    assert crossings.worse({"min": 250}, 300, 400) and not crossings.worse({"min": 250}, 400, 300)
+    assert crossings.judge({"min": 250}, 249) == "MISSED" and crossings.judge({"max": 0.2}, 0.1) == "met"
