@@ -63,7 +63,7 @@ empty :=
 space := $(empty) $(empty)
 
 crossings: netlist layout
-	signoff sim records/crossings.toml $(CROSSING_BENCHES) --samples 1 -j $(JOBS) \
+	signoff sim records/crossings.toml $(CROSSING_BENCHES) --samples 2 -j $(JOBS) \
 	  --corner $(subst $(space),$(comma),$(CROSSINGS)) --out build/crossings
 	$(PYTHON) records/crossings.py build/crossings "make crossings" records/crossings.md $(CROSSINGS)
 
