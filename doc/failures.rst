@@ -243,5 +243,7 @@ The new devices in input_bias come before bias and ota_stage1 in the netlist, so
 later device draws a different mismatch sample for the same seed. At ff_hot seed 7 now
 reads 68.8 uV against the 60 uV row, where it read 51.8 uV with the old leak. The spread
 is that of the old circuit, a signed σ of 34.5 uV over 30 seeds against 33.6 uV before
-(`signoff sim signoff/magpie.toml offset --corner ff_hot` on both circuits), so this is
-the offset spread of the unchopped devices and stays open with it. Not fixed here.
+(`signoff sim signoff/magpie.toml offset --corner ff_hot` on both circuits), so it was
+the offset spread of the unchopped devices. With the pair cascodes and series sinks in
+ota_stage1 the same command reads at most 11.1 uV on the eight seeds and a signed σ of
+6.4 uV over 30 seeds at ff_hot, with the extracted ota_stage1.
