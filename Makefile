@@ -56,16 +56,20 @@ noise-share: netlist
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold_lowp ff_cold_highp ss_cold_highv ff_cold_lowv ss_hot_lowp ff_hot_lowv
-CROSSING_BENCHES := switches powerup vg_op ota ac loop noise fullscale
+CROSSING_BENCHES := switches powerup ota ac loop noise fullscale
+# vg_op has only sampled rows, and two seeds are the fewest that signoff sim runs
+CROSSING_SEEDED := vg_op
 JOBS ?= $(shell nproc)
 comma := ,
 empty :=
 space := $(empty) $(empty)
 
 crossings: netlist layout
-	signoff sim records/crossings.toml $(CROSSING_BENCHES) --samples 2 -j $(JOBS) \
+	signoff sim records/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(JOBS) \
 	  --corner $(subst $(space),$(comma),$(CROSSINGS)) --out build/crossings
-	$(PYTHON) records/crossings.py build/crossings "make crossings" records/crossings.md $(CROSSINGS)
+	signoff sim records/crossings.toml $(CROSSING_SEEDED) --samples 2 -j $(JOBS) \
+	  --corner $(subst $(space),$(comma),$(CROSSINGS)) --out build/crossings_seeded
+	$(PYTHON) records/crossings.py build/crossings,build/crossings_seeded "make crossings" records/crossings.md $(CROSSINGS)
 
 # the whole sign-off: every configuration, then what is still open
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

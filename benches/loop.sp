@@ -112,7 +112,7 @@ save voutp_s voutn_s opi_s c1d_a c1l_a c2d_b c2l_b vprobe_p#branch vprobe_a#bran
 op
 let cm_s = (v(voutp_s) + v(voutn_s))/2
 echo "vout_cm = $&cm_s"
-ac dec 20 100 100meg
+ac dec 20 1 100meg
 alter vprobe_p acmag=0
 alter vprobe_n acmag=0
 alter vprobe_a acmag=0
@@ -122,7 +122,7 @@ alter iprobe_n acmag=1
 alter @iprobe_n[acphase]=180
 alter iprobe_a acmag=1
 alter iprobe_b acmag=1
-ac dec 20 100 100meg
+ac dec 20 1 100meg
 
 let tv_s = -ac1.v(opi_s)/ac1.v(voutp_s)
 let iy_s = -ac2.i(vprobe_p)

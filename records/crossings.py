@@ -44,12 +44,13 @@ def main(folder, command, out, *names):
     rows, corners = rows_and_corners()
     if unknown := [name for name in names if name not in corners]:
         raise RecordError(f"unknown corners {unknown}")
-    values = Path(folder) / "spec" / "values.csv"
-    if not values.is_file():
-        raise RecordError(f"{values}: no values")
     table = {}
-    with values.open() as handle:
-        for entry in csv.DictReader(handle):
+    for values in (Path(part) / "spec" / "values.csv" for part in folder.split(",")):
+        if not values.is_file():
+            raise RecordError(f"{values}: no values")
+        with values.open() as handle:
+            entries = list(csv.DictReader(handle))
+        for entry in entries:
             if entry["row"] not in rows:
                 raise RecordError(f"{values}: unknown row {entry['row']}")
             try:
@@ -90,7 +91,7 @@ def main(folder, command, out, *names):
 
 if __name__ == "__main__":
     if len(sys.argv) < 5:
-        sys.exit("usage: crossings.py RUN_FOLDER 'command' OUT.md CORNER...")
+        sys.exit("usage: crossings.py RUN_FOLDER[,RUN_FOLDER...] 'command' OUT.md CORNER...")
     try:
         main(*sys.argv[1:])
     except RecordError as error:
