@@ -247,3 +247,19 @@ is that of the old circuit, a signed σ of 34.5 uV over 30 seeds against 33.6 uV
 the offset spread of the unchopped devices. With the pair cascodes and series sinks in
 ota_stage1 the same command reads at most 11.1 uV on the eight seeds and a signed σ of
 6.4 uV over 30 seeds at ff_hot, with the extracted ota_stage1.
+
+Loop bench under mismatch
+-------------------------
+
+The first run of the crossings with two seeds of every bench failed each sampled loop run
+in benches/margins.py, which found the signal loop at -121 degrees at 100 Hz, below its
+guard of -90 degrees for a loop that is not negative feedback. Without mismatch the same
+point read -84.6 degrees, so the guard was met by only 5 degrees, because the dominant pole
+lies below 100 Hz. The sweep now starts at 1 Hz, where the signal loop reads -61 degrees at
+tt, and the margins are unchanged (`signoff sim signoff/magpie.toml loop --corner
+tt,ff_hot_lowv`). The same sampled runs showed a second fault that is not fixed: copy b of
+the loop bench, which opens the CMFB2 loop, settles at a wrong operating point with both
+outputs at 0.21 V, after ngspice's dynamic gmin stepping fails (seed 1 at ss_cold_lowp,
+rerun by hand in a copy of its run folder). Its CMFB2 return ratio is then about 1e-6, so
+no phase margin over the seeds can be read from that copy. The locked phase-margin rows run
+without mismatch and are not affected, and the case is listed in signoff/pending.
