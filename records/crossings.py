@@ -12,6 +12,13 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("signoff/magpie.limits.toml", "signoff/magpie.toml", "records/crossings.toml")
 
 
+def drawn_cells():
+    cells = []
+    for config in CONFIGS:
+        cells += [cell["name"] for cell in tomllib.loads((ROOT / config).read_text()).get("cell", []) if cell.get("layout")]
+    return cells
+
+
 def rows_and_corners():
     rows, corners = {}, {}
     for config in CONFIGS:
@@ -84,7 +91,9 @@ def main(folder, command, out, *names):
             cells.append(f"{value:.4g} {unit} {verdict}")
         lines.append(f"| {name} | {limit} | " + " | ".join(cells) + " |")
     views = sorted({netlist for found in table.values() for _, _, netlist in found.values()})
-    lines += ["", f"Views simulated: {', '.join(views)}.",
+    drawn = drawn_cells()
+    extracted = f", with {', '.join(drawn)} extracted wherever a bench holds it" if drawn else ""
+    lines += ["", f"Views simulated: {', '.join(views)}{extracted}.",
               f"Missed: {', '.join(missed) if missed else 'none'}."]
     Path(out).write_text("\n".join(lines) + "\n")
 
