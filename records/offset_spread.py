@@ -35,7 +35,8 @@ def main(folder, split_folder, command, out):
     lines = [
         "# Offset spread at tt",
         "",
-        f"Typed by records/offset_spread.py from `{command}` on the {tree()}.",
+        f"Typed by records/offset_spread.py from `{command}` on the {tree()}. The offset runs",
+        "simulate the schematic with the extracted ota_stage1, as every bench of the macro does.",
         "",
         "| Figure | Value |",
         "|---|---|",
@@ -52,7 +53,13 @@ def main(folder, split_folder, command, out):
     if not names:
         raise RecordError(f"{split_folder}: the split runs print no figures")
     lines += ["", "## Split of the eight locked seeds", "",
-              "Figures of the split bench at tt, in uV at the input.", "",
+              "Figures of the split bench at tt, on the schematic, because it reads devices by name.",
+              "The schematic draws its own mismatch sample, so these seeds are not those of the offset",
+              "runs above. static_uv is the seed's static unchopped offset at the input (half the",
+              "difference of the held-phase operating points in phase A and phase B), and static_vg_uv",
+              "the same at the virtual grounds. Each shift_GROUP_uv is the virtual-ground shift, in uV,",
+              "for a 1 mV gate step on one device of that group with the choppers held. noise_gain is",
+              "the factor from the virtual grounds to the input.", "",
               "| Seed | " + " | ".join(names) + " |",
               "|---|" + "---|" * len(names)]
     for run in sorted(split, key=sample_number):
