@@ -30,9 +30,9 @@ Findings
      - Input pair of 1000/0.5 um per device in weak inversion at 80 uA. The planned
        800 um² at 40 uA gave 20.9 nV/rtHz at tt (noise bench with stand-ins), and a scratch
        sweep of single devices at fixed current showed that the shorter device has both
-       less noise and half the gate capacitance. The last run reads 18.96 nV/rtHz at
-       ff_hot.
-     - noise row at every corner, with the pair's share printed
+       less noise and half the gate capacitance. The last run reads 19.15 nV/rtHz at
+       ff_hot_lowv and 19.00 at ff_hot.
+     - noise row at every corner, and the pair's share from `make noise-share` (schematic)
    * - R2
      - With all three choppers straight in phase A the loop has positive feedback, because
        VGP to VOUTP is non-inverting through the folded cascode and the common-source stage.
@@ -70,10 +70,11 @@ Findings
      - Sinks of 20/20 um (400 um²). The cascodes turned out to dominate: 40/8 um gave up
        to 104 uV over 40 runs (the first whole sign-off run), and growing them alone moved
        each seed's offset as the square root of their area (offset bench at tt, 8 seeds).
-       They are now 160/8 um (1280 um²), and the last run reads 55.5 uV at worst. The
+       They went to 160/8 um (1280 um²), and the first circuit's whole run read 55.5 uV at worst. The
        cascodes acted through charge rather than conductance (Design failures, "Offset of
        the unchopped cascodes"). The pair now has nfet cascodes before CH2 and each sink is
-       two 20/20 um units in series, and 200 seeds at tt read σ = 7.7 uV (offset bench).
+       two 20/20 um units in series, and 200 seeds at tt read σ = 6.8 uV (make offset-spread,
+       schematic with the extracted ota_stage1). The last run reads 11.7 uV at worst.
      - offset row, 8 seeds at every corner, and the split bench
    * - R7
      - The stage-1 stack does not close at ss_cold and ff_hot: folding source, sinks with
@@ -179,7 +180,9 @@ from the schematic with the extracted ota_stage1 where they say so, and name the
        the pair and the folding nodes, before CH2, and each sink is two 20/20 um units in
        series. On the schematic 200 seeds at tt read σ = 7.7 uV, worst 20.9 uV, none over
        60 uV (`signoff sim signoff/magpie.toml offset --corner tt --samples 200`, on
-       82f7e1b). The record of `make offset-spread` repeats it on the extracted stage 1.
+       82f7e1b). The record of `make offset-spread`, on the schematic with the extracted
+       ota_stage1, reads σ = 6.78 uV, worst 23.0 uV, none over 60 uV. The last run reads
+       -18.1 to 17.3 uV for the mean ± 3σ of 30 seeds.
      - the project's row offset_spread (signed offset, 30 seeds at tt, mean ± 3σ within
        ±60 uV), and the record of `make offset-spread`
    * - R12
@@ -189,7 +192,8 @@ from the schematic with the extracted ota_stage1 where they say so, and name the
        ripple.
      - Blocks offset at hot corners
      - A true T-switch. MS4P and MS4N tie the middle node to VCMI while the switch is
-       open, so the off isolation device sees microvolts.
+       open, so the off isolation device sees microvolts. The last run reads at most
+       0.6 uV between the grounds and 0.4 uV from VCMI.
      - the project's rows vg_op_diff and vg_op_vcmi at every corner and on the eight
        seeds, and the planted fault floating_tee
    * - R13
@@ -197,14 +201,15 @@ from the schematic with the extracted ota_stage1 where they say so, and name the
        1.9 V of differential ripple and 118 uV of offset.
      - Blocks offset at the crossing
      - R12, and the crossing is the project's corner ff_hot_lowv, where the locked rows
-       with no corner list run too.
+       with no corner list run too. The last run reads 10.9 uV of offset there at worst.
      - the project's row offset_lowv (8 seeds at ff_hot_lowv), and every row without a
        corner list
    * - R14
      - No row holds the outputs inside the stage-2 range while the chopped ripple rides
        on the signal.
      - Degrades swing margin
-     - A row with +10 mV applied, ripple included.
+     - A row with +10 mV applied, ripple included. The last run reads 579 mV at worst
+       (ff_hot_lowv).
      - the project's row output_swing (at least 250 mV from each rail), every corner,
        8 seeds
    * - R15
@@ -238,7 +243,8 @@ from the schematic with the extracted ota_stage1 where they say so, and name the
      - Degrades the layout check
      - The drawn ota_stage1 is judged by the charge one CH2 edge puts between VGP and VGN,
        with the grounds loaded as in the macro. The settling is printed. FP, FN, CP, CN,
-       DP, DN, TAIL, GA and GB are labelled in the top cell.
+       DP, DN, TAIL, GA and GB are labelled in the top cell. The last run reads 4.6e-9 fC
+       at worst, and 2.63 to 2.97 fC with the fault.
      - the row ch2_charge of signoff/ota_stage1.toml (at most 0.1 fC), and the planted
        fault ch2_clock_by_vgp
    * - R19
@@ -253,3 +259,45 @@ from the schematic with the extracted ota_stage1 where they say so, and name the
        static term within 0.6 uV (Design failures, "Offset of the unchopped cascodes"
        and "Offset spread over 200 seeds").
      - the split bench, printed per seed in the record of `make offset-spread`
+
+Cases found while the second round was built, and worked through against the same
+questions:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R20
+     - The clock detector of input_bias sees CLK and CLKB both held high as a running
+       clock, so the power-up switch could close with no chopping.
+     - Degrades noise outside the pin range
+     - None. CLK and CLKB are a complementary pair, and the held-phase benches hold them
+       complementary as the pins allow.
+     - not run
+   * - R21
+     - A rise of VCMI faster than about 0.03 V/ms, such as a supply step, opens the
+       power-up window again for one timed length.
+     - None in normal use
+     - None. The window then clears whatever charge the step left on the virtual grounds,
+       which is what it is for, and the chopping benches start with the window closed.
+     - powerup and slow_ramp benches
+   * - R22
+     - The rise comparator of input_bias has about 3 mV σ of offset (estimate), and the
+       slow_ramp rows first ran without mismatch.
+     - Degrades start-up on slow supplies
+     - The slow_ramp rows run on the eight seeds at every corner.
+     - slow_ramp_vg_cm and slow_ramp_vg_diff
+   * - R23
+     - Under mismatch the CMFB2 copy of the loop bench settles at a wrong operating point
+       (both outputs at 0.21 V, ss_cold_lowp seed 1), so no phase margin can be read over
+       the seeds.
+     - Leaves stability over mismatch unshown
+     - Not fixed. The locked phase-margin rows run without mismatch. The loop's sweep now
+       starts at 1 Hz, which the seeds also showed was needed (Design failures, "Loop bench
+       under mismatch").
+     - listed in signoff/pending as loop_mismatch

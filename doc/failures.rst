@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure met while the first circuit was brought up, with its cause, the fix that is
-now in the design, and the run that showed it. Runs named "scratch" were ngspice decks
+Each failure met while the circuit was brought up, closed over corners and mismatch, and
+drawn, with its cause, the fix that is now in the design (or the reason it is still open),
+and the run that showed it. Runs named "scratch" were ngspice decks
 written for the question at hand and not kept. A commit named below is the first one that
 holds the fix, and the failing run was made on the circuit just before it.
 
@@ -52,8 +53,8 @@ Tail in triode at ss_cold
 
 With VCMI at 0.55 VDD (0.94 V at 1.71 V) the tail had about 0.2 V at ss_cold and carried
 85 uA instead of 130 uA. VCMI is now 0.6 VDD (12 of the 20 divider units), and the tail
-now has 351 mV at ss_cold (tail_headroom in the last whole sign-off run). Seen in the same
-scratch operating-point deck at ss_cold. Fixed in dd9525e.
+now had 351 mV at ss_cold in the whole sign-off run of the first circuit (tail_headroom).
+Seen in the same scratch operating-point deck at ss_cold. Fixed in dd9525e.
 
 Noise over 20 nV/rtHz
 ---------------------
@@ -65,15 +66,15 @@ tt showed that 1000/0.5 um has both less input noise at 100 kHz and half the gat
 capacitance, so the product of the two falls by about 18%. With that pair at 50 uA the
 figure was 17.1 nV/rtHz at tt, but `signoff sim ... noise` gave 21.0 nV/rtHz at ff_hot,
 where the pair's 1/f noise is higher. The pair now runs at 80 uA per side (fixed in
-5f7529d), and the last whole sign-off run reads 18.96 nV/rtHz at ff_hot.
+5f7529d), and the whole sign-off run of the first circuit read 18.96 nV/rtHz at ff_hot.
 
 Supply current over the limit
 -----------------------------
 
 At 80 uA per side of pair current `signoff sim ... supply --corner tt` gave 278 uA against
 270 uA. The second stage went from 25 uA to 15 uA per side, which still puts its pole near
-20 MHz, and the same bench then gave 252 uA (fixed in 5f7529d). The last whole sign-off run
-reads 255.8 uA.
+20 MHz, and the same bench then gave 252 uA (fixed in 5f7529d). The whole sign-off run of the
+first circuit read 255.8 uA.
 
 Held-phase operating point latched at ss_cold
 ---------------------------------------------
@@ -92,8 +93,8 @@ With cascodes of 40/8 um the first whole sign-off run gave up to 104 uV over 8 s
 five corners, against 60 uV. In `signoff sim ... offset --corner tt` (8 seeds) doubling the
 sinks' width left every seed where it was, while each doubling of the cascodes' area moved
 the large seeds by about 1/sqrt(2). The cascodes went to 160/8 um and the CH2 switches to
-16/0.35 um (fixed in 909a203), and the worst of the 40 runs in the last whole sign-off run
-was 55.5 uV.
+16/0.35 um (fixed in 909a203), and the worst of the 40 runs in the whole
+sign-off run of the first circuit was 55.5 uV.
 
 The first reading of this was wrong. It held that a cascode's Vth mismatch moves its
 folding node and that the pair's drain conductance turns this into a steady current. The

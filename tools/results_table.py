@@ -17,20 +17,30 @@ def configuration(name):
     if "include" in table:
         rows += tomllib.loads((ROOT / table["include"]).read_text()).get("spec", [])
     drawn = [cell["name"] for cell in table.get("cell", []) if cell.get("layout")]
-    if table.get("kind") == "analog":
-        view = "extracted"
-    elif drawn:
-        view = f"schematic, {', '.join(drawn)} extracted"
-    else:
-        view = "schematic"
-    return {row["about"]: row["name"] for row in rows}, view
+    benches = {bench["name"]: bench for bench in table.get("bench", [])}
+    views = {}
+    for row in rows:
+        bench = benches.get(row["figure"].split(".")[0])
+        if table.get("kind") == "analog":
+            views[row["about"]] = "extracted"
+            continue
+        held = [cell for cell in drawn if bench and holds(bench, cell)]
+        views[row["about"]] = f"schematic, {', '.join(held)} extracted" if held else "schematic"
+    return {row["about"]: row["name"] for row in rows}, views
+
+
+def holds(bench, cell):
+    """Whether a bench of the macro simulates `cell`: its deck includes the OTA, or its command lists it."""
+    if "deck" in bench:
+        return "spice/ota.spice" in (ROOT / bench["deck"]).read_text()
+    return cell in bench.get("cell", [])
 
 
 def rows_of(name):
     table = ROOT / f"build/signoff/{name}/spec/table.md"
     if not table.is_file():
         sys.exit(f"{table}: no sign-off table; run signoff run signoff/{name}.toml first")
-    names, view = configuration(name)
+    names, views = configuration(name)
     lines = [line for line in table.read_text().splitlines() if line.startswith("|")]
     header = [cell.strip() for cell in lines[0].strip("|").split("|")]
     expected = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -41,7 +51,7 @@ def rows_of(name):
         about, limit, worst, unit, where, _, _, status = [cell.strip() for cell in line.strip("|").split("|")]
         if about not in names:
             sys.exit(f"{table}: no row is about '{about}'")
-        shown = view if worst else "none"
+        shown = views[about] if worst else "none"
         value = f"{worst} {unit}" if worst else "not measured"
         out.append(f"| {names[about]} | {limit} {unit} | {value} | {where or '-'} | {shown} | {status} |")
     return out

@@ -9,9 +9,10 @@ folding nodes, and fed back through chopped 100 fF capacitors. The gain is the r
 input to the feedback capacitance, so it is set by MIM matching and trimmed with TRIM[4:0].
 
 Every analog block is drawn at transistor level in xschem with the kit's devices, and the
-two levels above them (`ota`, `magpie_ccia`) are hand-written SPICE. ota_stage1 is also
-drawn in Magic, but the macro's benches still simulate its schematic, so every figure in
-the table of results comes from the schematic.
+two levels above them (`ota`, `magpie_ccia`) are hand-written SPICE. The first stage,
+ota_stage1, is also drawn in Magic, and every bench of the macro simulates its extracted
+netlist together with the schematics of the other eight cells. The View column of the
+table of results says which view each figure comes from.
 
 ## Block diagram
 
@@ -22,7 +23,7 @@ the table of results comes from the schematic.
                                     │         │   CMFB1                      CMFB2      └─ VOUTN ─ 2 pF
                     input_bias ─────┘         │                                              │
                     (pseudo-resistors to VCMI,└──||── FBP/FBN ──[4 lvt TG] CH3 ◄─────────────┘
-                     power-up pulse)             Cfb = 5 units
+                     clock-timed power-up)       Cfb = 5 units
 ```
 
 CH1 and CH2 pass straight while CLK is high (phase A) and CH3 crosses, because the path
@@ -42,58 +43,109 @@ IREF with mirrors built of unit fingers, and a resistor divider gives VCM (VDD/2
 The SPICE port order of `magpie_ccia` is
 `VINP VINN VOUTP VOUTN CLK CLKB IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS`.
 
+## The first stage and the virtual grounds
+
+The input pair (1000/0.5 um per side, 80 uA, weak inversion) drives the folding nodes FP and
+FN through nfet cascodes of 500/0.5 um, whose gate VBNC comes from a replica in `bias`.
+The cascodes sit before CH2, so their own mismatch is chopped, and they hold the pair's
+drains still while CH2 hands each folding node from one pfet cascode to the other. Without
+them the small step between CP and CN at every CH2 edge went through the pair's gate-drain
+overlap onto the virtual grounds and became most of the offset. The pfet cascodes and the
+nfet sinks after CH2 are not chopped, so their mismatch stays offset. Each sink is two
+20/20 um units in series, which halves its share.
+
+Nothing but gigaohm pseudo-resistors sets the DC of VGP and VGN, so input_bias also has a
+power-up mode. A charge pump on CLK and CLKB tells it that the clock runs. At the first
+clock edges a window opens in which a T-switch ties each virtual ground to VCMI through a
+few megohms. The window lasts a timed 148 to 426 us over the corners (powerup_pulse), and longer while VCMI still runs ahead
+of a switched-capacitor copy of itself, as on a slow supply ramp. A clock that stops
+clears the timer and leaves the switch open, so the held-clock noise, loop and ac benches
+see no extra noise from it. While the switch is open its middle node is tied to VCMI, so
+no off device on a virtual ground has more than microvolts across it.
+
 ## Results
 
-Each row is judged by `signoff` at the corners of signoff/magpie.limits.toml (tt, ss_cold,
-ss_hot, ff_cold, ff_hot), with 8 fixed mismatch seeds where the row says so. The value is
-the worst over those runs. Rows after `model_gain` are the project's own, kept from the
-design review. The last three are the power-up cases C1 and C2 of the review, which are
-not fixed yet and stand in signoff/pending with their figures.
+Each row is judged by `signoff` at the corners of the locked limits (tt, ss_cold, ss_hot,
+ff_cold, ff_hot) and at the project's own corner ff_hot_lowv (ff, 1.71 V, 85 C, passives
+low), with 8 fixed mismatch seeds where the row says so (30 for offset_spread). The value
+is the worst over those runs. Rows after `model_gain` are the project's own, kept from the
+design review, and ch2_charge is the one row of the drawn ota_stage1 alone.
 
 <!-- results: begin -->
-Typed by tools/results_table.py from the table of signoff run signoff/magpie.toml (signoff 1.6c), 2026-12-25, on the tree of the commit that adds this table.
+Typed by tools/results_table.py from the tables of the signoff runs of .ci/run on a clean clone of 2bac01b (signoff 1.6c), 2026-12-25.
 
 | Row | Limit | Value | Corner | View | Status |
 |---|---|---|---|---|---|
-| function_typical | at least 49.2, at most 51.2 V/V | 50.106 V/V | tt | schematic | met on the schematic |
-| function_corners | at least 47.7, at most 52.7 V/V | 50.083 V/V | ss_hot | schematic | met on the schematic |
-| gain_error_trimmed | at most 0.25 % | 0.1752 % | tt sample 1 | schematic | met on the schematic |
-| gain_error_corners | at most 1.5 % | 0.1901 % | tt | schematic | met on the schematic |
-| offset | at most 60 uV | 55.501 uV | ff_hot sample 8 | schematic | met on the schematic |
-| offset_stretch | at most 15 uV | 55.501 uV | ff_hot sample 8 | schematic | missed on the schematic (stretch) |
-| noise | at most 20 nV/rtHz | 18.957 nV/rtHz | ff_hot | schematic | met on the schematic |
-| noise_stretch | at most 12 nV/rtHz | 18.957 nV/rtHz | ff_hot | schematic | missed on the schematic (stretch) |
-| supply_current | at most 270 uA | 255.82 uA | tt | schematic | met on the schematic |
-| pm_signal | at least 50 deg | 90.606 deg | ff_hot | schematic | met on the schematic |
-| pm_cmfb1 | at least 50 deg | 65.847 deg | ff_hot | schematic | met on the schematic |
-| pm_cmfb2 | at least 50 deg | 78.799 deg | ss_cold | schematic | met on the schematic |
-| bandwidth | at least 10 kHz | 52.659 kHz | ss_hot | schematic | met on the schematic |
-| startup | at most 1000 us | 27.818 us | ss_hot | schematic | met on the schematic |
+| function_typical | at least 49.2, at most 51.2 V/V | 50.12 V/V | tt | schematic, ota_stage1 extracted | met on the schematic |
+| function_corners | at least 47.7, at most 52.7 V/V | 50.096 V/V | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
+| gain_error_trimmed | at most 0.25 % | 0.1986 % | tt sample 6 | schematic, ota_stage1 extracted | met on the schematic |
+| gain_error_corners | at most 1.5 % | 0.198 % | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
+| offset | at most 60 uV | 11.678 uV | ff_cold sample 4 | schematic, ota_stage1 extracted | met on the schematic |
+| offset_stretch | at most 15 uV | 11.678 uV | ff_cold sample 4 | schematic, ota_stage1 extracted | met on the schematic (stretch) |
+| noise | at most 20 nV/rtHz | 19.153 nV/rtHz | ff_hot_lowv | schematic, ota_stage1 extracted | met on the schematic |
+| noise_stretch | at most 12 nV/rtHz | 19.153 nV/rtHz | ff_hot_lowv | schematic, ota_stage1 extracted | missed on the schematic (stretch) |
+| supply_current | at most 270 uA | 268.09 uA | tt | schematic, ota_stage1 extracted | met on the schematic |
+| pm_signal | at least 50 deg | 89.974 deg | ff_hot_lowv | schematic, ota_stage1 extracted | met on the schematic |
+| pm_cmfb1 | at least 50 deg | 53.542 deg | ff_hot_lowv | schematic, ota_stage1 extracted | met on the schematic |
+| pm_cmfb2 | at least 50 deg | 81.465 deg | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
+| bandwidth | at least 10 kHz | 74.534 kHz | ss_hot | schematic, ota_stage1 extracted | met on the schematic |
+| startup | at most 1000 us | 47.343 us | ff_cold | schematic, ota_stage1 extracted | met on the schematic |
 | model_gain | at most 0.3 % | not measured | - | none | not measured |
+| offset_lowv | at most 60 uV | 10.857 uV | ff_hot_lowv sample 4 | schematic, ota_stage1 extracted | met on the schematic |
+| offset_spread | at least -60, at most 60 uV | -18.096 uV | tt, 3sigma of 30 samples | schematic, ota_stage1 extracted | met on the schematic |
+| output_swing | at least 250 mV | 579.31 mV | ff_hot_lowv sample 1 | schematic, ota_stage1 extracted | met on the schematic |
 | ch1_resistance | at most 300 ohm | 148.66 ohm | ss_cold | schematic | met on the schematic |
 | chopper_settling | at most 0.2 % | 0.18474 % | ss_cold | schematic | met on the schematic |
 | ch1_phase | at least 1 flag | 1 flag | tt | schematic | met on the schematic |
 | ch3_phase | at least 1 flag | 1 flag | tt | schematic | met on the schematic |
-| powerup_pulse | at least 100, at most 600 us | 152.73 us | ff_cold | schematic | met on the schematic |
-| powerup_release | at most 0.5 mV | 0 mV | tt | schematic | met on the schematic |
-| folding_headroom | at least 350 mV | 519.67 mV | ff_cold | schematic | met on the schematic |
-| cascode_headroom | at least 200 mV | 368.05 mV | ss_hot | schematic | met on the schematic |
-| sink_headroom | at least 300 mV | 649.29 mV | ff_hot | schematic | met on the schematic |
-| tail_headroom | at least 150 mV | 351.38 mV | ss_cold | schematic | met on the schematic |
-| open_loop_gain | at least 90 dB | 94.529 dB | ss_hot | schematic | met on the schematic |
-| slow_ramp_vg_cm | at most 20 mV | 795.26 mV | ss_cold | schematic | missed on the schematic |
-| slow_ramp_vg_diff | at most 0.5 mV | 15.716 mV | ss_cold | schematic | missed on the schematic |
-| late_clock_vg | at most 0.5 mV | 1.5124 mV | ff_hot | schematic | missed on the schematic |
+| powerup_pulse | at least 100, at most 600 us | 147.66 us | ff_cold | schematic | met on the schematic |
+| powerup_release | at most 0.5 mV | 0.001 mV | ss_cold | schematic | met on the schematic |
+| folding_headroom | at least 350 mV | 524.23 mV | ff_cold | schematic, ota_stage1 extracted | met on the schematic |
+| cascode_headroom | at least 200 mV | 361.68 mV | ss_hot | schematic, ota_stage1 extracted | met on the schematic |
+| sink_headroom | at least 300 mV | 636.03 mV | ff_hot_lowv | schematic, ota_stage1 extracted | met on the schematic |
+| tail_headroom | at least 150 mV | 347.7 mV | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
+| open_loop_gain | at least 90 dB | 95.604 dB | ss_hot | schematic, ota_stage1 extracted | met on the schematic |
+| slow_ramp_vg_cm | at most 20 mV | 0.215 mV | ff_hot_lowv sample 7 | schematic | met on the schematic |
+| slow_ramp_vg_diff | at most 0.5 mV | 0.047 mV | ff_hot_lowv sample 6 | schematic | met on the schematic |
+| late_clock_vg | at most 0.5 mV | 0.0082351 mV | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
+| vg_op_diff | at most 0.2 mV | 0.00060166 mV | tt sample 2 | schematic, ota_stage1 extracted | met on the schematic |
+| vg_op_vcmi | at most 2 mV | 0.00042266 mV | tt sample 2 | schematic, ota_stage1 extracted | met on the schematic |
+| ch2_charge | at most 0.1 fC | 4.6477e-09 fC | ff_hot | extracted | met |
 <!-- results: end -->
+The noise stretch row is missed. 12 nV/rtHz is probably out of reach with an nfet_01v8
+pair, whose 1/f noise alone is 12.9 nV/rtHz at tt after the noise gain (pair_1f_nv of
+`make noise-share`, on the schematic). The offset stretch row is met on the eight locked
+seeds at every corner, but not by the design as a whole: 5 of the 200 seeds of the offset
+spread below exceed 15 uV. The offset that is left comes from the sinks and pfet cascodes
+after CH2, which are not chopped. The model row is not measured, because the model is not
+built yet.
 
-The stretch rows are missed: 12 nV/rtHz of noise is probably out of reach with an nfet_01v8
-pair, whose 1/f noise alone is 12.8 nV/rtHz at tt after the noise gain (pair_1f_nv of the
-noise bench in the same run). The offset in that run came mostly from the unchopped pfet
-cascodes, whose mismatch stepped the folding nodes at every CH2 edge and reached the
-virtual grounds through the pair's gate-drain overlap (Design failures, "Offset of the
-unchopped cascodes"). Since then the pair has nfet cascodes before CH2. The model row is
-not measured, because the model is not built yet. The whole list of what is still open is
-signoff/pending.
+Two margins are thin. The supply current reads 268.1 uA at tt against 270 uA, and
+pm_cmfb1 reads 53.5 degrees at worst (ff_hot_lowv), inside its 50 degree limit but below the 60 degrees the
+plan designs for. Both come from the CMFB1 output mirror that the series sinks needed
+(Design failures, "CMFB1 margin under the series sinks").
+
+### Offset spread
+
+The eight locked seeds are a small sample, so `make offset-spread` runs 200 seeds of the
+offset bench at tt, on the schematic with the extracted ota_stage1. The last record
+(records/offset_spread.md) reads a mean of 0.00 uV and σ = 6.78 uV, with a worst seed of
+23.0 uV and none above 60 uV, so the offset row holds with 8.9 σ of margin. Before the
+pair cascodes and the series sinks the same bench read σ = 31 uV with 10 of 200 seeds
+above 60 uV. The record also holds the split of the eight locked seeds into the static
+unchopped offset and the virtual-ground shift of each device group. In CI the project's
+row offset_spread keeps the mean ± 3σ of 30 seeds inside ±60 uV.
+
+### Crossings
+
+`make crossings` runs the shortest bench of each block once at the crossings of the
+specification's ranges: ss at 1.71 V and -40 C with low passives, ff at 1.89 V and -40 C
+with high passives, ss at 1.89 V and -40 C, ff at 1.71 V and -40 C, ss at 1.71 V and 85 C
+with low passives, and ff_hot_lowv. The last record (records/crossings.md) misses no row.
+Its tightest figures are noise at 19.15 nV/rtHz and pm_cmfb1 at 53.5 degrees, both at
+ff_hot_lowv, which is why that crossing is a corner of every CI run. The loop bench is run
+there without mismatch only, because its CMFB2 copy finds a wrong operating point under
+mismatch (listed in signoff/pending).
 
 ## Layout of ota_stage1
 
@@ -140,41 +192,50 @@ so the CLK track runs down next to the VGP track.
 | fold_peak_mv | 9.9 mV | 5.5 mV | 12.9 mV |
 | fold_settle_ns | 2.3 ns | 16.0 ns | 2.2 ns |
 
-Every figure above comes from the extracted layout in `signoff run
-signoff/ota_stage1.toml`, which ends in SIGNOFF PASS with zero DRC errors, LVS matched and
-an area of 29,352 um2 (187.5 by 156.5 um). The macro's configuration does not use the
-layout yet, because the noise bench reads the input pair's noise by device name and the
-extracted netlist renumbers its devices.
+Every figure above comes from the extracted layout in `signoff run signoff/ota_stage1.toml`
+of the whole run above, which ends in SIGNOFF PASS with zero DRC errors, LVS matched and an
+area of 29,352 um2 (187.5 by 156.5 um).
 
 ## Running it
 
-Two commands do all the set-up on a fresh machine of this kind (ngspice, xschem and
-signoff are part of it). The first builds the netlists and runs the macro at tt with
-+10 mV and then -10 mV through the bench bridge, and prints `gain = 50.106` (the
-function_typical figure of the run above):
+Two commands do all the set-up on a fresh machine of this kind (ngspice, xschem, Magic and
+signoff are part of it). The first builds the netlists and the layout and runs the macro at
+tt with +10 mV and then -10 mV through the bench bridge, and prints the gain
+(`gain = 50.1201`, the function_typical figure of the run above):
 
 ```
 make demo
 ```
 
 The second installs what the tests need, builds everything from source, runs the unit
-tests of the measurement code, runs `signoff run` on every configuration in signoff/ and
-prints signoff/pending:
+tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending:
 
 ```
 .ci/run
 ```
 
 It fails when a test fails or a verdict is SIGNOFF FAIL or SIGNOFF ERROR. The whole
-sign-off run of the table above took about 2.5 minutes on 8 cores.
+sign-off run of the table above took 23.5 minutes on 8 cores (163 minutes of CPU), most
+of it in the chopping benches on the extracted first stage.
+
+These targets run outside CI and write committed records:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make offset-spread` | 200 seeds of the offset bench at tt, and the split bench on the 8 locked seeds | records/offset_spread.md |
+| `make crossings` | the shortest bench of each block at the crossings of the supply, temperature and passive ranges | records/crossings.md |
+| `make noise-share` | the noise bench with the input pair's share, on the schematic | printed only |
+
+The split and noise-share benches read devices by name, which the extracted netlist
+renumbers, so they run on the schematic from records/diagnostics.toml.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this machine (`signoff help`). Only a
-last line of SIGNOFF PASS is signed off. The run above ends in SIGNOFF OPEN: every locked
-row that has its bench is met, and what remains (the model, the layout of ota_stage1, two
-planted faults, the two power-up cases, make trim, the datasheet and the run at the
-crossings of the ranges) is listed in signoff/pending.
+last line of SIGNOFF PASS is signed off. In the run above signoff/ota_stage1.toml ends in
+SIGNOFF PASS, and signoff/magpie.toml ends in SIGNOFF OPEN: every locked row that has its
+bench is met, and model_gain waits for the model. What remains open (the model and
+its fault, make trim, the datasheet and the loop bench over mismatch) is listed in signoff/pending, which CI prints.
 
 ## Layout of the repository
 
@@ -183,9 +244,10 @@ crossings of the ranges) is listed in signoff/pending.
 | cells/ | Leaf cells, xschem schematics and symbols |
 | layout/ | Magic script of the ota_stage1 layout, and its picture |
 | spice/ | `ota` and `magpie_ccia`, hand-written SPICE |
-| benches/ | ngspice decks, the bench fixtures and the Python trim and start-up measurements |
+| benches/ | ngspice decks, the bench fixtures, and the Python trim, start-up, loop and bandwidth measurements |
 | magpie/ | Measurement code: records, period averages, gain fit, code choice, settling, loop figures |
+| records/ | Runs outside CI: their configurations, generators and records |
 | tests/ | pytest tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | tools/ | Generators: the capacitor network schematic and the table above |
-| signoff/ | Locked limits, the configuration and the pending list |
+| signoff/ | Locked limits, the two configurations and the pending list |
 | doc/ | Design review and design failures |
