@@ -112,6 +112,7 @@ Typed by tools/results_table.py from the tables of the signoff runs of .ci/run o
 | vg_op_vcmi | at most 2 mV | 0.00042266 mV | tt sample 2 | schematic, ota_stage1 extracted | met on the schematic |
 | ch2_charge | at most 0.1 fC | 4.6477e-09 fC | ff_hot | extracted | met |
 <!-- results: end -->
+
 The noise stretch row is missed. 12 nV/rtHz is probably out of reach with an nfet_01v8
 pair, whose 1/f noise alone is 12.9 nV/rtHz at tt after the noise gain (pair_1f_nv of
 `make noise-share`, on the schematic). The offset stretch row is met on the eight locked
@@ -121,8 +122,8 @@ after CH2, which are not chopped. The model row is not measured, because the mod
 built yet.
 
 Two margins are thin. The supply current reads 268.1 uA at tt against 270 uA, and
-pm_cmfb1 reads 53.5 degrees at worst (ff_hot_lowv), inside its 50 degree limit but below the 60 degrees the
-plan designs for. Both come from the CMFB1 output mirror that the series sinks needed
+pm_cmfb1 reads 53.5 degrees at worst (ff_hot_lowv), inside its 50 degree limit but below
+the 60 degrees the plan designs for. Both come from the CMFB1 output mirror that the series sinks needed
 (Design failures, "CMFB1 margin under the series sinks").
 
 ### Offset spread
@@ -130,7 +131,7 @@ plan designs for. Both come from the CMFB1 output mirror that the series sinks n
 The eight locked seeds are a small sample, so `make offset-spread` runs 200 seeds of the
 offset bench at tt, on the schematic with the extracted ota_stage1. The last record
 (records/offset_spread.md) reads a mean of 0.00 uV and σ = 6.78 uV, with a worst seed of
-23.0 uV and none above 60 uV, so the offset row holds with 8.9 σ of margin. Before the
+23.0 uV and none above 60 uV, so 60 uV lies 8.9 σ from the mean. Before the
 pair cascodes and the series sinks the same bench read σ = 31 uV with 10 of 200 seeds
 above 60 uV. The record also holds the split of the eight locked seeds into the static
 unchopped offset and the virtual-ground shift of each device group. In CI the project's
@@ -143,8 +144,8 @@ specification's ranges: ss at 1.71 V and -40 C with low passives, ff at 1.89 V a
 with high passives, ss at 1.89 V and -40 C, ff at 1.71 V and -40 C, ss at 1.71 V and 85 C
 with low passives, and ff_hot_lowv. The last record (records/crossings.md) misses no row.
 Its tightest figures are noise at 19.15 nV/rtHz and pm_cmfb1 at 53.5 degrees, both at
-ff_hot_lowv, which is why that crossing is a corner of every CI run. The loop bench is run
-there without mismatch only, because its CMFB2 copy finds a wrong operating point under
+ff_hot_lowv, and that crossing is also a corner of every CI run. The loop bench runs at
+the crossings without mismatch only, because its CMFB2 copy finds a wrong operating point under
 mismatch (listed in signoff/pending).
 
 ## Layout of ota_stage1
