@@ -8,7 +8,7 @@ XSCHEM_HOME := build/xschem-home
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist layout demo test check clean offset-spread crossings noise-share
+.PHONY: all netlist layout demo test check clean offset-spread input-bias-spread crossings noise-share
 
 all: netlist layout
 
@@ -49,6 +49,11 @@ offset-spread: netlist layout
 	signoff sim signoff/magpie.toml offset --corner tt --samples 200 -j $(JOBS) --out build/offset_spread
 	signoff sim records/diagnostics.toml split --schematic --corner tt --samples 8 -j $(JOBS) --out build/offset_split
 	$(PYTHON) records/offset_spread.py build/offset_spread build/offset_split "make offset-spread" records/offset_spread.md
+
+# 200 seeds of the virtual-ground benches of input_bias at tt, outside CI
+input-bias-spread: netlist layout
+	signoff sim signoff/magpie.toml vg_op slow_ramp --corner tt --samples 200 -j $(JOBS) --out build/input_bias_spread
+	$(PYTHON) records/input_bias_spread.py build/input_bias_spread "make input-bias-spread" records/input_bias_spread.md
 
 # the input pair's share of the noise, read by device name on the schematic
 noise-share: netlist
