@@ -137,6 +137,11 @@ above 60 uV. The record also holds the split of the eight locked seeds into the 
 unchopped offset and the virtual-ground shift of each device group. In CI the project's
 row offset_spread keeps the mean ± 3σ of 30 seeds inside ±60 uV.
 
+input_bias sets the virtual-ground rows, so `make input-bias-spread` runs their benches on
+200 seeds at tt too (records/input_bias_spread.md). The worst of them reads 0.60 uV between
+the grounds at the chopping operating point (limit 0.2 mV), and 0.18 mV of common-mode error
+and 0.05 mV of difference 2 ms after a 10 ms supply ramp (limits 20 mV and 0.5 mV).
+
 ### Crossings
 
 `make crossings` runs the shortest bench of each block once at the crossings of the
@@ -224,6 +229,7 @@ These targets run outside CI and write committed records:
 | Target | What it runs | Record |
 |---|---|---|
 | `make offset-spread` | 200 seeds of the offset bench at tt, and the split bench on the 8 locked seeds | records/offset_spread.md |
+| `make input-bias-spread` | 200 seeds of the vg_op and slow_ramp benches at tt | records/input_bias_spread.md |
 | `make crossings` | the shortest bench of each block at the crossings of the supply, temperature and passive ranges | records/crossings.md |
 | `make noise-share` | the noise bench with the input pair's share, on the schematic | printed only |
 
