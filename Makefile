@@ -8,7 +8,7 @@ XSCHEM_HOME := build/xschem-home
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist layout demo test check clean offset-spread input-bias-spread crossings noise-share
+.PHONY: all netlist layout demo test check clean offset-spread input-bias-spread swing-spread crossings noise-share
 
 all: netlist layout
 
@@ -53,7 +53,12 @@ offset-spread: netlist layout
 # 200 seeds of the virtual-ground benches of input_bias at tt, outside CI
 input-bias-spread: netlist layout
 	signoff sim signoff/magpie.toml vg_op slow_ramp --corner tt --samples 200 -j $(JOBS) --out build/input_bias_spread
-	$(PYTHON) records/input_bias_spread.py build/input_bias_spread "make input-bias-spread" records/input_bias_spread.md
+	$(PYTHON) records/spread.py input_bias build/input_bias_spread "make input-bias-spread" records/input_bias_spread.md
+
+# 200 seeds of the fullscale bench at tt, for the output swing with the chopped ripple, outside CI
+swing-spread: netlist layout
+	signoff sim signoff/magpie.toml fullscale --corner tt --samples 200 -j $(JOBS) --out build/swing_spread
+	$(PYTHON) records/spread.py swing build/swing_spread "make swing-spread" records/swing_spread.md
 
 # the input pair's share of the noise, read by device name on the schematic
 noise-share: netlist

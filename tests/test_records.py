@@ -50,3 +50,13 @@ def test_worse_follows_the_limit():
     assert crossings.worse({"max": 60}, 50, 40) and not crossings.worse({"max": 60}, 40, 50)
     assert crossings.worse({"min": 250}, 300, 400) and not crossings.worse({"min": 250}, 400, 300)
     assert crossings.judge({"min": 250}, 249) == "MISSED" and crossings.judge({"max": 0.2}, 0.1) == "met"
+
+
+def test_spread_needs_its_figure_and_every_seed():
+    import spread
+    with pytest.raises(RecordError, match="no swing_margin_mv"):
+        spread.values(CASES / "runs", "offset", "swing_margin_mv")
+    with pytest.raises(RecordError, match="expected seeds 1 to 200"):
+        spread.values(CASES / "runs", "offset", "offset_signed_uv")
+    with pytest.raises(RecordError, match="no spread named"):
+        spread.main("nokit", CASES / "runs", "make", "/dev/null")

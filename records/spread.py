@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+"""Type a spread record (records/NAME_spread.md) from 200 seeds of a group of benches at tt."""
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from figures import RecordError, runs, sample_number, tree  # noqa: E402
+
+SAMPLES = 200
+
+# title, views, then (bench, figure, row, "max" or "min", limit, unit) for each figure
+SPREADS = {
+    "input_bias": (
+        "Virtual-ground spread of input_bias at tt",
+        "vg_op simulates the schematic with the extracted ota_stage1, and slow_ramp the input_bias schematic alone.",
+        [("vg_op", "vg_diff_mv", "vg_op_diff", "max", 0.2, "mV"),
+         ("vg_op", "vg_vcmi_mv", "vg_op_vcmi", "max", 2.0, "mV"),
+         ("slow_ramp", "vg_cm_err_mv", "slow_ramp_vg_cm", "max", 20.0, "mV"),
+         ("slow_ramp", "vg_diff_mv", "slow_ramp_vg_diff", "max", 0.5, "mV")],
+    ),
+    "swing": (
+        "Output swing and gain spread at tt",
+        "fullscale simulates the schematic with the extracted ota_stage1.",
+        [("fullscale", "swing_margin_mv", "output_swing", "min", 250.0, "mV"),
+         ("fullscale", "gain", "function_typical", "min", 49.2, "V/V"),
+         ("fullscale", "gain", "function_typical", "max", 51.2, "V/V")],
+    ),
+}
+
+
+def values(folder, bench, figure):
+    found = {}
+    for run, printed in runs(folder, bench).items():
+        if figure not in printed or not math.isfinite(printed[figure]):
+            raise RecordError(f"{bench} {run}: no {figure}")
+        found[sample_number(run)] = printed[figure]
+    if sorted(found) != list(range(1, SAMPLES + 1)):
+        raise RecordError(f"{folder}: {len(found)} {bench} runs, expected seeds 1 to {SAMPLES}")
+    return list(found.values())
+
+
+def main(name, folder, command, out):
+    if name not in SPREADS:
+        raise RecordError(f"no spread named {name}")
+    title, views, figures = SPREADS[name]
+    lines = [
+        f"# {title}",
+        "",
+        f"Typed by records/spread.py from `{command}` on the {tree()}. {views}",
+        "",
+        "| Row | Limit | Seeds | Mean | Sigma | Worst | Seeds outside the limit |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for bench, figure, row, side, limit, unit in figures:
+        found = values(folder, bench, figure)
+        mean = sum(found) / len(found)
+        sigma = math.sqrt(sum((value - mean) ** 2 for value in found) / (len(found) - 1))
+        worst = max(found) if side == "max" else min(found)
+        outside = sum(value > limit if side == "max" else value < limit for value in found)
+        bound = "at most" if side == "max" else "at least"
+        lines.append(f"| {row} | {bound} {limit:g} {unit} | {len(found)} | {mean:.4g} {unit} | {sigma:.4g} {unit} "
+                     f"| {worst:.4g} {unit} | {outside} |")
+    Path(out).write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 5:
+        sys.exit("usage: spread.py NAME RUN_FOLDER 'command' OUT.md")
+    try:
+        main(*sys.argv[1:])
+    except RecordError as error:
+        sys.exit(f"spread: {error}")
