@@ -59,4 +59,4 @@ def test_spread_needs_its_figure_and_every_seed():
     with pytest.raises(RecordError, match="expected seeds 1 to 200"):
         spread.values(CASES / "runs", "offset", "offset_signed_uv")
     with pytest.raises(RecordError, match="no spread named"):
-        spread.main("nokit", CASES / "runs", "make", "/dev/null")
+        spread.main("unknown", CASES / "runs", "make", "/dev/null")
