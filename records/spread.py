@@ -30,8 +30,11 @@ SPREADS = {
 
 
 def values(folder, bench, figure):
+    """The figure of every seed, leaving out the run without mismatch."""
     found = {}
     for run, printed in runs(folder, bench).items():
+        if "_sample_" not in run:
+            continue
         if figure not in printed or not math.isfinite(printed[figure]):
             raise RecordError(f"{bench} {run}: no {figure}")
         found[sample_number(run)] = printed[figure]
