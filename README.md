@@ -141,6 +141,9 @@ input_bias sets the virtual-ground rows, so `make input-bias-spread` runs their 
 200 seeds at tt too (records/input_bias_spread.md). The worst of them reads 0.60 uV between
 the grounds at the chopping operating point (limit 0.2 mV), and 0.18 mV of common-mode error
 and 0.05 mV of difference 2 ms after a 10 ms supply ramp (limits 20 mV and 0.5 mV).
+`make swing-spread` does the same for the fullscale bench (records/swing_spread.md): the
+outputs stay at least 536 mV from either rail on every seed (limit 250 mV), and the gain
+has σ = 0.021 V/V about 50.12.
 
 ### Crossings
 
@@ -230,6 +233,7 @@ These targets run outside CI and write committed records:
 |---|---|---|
 | `make offset-spread` | 200 seeds of the offset bench at tt, and the split bench on the 8 locked seeds | records/offset_spread.md |
 | `make input-bias-spread` | 200 seeds of the vg_op and slow_ramp benches at tt | records/input_bias_spread.md |
+| `make swing-spread` | 200 seeds of the fullscale bench at tt | records/swing_spread.md |
 | `make crossings` | the shortest bench of each block at the crossings of the supply, temperature and passive ranges | records/crossings.md |
 | `make noise-share` | the noise bench with the input pair's share, on the schematic | printed only |
 
