@@ -131,9 +131,9 @@ the 60 degrees the plan designs for. Both come from the CMFB1 output mirror that
 The eight locked seeds are a small sample, so `make offset-spread` runs 200 seeds of the
 offset bench at tt, on the schematic with the extracted ota_stage1. The last record
 (records/offset_spread.md) reads a mean of 0.00 uV and σ = 6.78 uV, with a worst seed of
-23.0 uV and none above 60 uV, so 60 uV lies 8.9 σ from the mean. Before the
-pair cascodes and the series sinks the same bench read σ = 31 uV with 10 of 200 seeds
-above 60 uV. The record also holds the split of the eight locked seeds into the static
+23.0 uV and none above 60 uV, so 60 uV lies 8.9 σ from the mean. Before the pair
+cascodes and the series sinks the same bench read σ = 31 uV with 10 of 200 seeds above
+60 uV. The record also holds the split of the eight locked seeds into the static
 unchopped offset and the virtual-ground shift of each device group. In CI the project's
 row offset_spread keeps the mean ± 3σ of 30 seeds inside ±60 uV.
 
@@ -245,8 +245,9 @@ renumbers, so they run on the schematic from records/diagnostics.toml.
 The project needs `signoff`, the sign-off command of this machine (`signoff help`). Only a
 last line of SIGNOFF PASS is signed off. In the run above signoff/ota_stage1.toml ends in
 SIGNOFF PASS, and signoff/magpie.toml ends in SIGNOFF OPEN: every locked row that has its
-bench is met, and model_gain waits for the model. What remains open (the model and
-its fault, make trim, the datasheet and the loop bench over mismatch) is listed in signoff/pending, which CI prints.
+bench is met, and model_gain waits for the model. What remains open (the model and its
+fault, make trim, the datasheet and the loop bench over mismatch) is listed in
+signoff/pending, which CI prints.
 
 ## Layout of the repository
 
