@@ -3,7 +3,8 @@ Design failures
 
 Each failure met while the circuit was brought up, closed over corners and mismatch, and
 drawn, with its cause, the fix that is now in the design (or the reason it is still open),
-and the run that showed it. Runs named "scratch" were ngspice decks
+and the run that showed it. Figures come from the schematic, with the extracted ota_stage1
+where a note says so. Runs named "scratch" were ngspice decks
 written for the question at hand and not kept. A commit named below is the first one that
 holds the fix, and the failing run was made on the circuit just before it.
 
@@ -188,10 +189,6 @@ GA and GB each have a mirrored pair of tracks, and the clock inverters sit right
 switches. The same command then gave 0.747 fF and 0.729 fF from GA, and 0.576 fF from GB to
 each. Fixed in ffca36b.
 
-(`signoff sim ... supply --corner tt`), so the sinks stay at 20/20 um. nfet_01v8 at exactly
-W = 0.42 um and L = 20 um returns NaN at Vds = 0 in the ss corners (powerup bench while
-input_bias was drawn), so the power-up pull-up nfets use L = 16 um.
-
 Floating middle node of the power-up switch
 -------------------------------------------
 
@@ -253,7 +250,7 @@ Loop bench under mismatch
 -------------------------
 
 The first run of the crossings with two seeds of every bench failed each sampled loop run
-in benches/margins.py, which found the signal loop at -121 degrees at 100 Hz, below its
+in the loop figures (benches/small_signal.py), which found the signal loop at -121 degrees at 100 Hz, below its
 guard of -90 degrees for a loop that is not negative feedback. Without mismatch the same
 point read -84.6 degrees, so the guard was met by only 5 degrees, because the dominant pole
 lies below 100 Hz. The sweep now starts at 1 Hz, where the signal loop reads -61 degrees at
@@ -264,3 +261,34 @@ outputs at 0.21 V, after ngspice's dynamic gmin stepping fails (seed 1 at ss_col
 rerun by hand in a copy of its run folder). Its CMFB2 return ratio is then about 1e-6, so
 no phase margin over the seeds can be read from that copy. The locked phase-margin rows run
 without mismatch and are not affected, and the case is listed in signoff/pending.
+
+Noise bench stopped on the extracted stage 1
+--------------------------------------------
+
+With the layout key for ota_stage1 in the macro's configuration, the noise bench voided
+every run and both noise rows read "not measured". Its lines for the input pair's share
+named the devices xm1 and xm2, and the extracted netlist splits the pair into 20 um fingers
+numbered by Magic (`signoff sim signoff/magpie.toml noise --corner tt` with the layout
+key added). The share now comes from benches/noise_share.sp, run on the schematic by `make
+noise-share` from records/diagnostics.toml, and the noise bench prints only the total,
+16.39 nV/rtHz at tt with the extracted stage 1 against 16.17 on the schematic. The split
+bench, which reads gm by device name too, moved there as well. Fixed in 474406e.
+
+Sampled rows judged at tt alone
+-------------------------------
+
+signoff runs a row with `samples` and no corner list at the typical corner only. The rows
+output_swing, vg_op_diff and vg_op_vcmi were first written that way, so their eight seeds
+ran at tt and never at the hot corners where the leak and the swing matter (`signoff sim
+signoff/magpie.toml vg_op` listed tt runs only). Each now names the six corners, with the
+reason, and so do the slow_ramp rows, which went onto the eight seeds for the mismatch of
+the rise comparator. Fixed in 546dd05, 988f0a1 and 4f16dce.
+
+Sub-millivolt figures read as unmeasured
+----------------------------------------
+
+Once the power-up window was fixed, slow_ramp printed 0.128 mV of common-mode error and
+late_clock 0.004 mV between the grounds, and signoff took both for figures printed without
+their unit prefix against limits of 20 mV and 0.5 mV, so the rows read "not measured"
+(`signoff sim signoff/magpie.toml slow_ramp late_clock --corner tt`). The figures are real
+and in mV, so both benches list them in `as_printed`. Fixed in 43a9e73 and dbbda0f.

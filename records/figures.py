@@ -1,4 +1,5 @@
 """Figures printed by the runs of a `signoff sim` output folder."""
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -54,3 +55,11 @@ def tree():
                             capture_output=True, text=True)
     changed = " with uncommitted changes" if status.stdout.strip() else ""
     return f"commit {commit.stdout.strip()}{changed}"
+
+
+def mean_sigma(values):
+    """Mean and sample standard deviation of two values or more."""
+    if len(values) < 2:
+        raise RecordError(f"{len(values)} values, at least 2 needed")
+    mean = sum(values) / len(values)
+    return mean, math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))

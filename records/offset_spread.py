@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 """Type records/offset_spread.md from the runs of make offset-spread."""
-import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from figures import RecordError, runs, sample_number, tree  # noqa: E402
+from figures import RecordError, mean_sigma, runs, sample_number, tree  # noqa: E402
 
 LIMIT = 60.0
 TARGET_SIGMA = 15.0
@@ -26,8 +25,7 @@ def spread(folder):
 def main(folder, split_folder, command, out):
     offsets = spread(folder)
     count = len(offsets)
-    mean = sum(offsets) / count
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in offsets) / (count - 1))
+    mean, sigma = mean_sigma(offsets)
     worst = max(offsets, key=abs)
     above = sum(abs(value) > LIMIT for value in offsets)
     verdict = "met" if sigma <= TARGET_SIGMA else "missed"

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from figures import RecordError, runs, sample_number, tree  # noqa: E402
+from figures import RecordError, mean_sigma, runs, sample_number, tree  # noqa: E402
 
 SAMPLES = 200
 
@@ -57,8 +57,7 @@ def main(name, folder, command, out):
     ]
     for bench, figure, row, side, limit, unit in figures:
         found = values(folder, bench, figure)
-        mean = sum(found) / len(found)
-        sigma = math.sqrt(sum((value - mean) ** 2 for value in found) / (len(found) - 1))
+        mean, sigma = mean_sigma(found)
         worst = max(found) if side == "max" else min(found)
         outside = sum(value > limit if side == "max" else value < limit for value in found)
         bound = "at most" if side == "max" else "at least"

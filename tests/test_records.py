@@ -60,3 +60,11 @@ def test_spread_needs_its_figure_and_every_seed():
         spread.values(CASES / "runs", "offset", "offset_signed_uv")
     with pytest.raises(RecordError, match="no spread named"):
         spread.main("unknown", CASES / "runs", "make", "/dev/null")
+
+
+def test_mean_sigma():
+    from figures import mean_sigma
+    assert mean_sigma([1.0, 3.0]) == pytest.approx((2.0, 2 ** 0.5))
+    assert mean_sigma([3.0, 1.0, 2.0]) == pytest.approx((2.0, 1.0))
+    with pytest.raises(RecordError, match="at least 2"):
+        mean_sigma([1.0])

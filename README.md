@@ -143,7 +143,10 @@ the grounds at the chopping operating point (limit 0.2 mV), and 0.18 mV of commo
 and 0.05 mV of difference 2 ms after a 10 ms supply ramp (limits 20 mV and 0.5 mV).
 `make swing-spread` does the same for the fullscale bench (records/swing_spread.md): the
 outputs stay at least 536 mV from either rail on every seed (limit 250 mV), and the gain
-has σ = 0.021 V/V about 50.12.
+has σ = 0.021 V/V about 50.12. The trim bench was not run on 200 seeds: at about 2 minutes
+of CPU a seed it needs some 50 minutes on 8 cores. Its trimmed error is set by the code
+step of 0.4% and by the gain spread, and the stage-1 change moves only the second, which
+the fullscale record shows at 0.04% σ.
 
 ### Crossings
 
