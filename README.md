@@ -72,7 +72,7 @@ is the worst over those runs. Rows after `model_gain` are the project's own, kep
 design review, and ch2_charge is the one row of the drawn ota_stage1 alone.
 
 <!-- results: begin -->
-Typed by tools/results_table.py from the tables of the signoff runs of .ci/run on a clean clone of 2bac01b (signoff 1.6c), 2026-12-25.
+Typed by tools/results_table.py from the tables of the signoff runs of .ci/run on a clean clone of 0f5a806 (signoff 1.6c), 2026-12-25.
 
 | Row | Limit | Value | Corner | View | Status |
 |---|---|---|---|---|---|
@@ -227,7 +227,7 @@ tests, runs `signoff run` on every configuration in signoff/ and prints signoff/
 ```
 
 It fails when a test fails or a verdict is SIGNOFF FAIL or SIGNOFF ERROR. The whole
-sign-off run of the table above took 23.5 minutes on 8 cores (163 minutes of CPU), most
+sign-off run of the table above took 28.7 minutes on 8 cores (201 minutes of CPU), most
 of it in the chopping benches on the extracted first stage.
 
 These targets run outside CI and write committed records:
