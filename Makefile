@@ -8,7 +8,7 @@ XSCHEM_HOME := build/xschem-home
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist layout demo test check clean offset-spread input-bias-spread swing-spread crossings noise-share
+.PHONY: all netlist layout demo test check clean offset-spread input-bias-spread swing-spread ota-spread crossings noise-share
 
 all: netlist layout
 
@@ -59,6 +59,13 @@ input-bias-spread: netlist layout
 swing-spread: netlist layout
 	signoff sim signoff/magpie.toml fullscale --corner tt --samples 200 -j $(JOBS) --out build/swing_spread
 	$(PYTHON) records/spread.py swing build/swing_spread "make swing-spread" records/swing_spread.md
+
+# 200 seeds of the ota bench at tt and at ss_cold: stage-1 common mode and supply spread, outside CI
+ota-spread: netlist layout
+	signoff sim signoff/magpie.toml ota --corner tt --samples 200 -j $(JOBS) --out build/ota_spread
+	$(PYTHON) records/spread.py ota build/ota_spread "make ota-spread" records/ota_spread.md
+	signoff sim signoff/magpie.toml ota --corner ss_cold --samples 200 -j $(JOBS) --out build/ota_spread_cold
+	$(PYTHON) records/spread.py ota_cold build/ota_spread_cold "make ota-spread" records/ota_spread_cold.md
 
 # the input pair's share of the noise, read by device name on the schematic
 noise-share: netlist

@@ -11,8 +11,10 @@ xota vgp vgn voutp voutn clk clkb iref vbpf vbpc vbnc vref1 vcm vdd 0 ota
 cload_p voutp 0 2p
 cload_n voutn 0 2p
 
-* Bench only: the differential output returns to the inputs around VCMI through a 1 Hz
-* low-pass, so the operating point is closed and the AC gain above 10 Hz is open loop.
+* Bench only: the differential output returns to the inputs around VCMI through a low-pass
+* whose corner (1 Gohm with 159 mF) lies far below 1 Hz, so the operating point is closed and
+* the AC gain is open loop. a0_db is read at 100 Hz, above the OTA's own pole near 7 Hz, so it
+* sits below the DC gain (97.6 against 118 dB at tt) and the row is conservative.
 edc_p dcp 0 vol='v(vcmi) + (v(voutn) - v(voutp))/2'
 edc_n dcn 0 vol='v(vcmi) + (v(voutp) - v(voutn))/2'
 rdc_p dcp vgp_dc 1g noisy=0

@@ -292,3 +292,21 @@ late_clock 0.004 mV between the grounds, and signoff took both for figures print
 their unit prefix against limits of 20 mV and 0.5 mV, so the rows read "not measured"
 (`signoff sim signoff/magpie.toml slow_ramp late_clock --corner tt`). The figures are real
 and in mV, so both benches list them in `as_printed`. Fixed in 43a9e73 and dbbda0f.
+
+Stage-1 common mode out of the CMFB1 range under mismatch
+---------------------------------------------------------
+
+The loop bench's CMFB2 copy at ss_cold_lowp seed 1 sat with both outputs at 0.21 V. The
+first guess was a bench artefact of ngspice's gmin stepping, but source stepping and
+nodesets at the normal operating point land in the same state, and the other two copies of
+the same run are normal. That copy's stage-1 outputs sit at 0.98 V with CMFB1 at the top of
+its range (1.016 V), so the sinks cannot take the folding current and stage 2 is driven hard
+on. The ota bench on 200 seeds (`make ota-spread`, records/ota_spread.md and
+records/ota_spread_cold.md) shows the same state on seed 18 at ss_cold: the bias mirrors give
+about 10% more current than nominal (MB1 10.4 uA against 9.5 uA), the stage-1 common mode
+goes to 1.34 V and the open-loop gain to 20 dB. The same seed at tt stays in range with
+0.86 V and 474 uA of OTA current, and the OTA current spreads by 26 uA sigma at tt. The
+eight locked seeds do not draw such a die. Not fixed: the bias mirrors are small units (5/1,
+3/3) whose mismatch multiplies along the chain, and CMFB1 has little range above its
+nominal point. Both need resizing, with the supply current, pm_cmfb1 and the offset spread
+rerun. Listed in signoff/pending as ota_cm_range and loop_mismatch.

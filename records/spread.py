@@ -9,7 +9,8 @@ from figures import RecordError, mean_sigma, runs, sample_number, tree  # noqa: 
 
 SAMPLES = 200
 
-# title, views, then (bench, figure, row, "max" or "min", limit, unit) for each figure
+# title, views, then (bench, figure, row, "max" or "min", limit, unit) for each figure;
+# a figure with no row of its own has row and limit None
 SPREADS = {
     "input_bias": (
         "Virtual-ground spread of input_bias at tt",
@@ -25,6 +26,20 @@ SPREADS = {
         [("fullscale", "swing_margin_mv", "output_swing", "min", 250.0, "mV"),
          ("fullscale", "gain", "function_typical", "min", 49.2, "V/V"),
          ("fullscale", "gain", "function_typical", "max", 51.2, "V/V")],
+    ),
+    "ota": (
+        "OTA operating point and open-loop gain spread at tt",
+        "The ota bench simulates the schematics of bias, cmfb1, ota_stage2 and cmfb2 with the extracted ota_stage1.",
+        [("ota", "a0_db", "open_loop_gain", "min", 90.0, "dB"),
+         ("ota", "o1_cm", None, "max", None, "V"),
+         ("ota", "idd_ota_ua", None, "max", None, "uA")],
+    ),
+    "ota_cold": (
+        "OTA operating point and open-loop gain spread at ss_cold",
+        "The ota bench simulates the schematics of bias, cmfb1, ota_stage2 and cmfb2 with the extracted ota_stage1.",
+        [("ota", "a0_db", "open_loop_gain", "min", 90.0, "dB"),
+         ("ota", "o1_cm", None, "max", None, "V"),
+         ("ota", "idd_ota_ua", None, "max", None, "uA")],
     ),
 }
 
@@ -59,6 +74,10 @@ def main(name, folder, command, out):
         found = values(folder, bench, figure)
         mean, sigma = mean_sigma(found)
         worst = max(found) if side == "max" else min(found)
+        if row is None:
+            lines.append(f"| {figure} (no row) | - | {len(found)} | {mean:.4g} {unit} | {sigma:.4g} {unit} "
+                         f"| {worst:.4g} {unit} | - |")
+            continue
         outside = sum(value > limit if side == "max" else value < limit for value in found)
         bound = "at most" if side == "max" else "at least"
         lines.append(f"| {row} | {bound} {limit:g} {unit} | {len(found)} | {mean:.4g} {unit} | {sigma:.4g} {unit} "
