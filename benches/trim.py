@@ -12,17 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from magpie import MeasurementError, choose_code, fit_gain, gain_error_pct, period_mean, read_wrdata  # noqa: E402
-
-PERIOD = 10e-6
-SETTLE_PERIODS = 10
-AVERAGE_PERIODS = 20
-MID_CODE = 16
-LEVELS = (4e-3, -4e-3)
-FIRST_STEP = 20e-6
-
-STEPS = [FIRST_STEP + index * (SETTLE_PERIODS + AVERAGE_PERIODS) * PERIOD for index in range(len(LEVELS))]
-WINDOW_ENDS = [step + (SETTLE_PERIODS + AVERAGE_PERIODS) * PERIOD for step in STEPS]
-STOP = WINDOW_ENDS[-1]
+from magpie.gain import (AVERAGE_PERIODS, FIRST_STEP, LEVELS, MID_CODE, PERIOD, SETTLE_PERIODS, STEPS, STOP,  # noqa: E402,F401
+                         WINDOW_ENDS)
 
 NODES = ("voutp", "voutn", "xdut.vgp", "xdut.vgn")
 VECTORS = " ".join(f"v({node})" for node in NODES)

@@ -10,6 +10,18 @@ TARGET = 50.0
 CODES = 32
 BASE_UNITS = 235
 
+# Trim timing, shared by the trim bench and the model
+PERIOD = 10e-6
+SETTLE_PERIODS = 10
+AVERAGE_PERIODS = 20
+MID_CODE = 16
+LEVELS = (4e-3, -4e-3)
+FIRST_STEP = 20e-6
+
+STEPS = [FIRST_STEP + index * (SETTLE_PERIODS + AVERAGE_PERIODS) * PERIOD for index in range(len(LEVELS))]
+WINDOW_ENDS = [step + (SETTLE_PERIODS + AVERAGE_PERIODS) * PERIOD for step in STEPS]
+STOP = WINDOW_ENDS[-1]
+
 
 def fit_gain(inputs, outputs):
     """Least-squares slope of `outputs` against `inputs` (two or more levels)."""
