@@ -97,15 +97,11 @@ def setting(name):
     return os.environ[name]
 
 
-def main():
-    folder = Path(setting("SIGNOFF_DIR"))
-    header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
-    corner_temperature = float(setting("SIGNOFF_TEMP"))
-
-    # Trim at 27 C, 1.8 V
+def trim_at_27c(folder, header, netlist):
+    """(code, mid-code gain, trimmed gain) of the transistors trimmed at 27 C and 1.8 V."""
     # The code is chosen by a call out of the running ngspice, so the second
     # run keeps the mismatch sample of the first.
-    for name in ("mid.txt", "choose.cir", "trimmed.txt", "corner.txt"):
+    for name in ("mid.txt", "choose.cir", "trimmed.txt"):
         (folder / name).unlink(missing_ok=True)
     callout = shlex.join([sys.executable, str(Path(__file__).resolve()), "choose", "mid.txt", "choose.cir"])
     trim = deck("mid", header, netlist, MID_CODE, (".temp 27", ".param vdd=1.8"),
@@ -116,6 +112,16 @@ def main():
     if (folder / "choose.cir").read_text() != script(code):
         raise BenchError(f"the code chosen inside ngspice differs from {code}")
     trimmed_gain, _ = measure(folder / "trimmed.txt")
+    return code, mid_gain, trimmed_gain
+
+
+def main():
+    folder = Path(setting("SIGNOFF_DIR"))
+    header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
+    corner_temperature = float(setting("SIGNOFF_TEMP"))
+
+    (folder / "corner.txt").unlink(missing_ok=True)
+    code, mid_gain, trimmed_gain = trim_at_27c(folder, header, netlist)
 
     # Same code at the corner's own supply and temperature
     simulate(folder, "corner", deck("corner", header, netlist, code), corner_temperature, 1)
