@@ -106,15 +106,17 @@ module magpie_ccia (
     if (!(step > 0 && bw > 0 && a0 > 0 && cfb[0] > 0 && cfb[1] > 0))
       $fatal(1, "magpie_ccia: step, bw, a0 and cfb must be positive");
 
-    // The 1/f sections sit two a decade from 1 Hz to 1 MHz. Each passes white noise of
-    // density weight[k] through its pole, and the weights give en_flicker at 100 Hz.
     follow = 1 - $exp(-2 * PI * bw * step);
     white_sigma = $sqrt(1 / (2 * step));
     quiet = en_floor == 0 && en_flicker == 0;
+
+    // The 1/f sections sit two a decade from 1 Hz to 1 MHz. Each passes white noise of
+    // density weight[k] through its pole, and the weights give en_flicker at 100 Hz. Each
+    // starts from its own steady spread, so that a record needs no warm-up of seconds.
     for (int k = 0; k < SECTIONS; k++) begin
       pole[k] = 1 - $exp(-2 * PI * $pow(10, k / 2.0) * step);
       weight[k] = en_flicker * $sqrt(100 * $ln(10) / (PI * $pow(10, k / 2.0)));
-      section[k] = 0.0;
+      section[k] = quiet ? 0.0 : weight[k] * white() * $sqrt(pole[k] / (2 - pole[k]));
     end
 
     // Each step waits for the inputs and CLK of its own time to change first. The input is
