@@ -8,7 +8,7 @@ XSCHEM_HOME := build/xschem-home
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist layout demo test check clean offset-spread input-bias-spread swing-spread crossings noise-share
+.PHONY: all netlist layout demo test check clean offset-spread input-bias-spread swing-spread crossings noise-share model-records
 
 all: netlist layout
 
@@ -59,6 +59,11 @@ input-bias-spread: netlist layout
 swing-spread: netlist layout
 	signoff sim signoff/magpie.toml fullscale --corner tt --samples 200 -j $(JOBS) --out build/swing_spread
 	$(PYTHON) records/spread.py swing build/swing_spread "make swing-spread" records/swing_spread.md
+
+# the model at tt from the model bench's parameters: a 1 s spectrum and 500 trim draws, outside CI
+model-records: netlist layout
+	signoff sim signoff/magpie.toml model --corner tt -j 1 --out build/model_run
+	$(PYTHON) records/model_records.py build/model_run "make model-records" records/model_records.md doc/model_spectrum.png $(JOBS)
 
 # the input pair's share of the noise, read by device name on the schematic
 noise-share: netlist

@@ -232,7 +232,7 @@ def noise_density(time, values, segment):
     if int(segment) != segment or segment < 16 or len(values) < segment:
         raise MeasurementError(f"segment of {segment} points: need at least 16 and no more than the {len(values)} points")
     interval = np.diff(time)
-    if np.any(interval <= 0) or np.ptp(interval) > 1e-6 * interval.mean():
+    if np.any(interval <= 0) or np.ptp(interval) > 1e-2 * interval.mean():
         raise MeasurementError("the record is not evenly sampled")
     segment = int(segment)
     interval = float(interval.mean())

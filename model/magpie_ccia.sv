@@ -48,7 +48,8 @@ module magpie_ccia (
     return cin / cfb[side] * (1 - 1 / (a0 * beta) - settle);
   endfunction
 
-  // Static functions, because automatic ones cost twice the CPU time in Icarus
+  // Static functions, because automatic ones cost twice the CPU time in Icarus.
+  // $dist_normal returns an integer, so the unit normal is drawn in steps of 1e-6.
   function real white();
     return $dist_normal(seed, 0, 1_000_000) / 1.0e6 * white_sigma;
   endfunction

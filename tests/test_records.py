@@ -1,6 +1,8 @@
+import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "records"))
@@ -68,3 +70,73 @@ def test_mean_sigma():
     assert mean_sigma([3.0, 1.0, 2.0]) == pytest.approx((2.0, 1.0))
     with pytest.raises(RecordError, match="at least 2"):
         mean_sigma([1.0])
+
+
+# Model records
+
+def model_parameters(**changes):
+    from magpie.model import Parameters
+    values = {f"ripple_{kind}{harmonic}": 0.0 for kind in "ap" for harmonic in range(1, 10)}
+    for side in "pn":
+        values.update({f"cfix_{side}": 235 * 19.8e-15, f"cfb_{side}": 5 * 19.8e-15})
+        values.update({f"cbit{bit}_{side}": 2 ** bit * 19.8e-15 for bit in range(5)})
+    values.update(cp=2e-12, a0=8e4, settle=1e-3, bw=74.5e3, vos=5e-6, vcm=0.9, en_floor=15e-9, en_flicker=30e-9,
+                  seed=1, step=10e-9)
+    values.update(changes)
+    return Parameters(**values)
+
+
+def test_model_run_folder_must_be_one(tmp_path):
+    import model_records
+    with pytest.raises(RecordError, match="0 model_params.txt"):
+        model_records.run_folder(tmp_path)
+    for run in ("spec/model/tt", "spec/model/ss_cold"):
+        (tmp_path / run).mkdir(parents=True)
+        (tmp_path / run / "model_params.txt").write_text("")
+    with pytest.raises(RecordError, match="2 model_params.txt"):
+        model_records.run_folder(tmp_path)
+    (tmp_path / "spec/model/ss_cold/model_params.txt").unlink()
+    assert model_records.run_folder(tmp_path) == tmp_path / "spec/model/tt"
+
+
+def test_network_counts_from_the_parameters():
+    import model_records
+    layout = model_records.network(model_parameters(cfb_n=5 * 19.8e-15 * 1.001))
+    assert (layout.fixed, layout.bits, layout.feedback, layout.total) == (235, [1, 2, 4, 8, 16], 5, 271)
+    assert layout.unit == pytest.approx(19.8e-15, rel=1e-4)
+    with pytest.raises(RecordError, match="not whole units"):
+        model_records.network(model_parameters(cfb_p=5.5 * 19.8e-15))
+    with pytest.raises(RecordError, match="different unit counts"):
+        model_records.network(model_parameters(cfb_p=6 * 19.8e-15))
+
+
+def test_unit_size_from_the_netlist(tmp_path):
+    import model_records
+    cells = tmp_path / "cells.spice"
+    unit = "XC{} VGP CHP sky130_fd_pr__cap_mim_m3_1 W={} L=3 MF=1 m=1\n"
+    cells.write_text(".subckt cap_network\n" + unit.format(1, 3) + unit.format(2, 3) + ".ends\n")
+    assert model_records.unit_size(cells) == ("3", "3")
+    cells.write_text(unit.format(1, 3) + unit.format(2, 4))
+    with pytest.raises(RecordError, match="one size"):
+        model_records.unit_size(cells)
+    cells.write_text("XM1 d g s b sky130_fd_pr__nfet_01v8 W=1 L=0.15\n")
+    with pytest.raises(RecordError, match="none"):
+        model_records.unit_size(cells)
+
+
+def test_drawn_units_spread_as_the_unit_sigma():
+    import model_records
+    nominal = model_parameters()
+    layout = model_records.network(nominal)
+    first = model_records.drawn(nominal, layout, 2e-3, 7, 100e-9, False)
+    assert first == model_records.drawn(nominal, layout, 2e-3, 7, 100e-9, False)
+    assert first.cfb_p != model_records.drawn(nominal, layout, 2e-3, 8, 100e-9, False).cfb_p
+    assert (first.step, first.seed, first.en_floor) == (100e-9, 7, 15e-9)
+    assert model_records.drawn(nominal, layout, 2e-3, 7, 100e-9, True).en_flicker == 0
+
+    # a group of n units spreads as sigma / sqrt(n)
+    draws = [model_records.drawn(nominal, layout, 2e-3, index, 100e-9, False) for index in range(1, 1001)]
+    for name, units in (("cfb_n", 5), ("cbit4_p", 16), ("cfix_p", 235)):
+        values = np.array([getattr(draw, name) for draw in draws])
+        assert values.std() / values.mean() == pytest.approx(2e-3 / math.sqrt(units), rel=0.1)
+        assert values.mean() == pytest.approx(units * 19.8e-15, rel=1e-3)
