@@ -292,3 +292,15 @@ late_clock 0.004 mV between the grounds, and signoff took both for figures print
 their unit prefix against limits of 20 mV and 0.5 mV, so the rows read "not measured"
 (`signoff sim signoff/magpie.toml slow_ramp late_clock --corner tt`). The figures are real
 and in mV, so both benches list them in `as_printed`. Fixed in 43a9e73 and dbbda0f.
+
+Model output one step early
+---------------------------
+
+The first model moved its pole before it wrote the outputs of a step, so the sample at a
+level change already held the new input. The first window of the trim measurement ends
+exactly at the second level step, so its trapezoidal mean took in half a step of the new
+level, and with A0 at 2000 the gain factor read 0.9583972 against 0.9584 from the formula
+(test_loop_gain_and_settling_lower_the_gain in `python3 -m pytest -q tests/test_model.py`).
+The model now writes its outputs first and then moves the pole with the inputs of that
+step, the exact form for an input held over the step, so a step reaches 1 - 1/e at one
+time constant to the sample. Fixed in 175decc.

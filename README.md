@@ -239,9 +239,23 @@ These targets run outside CI and write committed records:
 | `make swing-spread` | 200 seeds of the fullscale bench at tt | records/swing_spread.md |
 | `make crossings` | the shortest bench of each block at the crossings of the supply, temperature and passive ranges | records/crossings.md |
 | `make noise-share` | the noise bench with the input pair's share, on the schematic | printed only |
+| `make model-records` | the model bench at tt, then the model for 1 s with the bridge balanced and the trim procedure on 500 draws of the capacitor mismatch | records/model_records.md, doc/model_spectrum.png |
 
 The split and noise-share benches read devices by name, which the extracted netlist
 renumbers, so they run on the schematic from records/diagnostics.toml.
+
+The real-number model, model/magpie_ccia.sv, runs in Icarus 13 (`iverilog -g2012`). Its
+output difference is the capacitor-ratio gain of the trim code, (Cin of the code)/Cfb times
+(1 - 1/(A0·β) - settle) and averaged over the two sides, through one pole at the closed-loop
+bandwidth. The offset and the noise (the chopped white floor and the 1/f noise of the devices
+after CH2) are added at its input, and the chopper ripple, nine harmonics locked to the last
+rising edge of CLK, at its output. Every figure comes in by plusarg, and a missing one stops
+the run. magpie/model.py compiles and runs it and measures its gain with the trim bench's own
+timing. `make model-records` takes the parameters that the model bench writes at tt
+(model_params.txt). It runs the model for 1 s for the output spectrum and the input-referred
+noise from 10 Hz to 1 kHz, then runs the trim procedure on 500 draws in which every MIM unit
+has its own value, with the unit's sigma from a block simulation of 300 units under the
+kit's mismatch. Every figure in its record is a model figure.
 
 ## Sign-off
 
