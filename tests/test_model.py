@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from magpie import MeasurementError, period_mean
-from magpie.model import Parameters, compile_model, integrated, noise_density, run_model, trim_gain
+from magpie.model import Parameters, compile_model, gain_by_code, integrated, noise_density, run_model, trim_gain
 
 UNIT = 20e-15
 PERIOD = 10e-6
@@ -55,6 +55,11 @@ def test_gain_is_the_mean_of_the_two_sides(vvp, tmp_path):
         assert model.gain(code) == expected
         assert trim_gain(vvp, model, code, tmp_path) == pytest.approx(expected, rel=1e-6)
     assert model.gain(16) != pytest.approx(model.gain(15), rel=1e-3)
+
+
+def test_gain_by_code_settles_at_every_code(vvp, tmp_path):
+    gains = gain_by_code(vvp, parameters(bw=15e3, step=200e-9), tmp_path)
+    assert gains == pytest.approx([(235 + code) / 5 for code in range(32)], rel=1e-6)
 
 
 # Bandwidth
