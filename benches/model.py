@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 """Model parameters from block simulations of this run's circuit, and the model against the transistors' trim."""
 
-import dataclasses
 import math
 import re
-import shlex
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -529,7 +527,7 @@ def main():
     parameters.write(folder / "model_params.txt")
 
     # ngspice's transient has no device noise, so the model is compared without its noise too.
-    quiet = dataclasses.replace(parameters, en_floor=0.0, en_flicker=0.0)
+    quiet = replace(parameters, en_floor=0.0, en_flicker=0.0)
     vvp = compile_model(folder / "model")
     model_gain = trim_gain(vvp, quiet, code, folder / "model")
     steps = code_steps_pct(gain_by_code(vvp, quiet, folder / "model"))
