@@ -118,8 +118,17 @@ pair, whose 1/f noise alone is 12.9 nV/rtHz at tt after the noise gain (pair_1f_
 `make noise-share`, on the schematic). The offset stretch row is met on the eight locked
 seeds at every corner, but not by the design as a whole: 5 of the 200 seeds of the offset
 spread below exceed 15 uV. The offset that is left comes from the sinks and pfet cascodes
-after CH2, which are not chopped. The model row is not measured, because the model is not
-built yet.
+after CH2, which are not chopped.
+
+The table was typed before the model bench existed, so its model row reads not measured.
+The bench takes every parameter of the model from block simulations of the same run (the
+MIM units counted in the netlist, the OTA's gain and input capacitance, the held-phase
+bandwidth and noise, a chopping run for offset and ripple, the settling of the switches
+bench), trims the transistors at 27 C and runs the model at their code. At tt the
+transistors trim to code 15 with a gain of 49.922, and the model reads 49.928 at that
+code, 0.013% apart against the 0.3% of model_gain. The model's trim steps run from
+0.377% to 0.426% (`signoff sim signoff/magpie.toml model --corner tt`, transistors on the
+schematic with the extracted ota_stage1).
 
 Two margins are thin. The supply current reads 268.1 uA at tt against 270 uA, and
 pm_cmfb1 reads 53.5 degrees at worst (ff_hot_lowv), inside its 50 degree limit but below
