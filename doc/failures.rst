@@ -310,3 +310,15 @@ eight locked seeds do not draw such a die. Not fixed: the bias mirrors are small
 3/3) whose mismatch multiplies along the chain, and CMFB1 has little range above its
 nominal point. Both need resizing, with the supply current, pm_cmfb1 and the offset spread
 rerun. Listed in signoff/pending as ota_cm_range and loop_mismatch.
+
+Model output one step early
+---------------------------
+
+The first model moved its pole before it wrote the outputs of a step, so the sample at a
+level change already held the new input. The first window of the trim measurement ends
+exactly at the second level step, so its trapezoidal mean took in half a step of the new
+level, and with A0 at 2000 the gain factor read 0.9583972 against 0.9584 from the formula
+(test_loop_gain_and_settling_lower_the_gain in `python3 -m pytest -q tests/test_model.py`).
+The model now writes its outputs first and then moves the pole with the inputs of that
+step, the exact form for an input held over the step, so a step reaches 1 - 1/e at one
+time constant to the sample. Fixed in 175decc.

@@ -118,8 +118,17 @@ pair, whose 1/f noise alone is 12.9 nV/rtHz at tt after the noise gain (pair_1f_
 `make noise-share`, on the schematic). The offset stretch row is met on the eight locked
 seeds at every corner, but not by the design as a whole: 5 of the 200 seeds of the offset
 spread below exceed 15 uV. The offset that is left comes from the sinks and pfet cascodes
-after CH2, which are not chopped. The model row is not measured, because the model is not
-built yet.
+after CH2, which are not chopped.
+
+The table was typed before the model bench existed, so its model row reads not measured.
+The bench takes every parameter of the model from block simulations of the same run (the
+MIM units counted in the netlist, the OTA's gain and input capacitance, the held-phase
+bandwidth and noise, a chopping run for offset and ripple, the settling of the switches
+bench), trims the transistors at 27 C and runs the model at their code. At tt the
+transistors trim to code 15 with a gain of 49.922, and the model reads 49.928 at that
+code, 0.013% apart against the 0.3% of model_gain. The model's trim steps run from
+0.377% to 0.426% (`signoff sim signoff/magpie.toml model --corner tt`, transistors on the
+schematic with the extracted ota_stage1).
 
 Two margins are thin. The supply current reads 268.1 uA at tt against 270 uA, and
 pm_cmfb1 reads 53.5 degrees at worst (ff_hot_lowv), inside its 50 degree limit but below
@@ -239,9 +248,23 @@ These targets run outside CI and write committed records:
 | `make swing-spread` | 200 seeds of the fullscale bench at tt | records/swing_spread.md |
 | `make crossings` | the shortest bench of each block at the crossings of the supply, temperature and passive ranges | records/crossings.md |
 | `make noise-share` | the noise bench with the input pair's share, on the schematic | printed only |
+| `make model-records` | the model bench at tt, then the model for 1 s with the bridge balanced and the trim procedure on 500 draws of the capacitor mismatch | records/model_records.md, doc/model_spectrum.png |
 
 The split and noise-share benches read devices by name, which the extracted netlist
 renumbers, so they run on the schematic from records/diagnostics.toml.
+
+The real-number model, model/magpie_ccia.sv, runs in Icarus 13 (`iverilog -g2012`). Its
+output difference is the capacitor-ratio gain of the trim code, (Cin of the code)/Cfb times
+(1 - 1/(A0·β) - settle) and averaged over the two sides, through one pole at the closed-loop
+bandwidth. The offset and the noise (the chopped white floor and the 1/f noise of the devices
+after CH2) are added at its input, and the chopper ripple, nine harmonics locked to the last
+rising edge of CLK, at its output. Every figure comes in by plusarg, and a missing one stops
+the run. magpie/model.py compiles and runs it and measures its gain with the trim bench's own
+timing. `make model-records` takes the parameters that the model bench writes at tt
+(model_params.txt). It runs the model for 1 s for the output spectrum and the input-referred
+noise from 10 Hz to 1 kHz, then runs the trim procedure on 500 draws in which every MIM unit
+has its own value, with the unit's sigma from a block simulation of 300 units under the
+kit's mismatch. Every figure in its record is a model figure.
 
 ## Sign-off
 
