@@ -80,16 +80,20 @@ def network(parameters):
 
 
 def unit_size(cells):
-    """(W, L) of the netlist's cap_mim_m3_1 units, which must all be alike."""
+    """(W, L) of the cap_mim_m3_1 units of cap_network, which must all be alike."""
+    text = Path(cells).read_text(errors="replace")
+    block = re.search(r"^\.subckt\s+cap_network\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not block:
+        raise RecordError(f"{cells}: no subcircuit cap_network")
     sizes = set()
-    for line in Path(cells).read_text(errors="replace").splitlines():
+    for line in block[1].splitlines():
         if re.search(r"\bsky130_fd_pr__cap_mim_m3_1\b", line, re.I):
             width, length = re.search(r"\bW=(\S+)", line, re.I), re.search(r"\bL=(\S+)", line, re.I)
             if not (width and length):
                 raise RecordError(f"{cells}: a cap_mim_m3_1 line without W and L: {line.strip()}")
             sizes.add((width[1], length[1]))
     if len(sizes) != 1:
-        raise RecordError(f"{cells}: expected one size of cap_mim_m3_1 unit, found {sorted(sizes) or 'none'}")
+        raise RecordError(f"{cells}: expected one size of cap_mim_m3_1 unit in cap_network, found {sorted(sizes) or 'none'}")
     return sizes.pop()
 
 

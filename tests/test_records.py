@@ -110,17 +110,21 @@ def test_network_counts_from_the_parameters():
         model_records.network(model_parameters(cfb_p=6 * 19.8e-15))
 
 
-def test_unit_size_from_the_netlist(tmp_path):
+def test_unit_size_from_the_network(tmp_path):
     import model_records
     cells = tmp_path / "cells.spice"
-    unit = "XC{} VGP CHP sky130_fd_pr__cap_mim_m3_1 W={} L=3 MF=1 m=1\n"
-    cells.write_text(".subckt cap_network\n" + unit.format(1, 3) + unit.format(2, 3) + ".ends\n")
+    unit = "XC{} VGP CHP sky130_fd_pr__cap_mim_m3_1 W={} L={} MF=1 m=1\n"
+    compensation = ".subckt ota_stage2 a b\n" + unit.format(9, 30, 30) + ".ends\n"
+    cells.write_text(compensation + ".subckt cap_network a b\n" + unit.format(1, 3, 3) + unit.format(2, 3, 3) + ".ends\n")
     assert model_records.unit_size(cells) == ("3", "3")
-    cells.write_text(unit.format(1, 3) + unit.format(2, 4))
+    cells.write_text(".subckt cap_network a b\n" + unit.format(1, 3, 3) + unit.format(2, 4, 3) + ".ends\n")
     with pytest.raises(RecordError, match="one size"):
         model_records.unit_size(cells)
-    cells.write_text("XM1 d g s b sky130_fd_pr__nfet_01v8 W=1 L=0.15\n")
+    cells.write_text(".subckt cap_network a b\nXM1 d g s b sky130_fd_pr__nfet_01v8 W=1 L=0.15\n.ends\n")
     with pytest.raises(RecordError, match="none"):
+        model_records.unit_size(cells)
+    cells.write_text(compensation)
+    with pytest.raises(RecordError, match="no subcircuit cap_network"):
         model_records.unit_size(cells)
 
 
