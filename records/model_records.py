@@ -149,16 +149,24 @@ def spectrum(vvp, parameters, folder):
     freq, density = noise_density(time, output, SEGMENT)
     gain = parameters.gain(MID_CODE)
 
-    # harmonics of the clock over whole periods, with rising edges at whole periods
+    # Harmonics of the clock over whole periods, with rising edges at whole periods. Each also
+    # holds the noise in a band of 1/span, which the density beside the line gives.
     whole = int((time[-1] - time[0]) / PERIOD) * round(PERIOD / RECORD_STEP)
     phase = 2 * math.pi * time[:whole] / PERIOD
-    lines = [abs(2 * np.mean(output[:whole] * np.exp(-1j * h * phase))) for h in range(1, HARMONICS + 1)]
+    lines, line_noise = [], []
+    for harmonic in range(1, HARMONICS + 1):
+        lines.append(abs(2 * np.mean(output[:whole] * np.exp(-1j * harmonic * phase))))
+        centre = harmonic / PERIOD
+        beside = (np.abs(freq - centre) < 0.1 * centre) & (np.abs(freq - centre) > 5 * freq[1])
+        line_noise.append(math.sqrt(np.mean(density[beside] ** 2) * 2 / (whole * RECORD_STEP)))
     return {
         "freq": freq,
         "density": density,
         "noise_uv": integrated(freq, density / gain, *BAND) * 1e6,
         "offset_uv": float(np.mean(output[:whole])) / gain * 1e6,
         "lines": lines,
+        "line_band_hz": 1 / (whole * RECORD_STEP),
+        "line_noise": line_noise,
         "gain": gain,
         "segment_hz": 1 / (SEGMENT * RECORD_STEP),
     }
@@ -170,23 +178,33 @@ def plot(found, parameters, path):
     import matplotlib.pyplot as plt
 
     freq, density = found["freq"][1:], found["density"][1:]
-    figure, axes = plt.subplots(figsize=(8, 4.5), dpi=100)
-    axes.loglog(freq, density * 1e6, linewidth=0.6, color="tab:blue")
-    axes.axvspan(*BAND, color="tab:green", alpha=0.12, label=f"{BAND[0]:g} Hz to {BAND[1]:g} Hz: "
+    figure, (axes, lines) = plt.subplots(1, 2, figsize=(8, 4.5), dpi=100, gridspec_kw={"width_ratios": [2.2, 1]})
+    axes.loglog(freq, density * 1e6, linewidth=0.5, color="tab:blue")
+    axes.axvspan(*BAND, color="tab:green", alpha=0.15, label=f"{BAND[0]:g} Hz to {BAND[1] / 1e3:g} kHz: "
                  f"{found['noise_uv']:.3g} uV rms at the input")
-    axes.axhline(parameters.en_floor * found["gain"] * 1e6, color="gray", linestyle=":", linewidth=0.8,
-                 label="chopped floor times the gain")
-    peak = density.max() * 1e6
-    for harmonic in range(1, HARMONICS + 1):
-        axes.annotate(f"{harmonic}", (harmonic / PERIOD, peak), xytext=(0, 4), textcoords="offset points",
-                      ha="center", fontsize=7)
+    axes.axhline(parameters.en_floor * found["gain"] * 1e6, color="black", linestyle=":", linewidth=0.8,
+                 label="en_floor times the gain")
     axes.set_xlim(freq[0], freq[-1])
-    axes.set_ylim(top=peak * 3)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("VOUTP - VOUTN (uV/rtHz)")
-    axes.set_title(f"Model: output at tt, bridge balanced, code {MID_CODE}, 1 s (clock harmonics numbered)", fontsize=10)
+    axes.set_title("Output density", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(loc="lower left", fontsize=8)
+    axes.legend(loc="lower left", fontsize=7)
+
+    harmonics = np.arange(1, HARMONICS + 1)
+    given = [getattr(parameters, f"ripple_a{h}") * 1e6 for h in harmonics]
+    lines.semilogy(harmonics, np.array(found["lines"]) * 1e6, "o", color="tab:blue", label="in the record")
+    lines.semilogy(harmonics, given, "x", color="tab:red", label="in the parameters")
+    lines.semilogy(harmonics, np.array(found["line_noise"]) * 1e6, ":", color="black", linewidth=0.8,
+                   label="noise in a line's band")
+    lines.set_xticks(harmonics)
+    lines.set_xlabel("Harmonic of the 100 kHz clock")
+    lines.set_ylabel("Amplitude (uV)")
+    lines.set_title("Chopper ripple", fontsize=10)
+    lines.grid(True, which="both", linewidth=0.3)
+    lines.legend(loc="lower left", fontsize=7)
+
+    figure.suptitle(f"Model figures: tt, bridge balanced, code {MID_CODE}, {RECORD_STOP:g} s record", fontsize=10)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -300,10 +318,13 @@ def main(out, command, record, picture, jobs):
         f"| Input-referred noise, {BAND[0]:g} Hz to {BAND[1]:g} Hz | {found['noise_uv']:.3g} uV rms |",
         f"| Mean output over whole periods, referred to the input | {found['offset_uv']:.3g} uV |",
         "",
-        "| Clock harmonic | Amplitude in the parameters | Amplitude in the record |",
-        "|---|---|---|",
-        *(f"| {h} | {getattr(parameters, f'ripple_a{h}') * 1e3:.4g} mV | {found['lines'][h - 1] * 1e3:.4g} mV |"
-          for h in range(1, HARMONICS + 1)),
+        f"The amplitude of a harmonic in the record also holds the noise in a band of {found['line_band_hz']:.3g} Hz "
+        "about it, which the last column gives from the density beside the line. A line below its noise reads mostly noise.",
+        "",
+        "| Clock harmonic | Amplitude in the parameters | Amplitude in the record | Noise in that band |",
+        "|---|---|---|---|",
+        *(f"| {h} | {getattr(parameters, f'ripple_a{h}') * 1e6:.3g} uV | {found['lines'][h - 1] * 1e6:.3g} uV "
+          f"| {found['line_noise'][h - 1] * 1e6:.3g} uV |" for h in range(1, HARMONICS + 1)),
         "",
         f"## Trim over {DRAWS} draws of the capacitor mismatch",
         "",
