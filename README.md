@@ -264,7 +264,13 @@ timing. `make model-records` takes the parameters that the model bench writes at
 (model_params.txt). It runs the model for 1 s for the output spectrum and the input-referred
 noise from 10 Hz to 1 kHz, then runs the trim procedure on 500 draws in which every MIM unit
 has its own value, with the unit's sigma from a block simulation of 300 units under the
-kit's mismatch. Every figure in its record is a model figure.
+kit's mismatch. Every figure in its record is a model figure. The last record
+(records/model_records.md) reads 0.537 uV rms at the input from 10 Hz to 1 kHz, and a unit
+sigma of 0.152%. The trim chose code 15 on 445 draws and 16 on 55, and left a residual of
+-0.099% mean and 0.104% σ, the worst at -0.200% against the specification's 0.25%. Without
+mismatch the model trims to code 15 at 0.14% below 50, so the residual is set by the code
+step far more than by the capacitor spread. The 1 s record takes about 2 minutes of CPU and
+the 500 draws about 9.
 
 ## Sign-off
 
