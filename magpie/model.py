@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .gain import AVERAGE_PERIODS, CODES, FIRST_STEP, LEVELS, PERIOD, STEPS, STOP, WINDOW_ENDS, fit_gain
+from .gain import AVERAGE_PERIODS, CODES, FIRST_STEP, LEVELS, PERIOD, STEPS, WINDOW_ENDS, fit_gain
 from .waves import MeasurementError, period_mean
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "records"))
 from figures import RecordError, mean_sigma, tree  # noqa: E402
-from magpie import MeasurementError, choose_code, gain_error_pct  # noqa: E402
+from magpie import MeasurementError, choose_code  # noqa: E402
 from magpie.gain import MID_CODE, PERIOD, TARGET  # noqa: E402
 from magpie.model import BITS, HARMONICS, Parameters, compile_model, integrated, noise_density, run_model, trim_gain  # noqa: E402
 
