@@ -1,18 +1,22 @@
 * bench fixture: bridge, clocks, bias, trim code and ADC loads around magpie_ccia
 .param code=16 v1=0 v2=0 t1=20u t2=1 o1cm=0.62
+* clock duty cycle (CLK high) and bridge arm resistance
+.param duty=0.5 rarm=1k
 
-* bridge, 4 x 1 kohm from a fixed 1.8 V, series sources give the open-circuit input
+* bridge, 4 arms of rarm from a fixed 1.8 V, series sources give the open-circuit input
 vexc exc 0 1.8
-rtp exc bp 1k
-rbp bp 0 1k
-rtn exc bn 1k
-rbn bn 0 1k
+rtp exc bp {rarm}
+rbp bp 0 {rarm}
+rtn exc bn {rarm}
+rbn bn 0 {rarm}
 vsigp vinp bp pwl(0 0 {t1} 0 {t1+100n} {v1/2} {t2} {v1/2} {t2+100n} {v2/2})
 vsign vinn bn pwl(0 0 {t1} 0 {t1+100n} {-v1/2} {t2} {-v1/2} {t2+100n} {-v2/2})
 
 * 100 kHz clocks, 2 ns edges, through 50 ohm
-vck ck 0 pulse({vdd} 0 5u 2n 2n {5u-2n} 10u)
-vckb ckb 0 pulse(0 {vdd} 5u 2n 2n {5u-2n} 10u)
+* The edges stay literal. A {param} edge lands one ulp (4e-25 s) off the literal 2n and
+* moves the locked benches' figures in their last digits, so benches/offset_edges.sp alters them.
+vck ck 0 pulse({vdd} 0 5u 2n 2n {5u-2n-(duty-0.5)*10u} 10u)
+vckb ckb 0 pulse(0 {vdd} 5u 2n 2n {5u-2n-(duty-0.5)*10u} 10u)
 rck ck clk 50
 rckb ckb clkb 50
 
