@@ -8,7 +8,7 @@ XSCHEM_HOME := build/xschem-home
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist layout demo test check clean offset-spread input-bias-spread swing-spread crossings noise-share
+.PHONY: all netlist layout demo test check clean offset-spread input-bias-spread swing-spread crossings noise-share trim
 
 all: netlist layout
 
@@ -59,6 +59,11 @@ input-bias-spread: netlist layout
 swing-spread: netlist layout
 	signoff sim signoff/magpie.toml fullscale --corner tt --samples 200 -j $(JOBS) --out build/swing_spread
 	$(PYTHON) records/spread.py swing build/swing_spread "make swing-spread" records/swing_spread.md
+
+# the trim bench on the eight locked seeds at tt, outside CI
+trim: netlist layout
+	signoff sim signoff/magpie.toml trim --corner tt --samples 8 -j $(JOBS) --out build/trim
+	$(PYTHON) records/trim.py build/trim "make trim" records/trim.md
 
 # the input pair's share of the noise, read by device name on the schematic
 noise-share: netlist

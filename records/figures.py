@@ -26,12 +26,15 @@ def figures(log):
     return found
 
 
-def runs(folder, bench):
-    """{run name: figures} for every run of `bench`, for example {'tt_sample_3': {...}}."""
+def runs(folder, bench, log="run.log"):
+    """{run name: figures} for every run of `bench`, for example {'tt_sample_3': {...}}.
+
+    A deck's run writes run.log and a command bench's command.log.
+    """
     base = Path(folder) / "spec" / bench
     if not base.is_dir():
         raise RecordError(f"{base}: no runs of {bench}")
-    found = {run.name: figures(run / "run.log") for run in sorted(base.iterdir()) if run.is_dir()}
+    found = {run.name: figures(run / log) for run in sorted(base.iterdir()) if run.is_dir()}
     if not found:
         raise RecordError(f"{base}: no runs of {bench}")
     return found
@@ -55,6 +58,40 @@ def tree():
                             capture_output=True, text=True)
     changed = " with uncommitted changes" if status.stdout.strip() else ""
     return f"commit {commit.stdout.strip()}{changed}"
+
+
+def run_date():
+    """UTC date and time as `date -u` prints it."""
+    done = subprocess.run(["date", "-u"], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RecordError("date -u failed")
+    return done.stdout.strip()
+
+
+def views(netlist):
+    """{cell: 'extracted' or 'schematic'} from the cell headers of a run's cells.spice."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise RecordError(f"{netlist}: no such netlist")
+    lines = netlist.read_text(errors="replace").splitlines()
+    found = {}
+    for before, line in zip([""] + lines, lines):
+        if match := re.match(r"^\.subckt (\S+)", line, re.I):
+            found[match[1]] = "extracted" if "extracted" in before else "schematic"
+    if not found:
+        raise RecordError(f"{netlist}: no cells")
+    return found
+
+
+def source(netlist):
+    """'ota_stage1 extracted, the rest schematic' or 'schematic' for the cells of one run."""
+    cells = views(netlist)
+    extracted = sorted(cell for cell, view in cells.items() if view == "extracted")
+    if not extracted:
+        return "schematic"
+    if len(extracted) == len(cells):
+        return "extracted"
+    return f"{', '.join(extracted)} extracted, the rest schematic"
 
 
 def mean_sigma(values):

@@ -68,3 +68,75 @@ def test_mean_sigma():
     assert mean_sigma([3.0, 1.0, 2.0]) == pytest.approx((2.0, 1.0))
     with pytest.raises(RecordError, match="at least 2"):
         mean_sigma([1.0])
+
+
+def trim_copy(tmp_path):
+    import shutil
+    shutil.copytree(CASES / "trim_runs", tmp_path / "runs")
+    return tmp_path / "runs", tmp_path / "runs/spec/trim"
+
+
+def test_trim_reads_every_seed():
+    import trim
+    found = trim.seeds(CASES / "trim_runs")
+    assert sorted(found) == list(range(1, 9))
+    assert found[6] == (17, 49.8013, 49.9996, pytest.approx(-0.0008))
+    assert trim.misses(found) == []
+    assert trim.worst(found) == 2
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda base: (base / "tt_sample_3/command.log").unlink(), "no such log"),
+    (lambda base: (base / "tt_sample_3/command.log").write_text("gain_trimmed = 49.9.1\n"), "not a number"),
+    (lambda base: (base / "tt_sample_3/command.log").write_text("trim: mid.txt: no such file\n"), "no trim_code"),
+    (lambda base: (base / "tt_sample_3/command.log").write_text("trim_code = 16\ngain_mid = nan\n"), "no gain_mid"),
+    (lambda base: __import__("shutil").rmtree(base / "tt_sample_8"), "expected seeds 1 to 8"),
+])
+def test_trim_fails_on_a_bad_run(tmp_path, damage, message):
+    import trim
+    folder, base = trim_copy(tmp_path)
+    damage(base)
+    with pytest.raises(RecordError, match=message):
+        trim.seeds(folder)
+
+
+def test_trim_error_must_match_the_gain(tmp_path):
+    import trim
+    folder, base = trim_copy(tmp_path)
+    log = base / "tt_sample_2/command.log"
+    log.write_text(log.read_text().replace("gain_error_trimmed_pct = 0.1858", "gain_error_trimmed_pct = 0.0858"))
+    with pytest.raises(RecordError, match="does not match"):
+        trim.seeds(folder)
+
+
+def test_trim_lists_its_misses(tmp_path):
+    import trim
+    folder, base = trim_copy(tmp_path)
+    for seed, gain in ((5, 50.13), (2, 49.86)):
+        log = base / f"tt_sample_{seed}/command.log"
+        error = abs(gain / 50 - 1) * 100
+        log.write_text(f"trim_code = 16\ngain_mid = 50.0\ngain_trimmed = {gain:.6f}\ngain_error_trimmed_pct = {error:.4f}\n")
+    found = trim.seeds(folder)
+    assert trim.misses(found) == [2, 5]
+    assert trim.worst(found) == 2
+    trim.main(folder, "make trim", tmp_path / "trim.md")
+    text = (tmp_path / "trim.md").read_text()
+    assert "Misses against 0.25 %: seed 2 (-0.2800 %), seed 5 (+0.2600 %)." in text
+    assert "ota_stage1 extracted, the rest schematic" in text
+    assert "| 5 | 16 | 50.0000 | 50.1300 | +0.2600 |" in text
+
+
+def test_trim_without_misses_says_none(tmp_path):
+    import trim
+    trim.main(CASES / "trim_runs", "make trim", tmp_path / "trim.md")
+    assert "Misses against 0.25 %: none." in (tmp_path / "trim.md").read_text()
+
+
+def test_trim_worst_in_both_orders():
+    import trim
+    first = {1: (16, 50.0, 49.95, -0.1), 2: (16, 50.0, 50.15, 0.3)}
+    second = {1: (16, 50.0, 50.15, 0.3), 2: (16, 50.0, 49.95, -0.1)}
+    assert first[trim.worst(first)][3] == second[trim.worst(second)][3] == 0.3
+    negative = {1: (16, 50.0, 50.05, 0.1), 2: (16, 50.0, 49.85, -0.3)}
+    reversed_order = {1: (16, 50.0, 49.85, -0.3), 2: (16, 50.0, 50.05, 0.1)}
+    assert negative[trim.worst(negative)][3] == reversed_order[trim.worst(reversed_order)][3] == -0.3
