@@ -8,7 +8,7 @@ XSCHEM_HOME := build/xschem-home
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist layout demo test check clean offset-spread input-bias-spread swing-spread crossings noise-share trim
+.PHONY: all netlist layout demo test check clean offset-spread input-bias-spread swing-spread crossings noise-share trim datasheet-runs
 
 all: netlist layout
 
@@ -37,9 +37,10 @@ build/layout/ota_stage1.gds: layout/ota_stage1.tcl
 layout/ota_stage1.png: build/layout/ota_stage1.gds layout/picture.py
 	klayout -zz -rd gds=$< -rd png=$@ -r layout/picture.py
 
-# the macro at tt, +10 mV then -10 mV through the bench bridge
+# the macro at tt, +10 mV then -10 mV through the bench bridge, and its outputs in doc/demo.png
 demo: netlist layout
-	signoff sim signoff/magpie.toml fullscale --corner tt
+	signoff sim signoff/magpie.toml fullscale --corner tt --out build/demo
+	$(PYTHON) doc/plots.py demo build/demo/spec/fullscale/tt "make demo" doc/demo.png
 
 test: netlist
 	$(PYTHON) -m pytest -q tests
@@ -64,6 +65,18 @@ swing-spread: netlist layout
 trim: netlist layout
 	signoff sim signoff/magpie.toml trim --corner tt --samples 8 -j $(JOBS) --out build/trim
 	$(PYTHON) records/trim.py build/trim "make trim" records/trim.md
+
+# the datasheet's runs at tt, outside CI: offset against the clock duty cycle and edges, gain
+# against the bridge arms and the trim code, input resistance, noise spectrum and start-up
+datasheet-runs: netlist layout
+	signoff sim signoff/magpie.toml offset --corner tt --samples 8 --at duty=0.49,0.5,0.51 -j $(JOBS) --out build/datasheet/duty
+	signoff sim records/diagnostics.toml offset_edges --corner tt --samples 8 -j $(JOBS) --out build/datasheet/edges
+	signoff sim signoff/magpie.toml fullscale --corner tt --samples 0 --at rarm=350,1k,3k,10k -j $(JOBS) --out build/datasheet/rarm
+	signoff sim records/diagnostics.toml input_resistance gain_code noise_spectrum startup --corner tt --samples 0 -j $(JOBS) --out build/datasheet/single
+	$(PYTHON) records/datasheet_runs.py build/datasheet $(JOBS) records/datasheet_runs.md
+	$(PYTHON) doc/plots.py gain_code build/datasheet/single/spec/gain_code/tt "make datasheet-runs" doc/gain_code.png build/datasheet/gain_code.csv
+	$(PYTHON) doc/plots.py noise build/datasheet/single/spec/noise_spectrum/tt "make datasheet-runs" doc/noise_spectrum.png
+	$(PYTHON) doc/plots.py startup build/datasheet/single/spec/startup/tt "make datasheet-runs" doc/startup.png
 
 # the input pair's share of the noise, read by device name on the schematic
 noise-share: netlist

@@ -7,6 +7,7 @@
 .control
 save voutp voutn xdut.vgp xdut.vgn vdd
 tran 100n 620u 0 100n
+wrdata fullscale.txt v(voutp) v(voutn)
 let vd = v(voutp) - v(voutn)
 let vc = (v(voutp) + v(voutn))/2
 let vg = v(xdut.vgp) - v(xdut.vgn)

@@ -140,3 +140,19 @@ def test_trim_worst_in_both_orders():
     negative = {1: (16, 50.0, 50.05, 0.1), 2: (16, 50.0, 49.85, -0.3)}
     reversed_order = {1: (16, 50.0, 49.85, -0.3), 2: (16, 50.0, 50.05, 0.1)}
     assert negative[trim.worst(negative)][3] == reversed_order[trim.worst(reversed_order)][3] == -0.3
+
+
+def test_datasheet_commands_are_the_makefiles():
+    import datasheet_runs
+    makefile = (Path(__file__).resolve().parent.parent / "Makefile").read_text()
+    for command in datasheet_runs.COMMANDS.values():
+        assert f"\t{command}\n" in makefile
+
+
+def test_datasheet_helpers():
+    import datasheet_runs
+    assert datasheet_runs.ohms("350") == 350 and datasheet_runs.ohms("10k") == 10e3
+    with pytest.raises(RecordError, match="not a resistance"):
+        datasheet_runs.ohms("1meg")
+    assert datasheet_runs.slope([49, 50, 51], [3.0, 1.0, -1.0]) == pytest.approx(-2.0)
+    assert datasheet_runs.slope([1, 2, 5], [1.0, 2.0, 5.0]) == pytest.approx(1.0)
