@@ -13,6 +13,7 @@ PERIOD = 10e-6
 UNIT_CAP = 20e-15
 BASE_UNITS = 235
 MID_CODE = 16
+GAIN = 50.2
 DUTIES = (0.49, 0.5, 0.51)
 EDGES = ("1n", "2n", "5n")
 ARMS = ("350", "1k", "3k", "10k")
@@ -59,15 +60,18 @@ def one_run(folder, bench, log="run.log"):
 
 
 def duty_sweep(folder):
-    """{seed: {duty: signed offset in uV}} for seeds 1 to SAMPLES."""
-    table = {}
+    """{seed: {duty: signed offset in uV}} for seeds 1 to SAMPLES, and {seed: ripple in mV} at 50 %."""
+    table, ripples = {}, {}
     for run, found in runs(folder, "offset").items():
         match = re.fullmatch(r"tt_duty_([\d.]+)_sample_(\d+)", run)
         if not match:
             raise RecordError(f"{run}: not a duty run")
-        table.setdefault(int(match[2]), {})[float(match[1])] = figure(found, "offset_signed_uv", run)
+        seed, duty = int(match[2]), float(match[1])
+        table.setdefault(seed, {})[duty] = figure(found, "offset_signed_uv", run)
+        if duty == 0.5:
+            ripples[seed] = figure(found, "ripple_mv", run)
     check_seeds(folder, table, DUTIES)
-    return table
+    return table, ripples
 
 
 def edge_sweep(folder):
@@ -100,6 +104,11 @@ def arm_sweep(folder):
     return gains
 
 
+def ripple_slope(ripple_mv):
+    """Offset change in uV for 1 % of duty, from the peak-to-peak output ripple in mV."""
+    return ripple_mv / 2 * 0.02 / GAIN * 1e3
+
+
 def sensitivity_table(table, points, unit, label):
     lines = ["| Seed | " + " | ".join(f"{label(point)}" for point in points) + f" | Slope ({unit}) |",
              "|---|" + "---|" * (len(points) + 1)]
@@ -127,16 +136,22 @@ def main(folder, jobs, out):
     ]
 
     # duty cycle
-    duties = duty_sweep(folder / "duty")
+    duties, ripples = duty_sweep(folder / "duty")
     rows, rms, worst = sensitivity_table({seed: {point * 100: value for point, value in found.items()}
                                           for seed, found in duties.items()},
                                          [duty * 100 for duty in DUTIES], "uV per %", lambda duty: f"{duty:g} % (uV)")
+    rows[0] += " Ripple at 50 % (mV) | Ripple estimate (uV per %) |"
+    rows[1] += "---|---|"
+    for index, seed in enumerate(sorted(duties)):
+        rows[index + 2] += f" {ripples[seed]:.1f} | {ripple_slope(ripples[seed]):.2f} |"
     lines += ["", "## Offset against the clock duty cycle", "",
               "The duty cycle is the fraction of the period with CLK high (phase A). The slope is the",
               "least-squares fit over the three points.", "", *rows, "",
               f"The sensitivity is {rms:.2f} uV per % of duty, rms over the {SAMPLES} seeds, and {worst:+.2f} uV per %",
-              "at worst. It takes the sign of each seed's own chopped offset, because a duty error leaves",
-              "part of the chopped square wave unaveraged.", "",
+              "at worst. Its sign follows each seed's own chopped offset. That offset leaves a square",
+              "wave on the outputs (the ripple), and 1 % more of one phase leaves 2 % of its half",
+              "amplitude in the mean. The estimate column is that, ripple/2 times 2 % over the mid-code",
+              f"gain of {GAIN}, and it ignores the chopper spikes, which the peak-to-peak ripple includes.", "",
               f"Run: `{commands['duty']}`."]
 
     # clock edges
@@ -145,7 +160,7 @@ def main(folder, jobs, out):
     rows, rms, worst = sensitivity_table(edges, points, "uV per ns", lambda edge: f"{edge:g} ns (uV)")
     lines += ["", "## Offset against the clock edges", "",
               "Both clocks get the same rise and fall time, and the half-level crossings stay where",
-              "they are. The 2 ns column repeats the offset bench, and the last column checks it.", "",
+              "they are. The run at 2 ns repeats the offset bench, and the second table compares the two.", "",
               *rows, "",
               f"The sensitivity is {rms:.2f} uV per ns, rms over the {SAMPLES} seeds, and {worst:+.2f} uV per ns at worst.",
               "", "| Seed | Offset bench at 2 ns (uV) | offset_edges at 2 ns (uV) |", "|---|---|---|"]
@@ -173,7 +188,8 @@ def main(folder, jobs, out):
     for arm in sorted(gains):
         divider = ((rin + 1e3) / (rin + arm) - 1) * 100
         tau = arm / 2 * cin
-        lines.append(f"| {arm:g} ohm | {gains[arm]:.4f} | {(gains[arm] / reference - 1) * 100:+.4f} | {divider:+.4f} "
+        name = f"{arm / 1e3:g} kohm" if arm >= 1e3 else f"{arm:g} ohm"
+        lines.append(f"| {name} | {gains[arm]:.4f} | {(gains[arm] / reference - 1) * 100:+.4f} | {divider:+.4f} "
                      f"| {math.exp(-PERIOD / 2 / tau):.1e} |")
     lines += ["", f"Runs: `{commands['rarm']}` for the gains, and `{commands['single']}` for the input resistance",
               "(benches/input_resistance.sp)."]
