@@ -73,7 +73,8 @@ def noise(args):
 
 def outputs_with_means(axes, time, waves):
     """Both outputs, and the mean of each over every whole chopper period."""
-    ends = np.arange(time[0] + PERIOD, time[-1] + PERIOD / 2, PERIOD)
+    count = int(np.floor((time[-1] - time[0]) / PERIOD + 1e-6))
+    ends = time[0] + PERIOD * np.arange(1, count + 1)
     for name in ("voutp", "voutn"):
         means = [period_mean(time, waves[name], PERIOD, 1, end=end) for end in ends]
         line, = axes.plot(time * 1e6, waves[name], linewidth=0.6, label=name.upper())
@@ -87,10 +88,14 @@ def outputs_with_means(axes, time, waves):
 
 def startup(args):
     time, waves = read_wrdata(Path(args.run) / "startup.txt", ["voutp", "voutn", "vgp", "vgn"])
-    figure, axes = plt.subplots(figsize=SIZE)
-    outputs_with_means(axes, time, waves)
-    axes.set_title("Start-up, VDD from 0 in 10 us, +10 mV then -10 mV from 1300 us, tt\n"
-                   + caption(args.run, args.command), fontsize=9)
+    figure, (whole, start) = plt.subplots(1, 2, figsize=SIZE, gridspec_kw={"width_ratios": [3, 2]})
+    outputs_with_means(whole, time, waves)
+    outputs_with_means(start, time, waves)
+    start.set_xlim(0, 120)
+    start.get_legend().remove()
+    start.set_title("first 120 us", fontsize=9)
+    figure.suptitle("Start-up, VDD from 0 in 10 us, +10 mV then -10 mV from 1300 us, tt\n"
+                    + caption(args.run, args.command), fontsize=9)
     save(figure, args.out)
 
 
