@@ -109,14 +109,14 @@ def ripple_slope(ripple_mv):
     return ripple_mv / 2 * 0.02 / GAIN * 1e3
 
 
-def sensitivity_table(table, points, unit, label):
+def sensitivity_table(table, points, unit, label, digits=2):
     lines = ["| Seed | " + " | ".join(f"{label(point)}" for point in points) + f" | Slope ({unit}) |",
              "|---|" + "---|" * (len(points) + 1)]
     slopes = []
     for seed in sorted(table):
         values = [table[seed][point] for point in points]
         slopes.append(slope(points, values))
-        lines.append(f"| {seed} | " + " | ".join(f"{value:+.2f}" for value in values) + f" | {slopes[-1]:+.2f} |")
+        lines.append(f"| {seed} | " + " | ".join(f"{value:+.{digits}f}" for value in values) + f" | {slopes[-1]:+.{digits}f} |")
     rms = math.sqrt(sum(value ** 2 for value in slopes) / len(slopes))
     worst = max(slopes, key=abs)
     return lines, rms, worst
@@ -157,14 +157,17 @@ def main(folder, jobs, out):
     # clock edges
     edges = edge_sweep(folder / "edges")
     points = [float(edge[:-1]) for edge in EDGES]
-    rows, rms, worst = sensitivity_table(edges, points, "uV per ns", lambda edge: f"{edge:g} ns (uV)")
+    rows, rms, worst = sensitivity_table(edges, points, "uV per ns", lambda edge: f"{edge:g} ns (uV)", 3)
+    repeat = max(abs(duties[seed][0.5] - edges[seed][2.0]) for seed in edges)
     lines += ["", "## Offset against the clock edges", "",
               "Both clocks get the same rise and fall time, and the half-level crossings stay where",
               "they are. The run at 2 ns repeats the offset bench, and the second table compares the two.", "",
               *rows, "",
-              f"The sensitivity is {rms:.2f} uV per ns, rms over the {SAMPLES} seeds, and {worst:+.2f} uV per ns at worst.",
+              f"The sensitivity is {rms:.3f} uV per ns, rms over the {SAMPLES} seeds, and {worst:+.3f} uV per ns at worst.",
+              f"The 2 ns runs differ from the offset bench by up to {repeat:.3f} uV, because the edges set by",
+              "alter land a few ulps away from the fixture's, so that is the resolution of these figures.",
               "", "| Seed | Offset bench at 2 ns (uV) | offset_edges at 2 ns (uV) |", "|---|---|---|"]
-    lines += [f"| {seed} | {duties[seed][0.5]:+.3f} | {edges[seed][2.0]:+.3f} |" for seed in sorted(edges)]
+    lines += [f"| {seed} | {duties[seed][0.5]:+.4f} | {edges[seed][2.0]:+.4f} |" for seed in sorted(edges)]
     lines += ["", f"Run: `{commands['edges']}`."]
 
     # arm resistance and input resistance
