@@ -164,8 +164,8 @@ def main(folder, jobs, out):
               "they are. The run at 2 ns repeats the offset bench, and the second table compares the two.", "",
               *rows, "",
               f"The sensitivity is {rms:.3f} uV per ns, rms over the {SAMPLES} seeds, and {worst:+.3f} uV per ns at worst.",
-              f"The 2 ns runs differ from the offset bench by up to {repeat:.3f} uV, because the edges set by",
-              "alter land a few ulps away from the fixture's, so that is the resolution of these figures.",
+              f"The 2 ns runs differ from the offset bench by up to {repeat:.3f} uV, though they set the same",
+              "edges through alter, so that is the resolution of these figures.",
               "", "| Seed | Offset bench at 2 ns (uV) | offset_edges at 2 ns (uV) |", "|---|---|---|"]
     lines += [f"| {seed} | {duties[seed][0.5]:+.4f} | {edges[seed][2.0]:+.4f} |" for seed in sorted(edges)]
     lines += ["", f"Run: `{commands['edges']}`."]
