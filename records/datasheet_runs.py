@@ -95,7 +95,7 @@ def arm_sweep(folder):
     """{arm resistance in ohm: gain} from the fullscale runs."""
     gains = {}
     for run, found in runs(folder, "fullscale").items():
-        match = re.fullmatch(r"tt_rarm_(\w+)", run)
+        match = re.fullmatch(r"tt_rarm_([\w.]+)", run)
         if not match:
             raise RecordError(f"{run}: not an arm-resistance run")
         gains[ohms(match[1])] = figure(found, "gain", run)
