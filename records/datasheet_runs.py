@@ -184,8 +184,8 @@ def main(folder, jobs, out):
               "",
               "The bridge has four arms of rarm, so each input sees rarm/2 and the differential source is",
               "rarm. The divider column is the 1 kohm gain scaled by (Rin + 1 kohm)/(Rin + rarm). The",
-              "settling column is the charge left after a half period, exp(-T/2/tau) with tau =",
-              "rarm/2 times Cin, which is what a switched input loses once the source has settled.",
+              "settling column is exp(-T/2/tau) with tau = rarm/2 times Cin, the part of each half",
+              "period's charge that the source and Cin alone would leave undelivered.",
               "", "| rarm | Gain (V/V) | Change from 1 kohm (%) | Divider (%) | Settling left |",
               "|---|---|---|---|---|"]
     for arm in sorted(gains):
@@ -194,6 +194,9 @@ def main(folder, jobs, out):
         name = f"{arm / 1e3:g} kohm" if arm >= 1e3 else f"{arm:g} ohm"
         lines.append(f"| {name} | {gains[arm]:.4f} | {(gains[arm] / reference - 1) * 100:+.4f} | {divider:+.4f} "
                      f"| {math.exp(-PERIOD / 2 / tau):.1e} |")
+    largest = max(gains)
+    lines += ["", f"At {largest / 1e3:g} kohm the run moves the gain by {(gains[largest] / reference - 1) * 100:+.3f} % and the "
+              f"divider predicts {((rin + 1e3) / (rin + largest) - 1) * 100:+.3f} %."]
     lines += ["", f"Runs: `{commands['rarm']}` for the gains, and `{commands['single']}` for the input resistance",
               "(benches/input_resistance.sp)."]
 
