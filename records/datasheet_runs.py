@@ -232,7 +232,7 @@ def main(folder, jobs, out):
               f"Run: `{commands['single']}` (benches/noise_spectrum.sp)."]
 
     # start-up
-    startup = one_run(single, "startup")
+    startup = one_run(single, "startup", "post.log")
     lines += ["", "## Start-up", "",
               "VDD ramps from 0 in 10 us with the clocks and +10 mV running (the startup bench).", "",
               "| Figure | Value |", "|---|---|",
