@@ -180,7 +180,9 @@ def main(folder, jobs, out):
               "The differential input resistance comes from the mean input current of a chopping run",
               f"at 0 mV and at +10 mV: {rin / 1e3:.1f} kohm for a current step of "
               f"{figure(inputs, 'iin_diff_na', 'input_resistance'):.3f} nA. A switched input capacitor of",
-              f"{cin * 1e12:.2f} pF per side at 100 kHz gives 2/(4 f Cin) = {2 / (4 / PERIOD * cin) / 1e3:.0f} kohm.",
+              f"{cin * 1e12:.2f} pF per side at 100 kHz gives 1/(2 f Cin) = {PERIOD / (2 * cin) / 1e3:.0f} kohm, and the run's",
+              f"figure stands for {PERIOD / (2 * rin) * 1e12:.2f} pF per side, so the switches and wiring at CHP and CHN",
+              "add the rest.",
               "",
               "The bridge has four arms of rarm, so each input sees rarm/2 and the differential source is",
               "rarm. The divider column is the 1 kohm gain scaled by (Rin + 1 kohm)/(Rin + rarm). The",
