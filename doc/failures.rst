@@ -292,3 +292,20 @@ late_clock 0.004 mV between the grounds, and signoff took both for figures print
 their unit prefix against limits of 20 mV and 0.5 mV, so the rows read "not measured"
 (`signoff sim signoff/magpie.toml slow_ramp late_clock --corner tt`). The figures are real
 and in mV, so both benches list them in `as_printed`. Fixed in 43a9e73 and dbbda0f.
+
+Clock edge as a bench parameter
+-------------------------------
+
+The bridge fixture was to take the clock edge time as a `.param`, with 2 ns as its default,
+so that the offset bench could be swept over the edges. With `{edge}` in place of the
+literal 2n, seed 2 of the offset bench at tt read -1.70507 uV against -1.70327 uV before,
+while seed 1 kept its figure. ngspice's expression parser returns 2n one ulp (4e-25 s)
+below the value of the literal, and that alone moved the figure in its fourth digit
+(scratch decks printing @vck[pulse], and the offset deck of `signoff sim
+signoff/magpie.toml offset --corner tt --samples 2` rerun by hand with each form of the
+clock line). Every expression tried, 2e-9 and {2n} among them, lands on the same value or
+two ulps above, so the edges stay literal in benches/bridge.spi and benches/offset_edges.sp
+sets them with alter. The duty cycle and the arm resistance are parameters, and the eight
+offset seeds at duty 0.5 of `make datasheet-runs` repeat the figures of `signoff sim
+signoff/magpie.toml offset --corner tt` from before the change to every printed digit.
+Fixed in c10f988.

@@ -181,8 +181,8 @@ def main(folder, jobs, out):
               f"at 0 mV and at +10 mV: {rin / 1e3:.1f} kohm for a current step of "
               f"{figure(inputs, 'iin_diff_na', 'input_resistance'):.3f} nA. A switched input capacitor of",
               f"{cin * 1e12:.2f} pF per side at 100 kHz gives 1/(2 f Cin) = {PERIOD / (2 * cin) / 1e3:.0f} kohm, and the run's",
-              f"figure stands for {PERIOD / (2 * rin) * 1e12:.2f} pF per side, so the switches and wiring at CHP and CHN",
-              "add the rest.",
+              f"figure stands for {PERIOD / (2 * rin) * 1e12:.2f} pF per side. The rest is the capacitance that CH1 switches",
+              "with Cin at CHP and CHN: the bottom plates, the switches and the wiring.",
               "",
               "The bridge has four arms of rarm, so each input sees rarm/2 and the differential source is",
               "rarm. The divider column is the 1 kohm gain scaled by (Rin + 1 kohm)/(Rin + rarm). The",
