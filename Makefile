@@ -39,7 +39,7 @@ layout/ota_stage1.png: build/layout/ota_stage1.gds layout/picture.py
 
 # the macro at tt, +10 mV then -10 mV through the bench bridge, and its outputs in doc/demo.png
 demo: netlist layout
-	signoff sim signoff/magpie.toml fullscale --corner tt --out build/demo
+	signoff sim signoff/magpie.toml fullscale --corner tt -j $(JOBS) --out build/demo
 	$(PYTHON) doc/plots.py demo build/demo/spec/fullscale/tt "make demo" doc/demo.png
 
 test: netlist
