@@ -103,7 +103,7 @@ def demo(args):
     time, waves = read_wrdata(Path(args.run) / "fullscale.txt", ["voutp", "voutn"])
     figure, axes = plt.subplots(figsize=SIZE)
     outputs_with_means(axes, time, waves)
-    axes.set_title("Fullscale bench, +10 mV then -10 mV from 320 us, tt\n" + caption(args.run, args.command),
+    axes.set_title("Fullscale bench, +10 mV from 20 us and -10 mV from 320 us, tt\n" + caption(args.run, args.command),
                    fontsize=9)
     save(figure, args.out)
 
