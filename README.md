@@ -219,6 +219,13 @@ tt with +10 mV and then -10 mV through the bench bridge, and prints the gain
 make demo
 ```
 
+It also draws both outputs of that run, each with its mean over every chopper period, in
+doc/demo.png. The outputs carry the chopped ripple about VDD/2, and at 320 us, where the
+input flips from +10 mV to -10 mV, the period means of VOUTP and VOUTN swap sides, each
+moving by about 0.5 V.
+
+![Outputs of the fullscale bench at tt](doc/demo.png)
+
 The second installs what the tests need, builds everything from source, runs the unit
 tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending:
 
@@ -239,6 +246,8 @@ These targets run outside CI and write committed records:
 | `make swing-spread` | 200 seeds of the fullscale bench at tt | records/swing_spread.md |
 | `make crossings` | the shortest bench of each block at the crossings of the supply, temperature and passive ranges | records/crossings.md |
 | `make noise-share` | the noise bench with the input pair's share, on the schematic | printed only |
+| `make trim` | the trim bench on the 8 locked seeds at tt | records/trim.md |
+| `make datasheet-runs` | offset against clock duty cycle and edges, gain against arm resistance and trim code, input resistance, noise spectrum and start-up, at tt | records/datasheet_runs.md, doc/gain_code.png, doc/noise_spectrum.png, doc/startup.png |
 
 The split and noise-share benches read devices by name, which the extracted netlist
 renumbers, so they run on the schematic from records/diagnostics.toml.
