@@ -220,9 +220,9 @@ make demo
 ```
 
 It also draws both outputs of that run, each with its mean over every chopper period, in
-doc/demo.png. The outputs carry the chopped ripple about VDD/2, and at 320 us, where the
-input flips from +10 mV to -10 mV, the period means of VOUTP and VOUTN swap sides, each
-moving by about 0.5 V.
+doc/demo.png. With +10 mV applied the outputs sit about 0.25 V either side of VDD/2 with
+the chopper spikes on top, and at 320 us, where the input flips to -10 mV, the period
+means of VOUTP and VOUTN swap sides.
 
 ![Outputs of the fullscale bench at tt](doc/demo.png)
 
