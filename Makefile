@@ -68,13 +68,15 @@ trim: netlist layout
 
 # the datasheet's runs at tt, outside CI: offset against the clock duty cycle and edges, gain
 # against the bridge arms and the trim code, input resistance, noise spectrum and start-up
+# MODEL_GAINS=FILE.csv (code,gain) adds the model's curve to doc/gain_code.png
 datasheet-runs: netlist layout
 	signoff sim signoff/magpie.toml offset --corner tt --samples 8 --at duty=0.49,0.5,0.51 -j $(JOBS) --out build/datasheet/duty
 	signoff sim records/diagnostics.toml offset_edges --corner tt --samples 8 -j $(JOBS) --out build/datasheet/edges
 	signoff sim signoff/magpie.toml fullscale --corner tt --samples 0 --at rarm=350,1k,3k,10k -j $(JOBS) --out build/datasheet/rarm
 	signoff sim records/diagnostics.toml input_resistance gain_code noise_spectrum startup --corner tt --samples 0 -j $(JOBS) --out build/datasheet/single
 	$(PYTHON) records/datasheet_runs.py build/datasheet $(JOBS) records/datasheet_runs.md
-	$(PYTHON) doc/plots.py gain_code build/datasheet/single/spec/gain_code/tt "make datasheet-runs" doc/gain_code.png build/datasheet/gain_code.csv
+	$(PYTHON) doc/plots.py gain_code build/datasheet/single/spec/gain_code/tt "make datasheet-runs" doc/gain_code.png build/datasheet/gain_code.csv \
+	  $(if $(MODEL_GAINS),--model $(MODEL_GAINS))
 	$(PYTHON) doc/plots.py noise build/datasheet/single/spec/noise_spectrum/tt "make datasheet-runs" doc/noise_spectrum.png
 	$(PYTHON) doc/plots.py startup build/datasheet/single/spec/startup/tt "make datasheet-runs" doc/startup.png
 

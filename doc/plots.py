@@ -44,13 +44,25 @@ def read_gains(path):
 
 def gain_code(args):
     codes, gains = read_gains(args.csv)
-    figure, axes = plt.subplots(figsize=SIZE)
+    if args.model:
+        figure, (axes, difference) = plt.subplots(2, 1, figsize=SIZE, sharex=True, gridspec_kw={"height_ratios": [3, 1]})
+    else:
+        figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(codes, gains, "o-", label="transistors")
     if args.model:
-        model_codes, model_gains = read_gains(args.model)
-        axes.plot(model_codes, model_gains, "s--", label="model")
+        model = dict(zip(*read_gains(args.model)))
+        axes.plot(list(model), list(model.values()), "s--", label="model")
+
+        # the model against the transistors at the codes that both have
+        shared = [code for code in codes if code in model]
+        difference.plot(shared, [(model[code] / gain - 1) * 100 for code, gain in zip(codes, gains) if code in model], "o-")
+        difference.set_ylabel("model - transistors (%)", fontsize=8)
+        difference.ticklabel_format(axis="y", useOffset=False)
+        difference.grid(True, alpha=0.3)
+        difference.set_xlabel("TRIM code")
+    else:
+        axes.set_xlabel("TRIM code")
     axes.axhline(50, color="grey", linewidth=0.8)
-    axes.set_xlabel("TRIM code")
     axes.set_ylabel("gain (V/V)")
     axes.set_title("Gain against trim code, tt, no mismatch\n" + caption(args.run, args.command), fontsize=9)
     axes.grid(True, alpha=0.3)
