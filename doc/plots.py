@@ -50,12 +50,13 @@ def gain_code(args):
         figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(codes, gains, "o-", label="transistors")
     if args.model:
-        model = dict(zip(*read_gains(args.model)))
-        axes.plot(list(model), list(model.values()), "s--", label="model")
+        modelled = dict(zip(*read_gains(args.model)))
+        axes.plot(list(modelled), list(modelled.values()), "s--", label="model")
 
         # the model against the transistors at the codes that both have
-        shared = [code for code in codes if code in model]
-        difference.plot(shared, [(model[code] / gain - 1) * 100 for code, gain in zip(codes, gains) if code in model], "o-")
+        shared = [code for code in codes if code in modelled]
+        difference.plot(shared, [(modelled[code] / gain - 1) * 100 for code, gain in zip(codes, gains) if code in modelled],
+                        "o-")
         difference.set_ylabel("model - transistors (%)", fontsize=8)
         difference.ticklabel_format(axis="y", useOffset=False)
         difference.grid(True, alpha=0.3)
@@ -64,7 +65,8 @@ def gain_code(args):
         axes.set_xlabel("TRIM code")
     axes.axhline(50, color="grey", linewidth=0.8)
     axes.set_ylabel("gain (V/V)")
-    axes.set_title("Gain against trim code, tt, no mismatch\n" + caption(args.run, args.command), fontsize=9)
+    model = f", model gains from {args.model}" if args.model else ""
+    axes.set_title("Gain against trim code, tt, no mismatch\n" + caption(args.run, args.command) + model, fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend()
     save(figure, args.out)
