@@ -1,6 +1,6 @@
 # Datasheet runs at tt
 
-Typed by records/datasheet_runs.py from `make datasheet-runs JOBS=3` on Fri Dec 25 12:02:53 UTC 2026, from the commit 76486bf.
+Typed by records/datasheet_runs.py from `make datasheet-runs JOBS=3` on Fri Dec 25 12:24:38 UTC 2026, from the commit 956209a.
 Every run simulates ota_stage1 extracted, the rest schematic.
 Offsets are signed, referred to the input through the mid-code gain as the offset bench does.
 
