@@ -228,6 +228,13 @@ tt with +10 mV and then -10 mV through the bench bridge, and prints the gain
 make demo
 ```
 
+It also draws both outputs of that run, each with its mean over every chopper period, in
+doc/demo.png. With +10 mV applied the outputs sit about 0.25 V either side of VDD/2 with
+the chopper spikes on top, and at 320 us, where the input flips to -10 mV, the period
+means of VOUTP and VOUTN swap sides.
+
+![Outputs of the fullscale bench at tt](doc/demo.png)
+
 The second installs what the tests need, builds everything from source, runs the unit
 tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending:
 
@@ -249,6 +256,8 @@ These targets run outside CI and write committed records:
 | `make crossings` | the shortest bench of each block at the crossings of the supply, temperature and passive ranges | records/crossings.md |
 | `make noise-share` | the noise bench with the input pair's share, on the schematic | printed only |
 | `make model-records` | the model bench at tt, then the model for 1 s with the bridge balanced and the trim procedure on 500 draws of the capacitor mismatch | records/model_records.md, doc/model_spectrum.png |
+| `make trim` | the trim bench on the 8 locked seeds at tt | records/trim.md |
+| `make datasheet-runs` | offset against clock duty cycle and edges, gain against arm resistance and trim code, input resistance, noise spectrum and start-up, at tt | records/datasheet_runs.md, doc/gain_code.png, doc/noise_spectrum.png, doc/startup.png |
 
 The split and noise-share benches read devices by name, which the extracted netlist
 renumbers, so they run on the schematic from records/diagnostics.toml.
