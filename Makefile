@@ -8,7 +8,7 @@ XSCHEM_HOME := build/xschem-home
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist layout demo test check clean offset-spread input-bias-spread swing-spread ota-spread crossings noise-share model-records trim datasheet-runs
+.PHONY: all netlist layout demo test check clean offset-spread input-bias-spread swing-spread ota-spread crossings noise-share model-records trim datasheet-runs gain-code-model
 
 all: netlist layout
 
@@ -91,6 +91,12 @@ datasheet-runs: netlist layout
 	  $(if $(MODEL_GAINS),--model $(MODEL_GAINS))
 	$(PYTHON) doc/plots.py noise build/datasheet/single/spec/noise_spectrum/tt "make datasheet-runs" doc/noise_spectrum.png
 	$(PYTHON) doc/plots.py startup build/datasheet/single/spec/startup/tt "make datasheet-runs" doc/startup.png
+
+# the model's curve on doc/gain_code.png, after make model-records and make datasheet-runs
+gain-code-model:
+	$(PYTHON) records/model_gain_code.py build/model_run build/datasheet/gain_code.csv build/datasheet/model_gains.csv
+	$(PYTHON) doc/plots.py gain_code build/datasheet/single/spec/gain_code/tt "make datasheet-runs and make model-records" \
+	  doc/gain_code.png build/datasheet/gain_code.csv --model build/datasheet/model_gains.csv
 
 # the input pair's share of the noise, read by device name on the schematic
 noise-share: netlist

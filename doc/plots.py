@@ -3,6 +3,7 @@
 import argparse
 import csv
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -65,8 +66,9 @@ def gain_code(args):
         axes.set_xlabel("TRIM code")
     axes.axhline(50, color="grey", linewidth=0.8)
     axes.set_ylabel("gain (V/V)")
-    model = f", model gains from {args.model}" if args.model else ""
-    axes.set_title("Gain against trim code, tt, no mismatch\n" + caption(args.run, args.command) + model, fontsize=9)
+    model = f", model from {Path(args.model).name}" if args.model else ""
+    title = textwrap.fill(caption(args.run, args.command) + model, 120)
+    axes.set_title("Gain against trim code, tt, no mismatch\n" + title, fontsize=8)
     axes.grid(True, alpha=0.3)
     axes.legend()
     save(figure, args.out)
