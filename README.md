@@ -14,6 +14,10 @@ ota_stage1, is also drawn in Magic, and every bench of the macro simulates its e
 netlist together with the schematics of the other eight cells. The View column of the
 table of results says which view each figure comes from.
 
+The datasheet for the engineer who places the macro on a chip is doc/datasheet.md: pins,
+operating conditions, the trim procedure, every row with its source, the main curves and
+the area.
+
 ## Block diagram
 
 ```
@@ -286,9 +290,15 @@ the 500 draws about 9.
 The project needs `signoff`, the sign-off command of this machine (`signoff help`). Only a
 last line of SIGNOFF PASS is signed off. In the run above signoff/ota_stage1.toml ends in
 SIGNOFF PASS, and signoff/magpie.toml ends in SIGNOFF OPEN: every locked row that has its
-bench is met, and model_gain waits for the model. What remains open (the model and its
-fault, make trim, the datasheet and the loop bench over mismatch) is listed in
-signoff/pending, which CI prints.
+bench is met, and model_gain waits for the model. What remains open is listed in
+signoff/pending, which CI prints: the loop bench over mismatch, and the one die in 200 at
+ss_cold whose first-stage common mode leaves the CMFB1 range (records/ota_spread_cold.md).
+
+The planted faults are patches in tests/faults/ that signoff applies to a copy. Besides the
+layout fault of ota_stage1 there are three circuit faults: CH3 wired straight (caught by
+function_typical), the power-up tee left floating (vg_op_diff), and one unit too many in the
+TRIM1 row of the capacitor network (trim_step_max). The last moves the model's gain at every
+code with bit 1 set, so the steps around it become 0.85% and 0%.
 
 ## Layout of the repository
 
@@ -298,9 +308,10 @@ signoff/pending, which CI prints.
 | layout/ | Magic script of the ota_stage1 layout, and its picture |
 | spice/ | `ota` and `magpie_ccia`, hand-written SPICE |
 | benches/ | ngspice decks, the bench fixtures, and the Python trim, start-up, loop and bandwidth measurements |
-| magpie/ | Measurement code: records, period averages, gain fit, code choice, settling, loop figures |
+| magpie/ | Measurement code: records, period averages, gain fit, code choice, settling, loop figures, and the model's driver |
 | records/ | Runs outside CI: their configurations, generators and records |
 | tests/ | pytest tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | tools/ | Generators: the capacitor network schematic and the table above |
 | signoff/ | Locked limits, the two configurations and the pending list |
-| doc/ | Design review and design failures |
+| model/ | Real-number SystemVerilog model of the macro and its testbench |
+| doc/ | Datasheet with its figures (doc/plots.py), design review and design failures |

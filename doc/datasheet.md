@@ -63,8 +63,40 @@ The SPICE subcircuit is `magpie_ccia` with the port order
 The design is verified at these conditions only. Other clock frequencies move the settling
 loss of the choppers and the power-up timing and are not characterised.
 
-<!-- conditions: begin -->
-<!-- conditions: end -->
+### What the inputs ask of the system
+
+Every figure in this section comes from `make datasheet-runs` (records/datasheet_runs.md)
+at tt, on the schematic with the extracted ota_stage1.
+
+**Clock duty cycle.** The chopped offset of the OTA leaves a square wave on the outputs,
+and a duty cycle away from 50% leaves part of it in the mean. Over the eight mismatch seeds
+the offset moves by 8.5 uV per % of duty (rms), and by 13.6 uV per % on the worst seed,
+whose ripple is 63 mV peak to peak. A clock within 50 ± 0.5% keeps this term to about 4 uV rms over
+the seeds and 7 uV on the worst one, against the 60 uV offset limit. CLKB must be the complement of CLK,
+because each chopper takes its own phase from both.
+
+**Clock edges.** The offset does not depend on the edge time between 1 ns and 5 ns: the
+slope is 0.010 uV per ns (rms over the seeds), at the resolution of the runs.
+
+**Input impedance.** The chopped input capacitors draw a mean current proportional to the
+input. The differential input resistance is 903 kohm at code 16, which corresponds to
+5.5 pF switched per side at 100 kHz (Cin is 5.0 pF, the rest is the bottom plates, the
+switches and the wiring). It scales roughly as 1/(Cin of the code).
+
+**Bridge arm resistance.** The input resistance forms a divider with the bridge, so the gain
+depends on the arm resistance R (the differential source resistance is R). The divider
+(Rin + 1 kohm)/(Rin + R) predicts the runs to within 0.01%:
+
+| Arm resistance | Gain at code 16 (V/V) | Change from 1 kohm |
+|---|---|---|
+| 350 ohm | 50.155 | +0.07% |
+| 1 kohm | 50.120 | |
+| 3 kohm | 50.013 | -0.21% |
+| 10 kohm | 49.628 | -0.98% |
+
+Trim at the bridge of the application, because the trim then absorbs the divider. A bridge
+whose arm resistance drifts with temperature moves the gain by the divider's slope, about
+0.1% per kohm.
 
 ## Power-up
 
@@ -114,15 +146,49 @@ gain within 0.198% of 50 (extracted, gain_error_corners). The model's trim stati
 <!-- datasheet rows: begin -->
 <!-- datasheet rows: end -->
 
-The first fourteen rows are the specification's, with its limits. The rest are the
+The first fifteen rows are the specification's, with its limits. The rest are the
 project's own rows, kept from the design review of the plan. Noise, phase margin and
 bandwidth are taken with the choppers held in phase A, and noise is a .noise estimate,
 because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## Curves
 
-<!-- curves: begin -->
-<!-- curves: end -->
+Gain against trim code at tt without mismatch, the transistors (trim measurement at each
+code, `make datasheet-runs`) and the model at the same codes (parameters of `make
+model-records`). The two agree within 0.022% at every code.
+
+![Gain against trim code](gain_code.png)
+
+Input-referred noise with the choppers held in phase A, a .noise estimate (schematic with
+the extracted ota_stage1, tt, `make datasheet-runs`). With the choppers running, the 1/f
+noise of the input pair and the folding sources is moved to 100 kHz, so the noise at the
+signal is the floor read at 100 kHz (16.4 nV/rtHz at tt) plus the 1/f noise of the
+devices after CH2, which the model carries.
+
+![Input noise spectrum, held phase](noise_spectrum.png)
+
+Output spectrum of the model at tt with the bridge balanced, 1 s record (`make
+model-records`). At tt without mismatch the chopper ripple is only 4.4 uV at 100 kHz. On a
+mismatch seed it is tens of mV peak to peak (38 and 48 mV on the two seeds of the model
+bench that were run), at 100 kHz and its odd harmonics.
+
+![Model output spectrum](model_spectrum.png)
+
+Start-up with VDD ramped from 0 in 10 us, clocks and +10 mV running, then -10 mV from
+1300 us (schematic with the extracted ota_stage1, tt, `make datasheet-runs`). The outputs
+settle within 1% in 36.7 us.
+
+![Start-up](startup.png)
+
+The outputs of the fullscale bench, +10 mV and then -10 mV, with their averages over each
+chopper period (`make demo`). The spikes are the chopper edges, which the ADC should sample
+away from, or average over whole periods.
+
+![Outputs at full scale](demo.png)
+
+The drawn ota_stage1 (layout/ota_stage1.tcl, `make layout`).
+
+![ota_stage1 layout](../layout/ota_stage1.png)
 
 ## Area
 
@@ -141,10 +207,49 @@ a full set (model_params.txt) from block simulations of the circuit at the corne
 magpie/model.py compiles and runs the model and measures it the way the trim bench measures
 the transistors.
 
-<!-- model: begin -->
-<!-- model: end -->
+The model bench of the sign-off (benches/model.py) reads the capacitor units from the
+netlist, takes A0 and the input capacitance from an OTA run, the bandwidth and the noise
+from held-phase runs, the offset and the ripple's nine harmonics from a chopping run, and the
+settling loss from the switches bench. It then trims the transistors at 27 C and 1.8 V with
+the trim bench's own code and measures the model at the code the transistors chose. At tt
+the transistors trim to code 15 with a gain of 49.922 and the model reads 49.928, 0.013%
+apart against the 0.3% of model_gain (`signoff sim signoff/magpie.toml model --corner tt`).
+
+`make model-records` runs the model for 1 s and over 500 draws of the capacitor mismatch.
+Its record (records/model_records.md) gives, as model figures:
+
+| Figure | Value |
+|---|---|
+| Input-referred noise, 10 Hz to 1 kHz | 0.537 uV rms |
+| MIM unit sigma, from 300 units under the kit's mismatch | 0.152% |
+| Trim codes over 500 draws | 15 on 445 draws, 16 on 55 |
+| Trim residual, mean and sigma | -0.099%, 0.104% |
+| Worst trim residual | -0.200% |
+| Draws beyond 0.25% | none |
+
+The residual is set by the 0.4% code step far more than by the capacitor spread, because
+without mismatch the gain at code 15 already sits 0.14% below 50.
+
+The model carries no chopper spikes, so it is meant for gain, bandwidth, offset, ripple and
+the noise in the signal band. It does not model the power-up window, the input resistance
+or the supply.
 
 ## Not met, and limits of this data
 
-<!-- open: begin -->
-<!-- open: end -->
+The specification's rows that the runs judge are met, except the noise stretch row
+(12 nV/rtHz), which is out of reach with an nfet_01v8 input pair: the pair's 1/f noise alone
+is 12.9 nV/rtHz at tt after the noise gain. These items are open and listed in the
+project's pending list:
+
+- Under mismatch, one die in 200 at ss_cold (seed 18 of `make ota-spread`) holds its
+  first-stage common mode outside the range of CMFB1: the bias mirrors give about 10% more
+  current, the open-loop gain falls to 20 dB and the amplifier does not work. The OTA
+  current also spreads by 26 uA sigma at tt (records/ota_spread.md), so the typical supply
+  current of 268 uA says little about a single die. The bias mirrors and the CMFB1 range
+  are to be resized.
+- The phase margins are judged without mismatch, because the loop bench's CMFB2 copy falls
+  into the same state under mismatch at the crossing ss_cold_lowp.
+- The supply current at tt (268.1 uA against 270 uA) and pm_cmfb1 at ff_hot_lowv (53.5
+  degrees against 50) have thin margins.
+- Only ota_stage1 is drawn. The other cells are schematics with estimated wire loads, so
+  the area of the macro is an estimate.
