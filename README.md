@@ -233,7 +233,8 @@ make demo
 ```
 
 It also draws both outputs of that run, each with its mean over every chopper period, in
-doc/demo.png. With +10 mV applied the outputs sit about 0.25 V either side of VDD/2 with
+doc/demo.png, with matplotlib (`python3 -m pip install matplotlib`, which the plots of the
+record targets below need too; CI does not). With +10 mV applied the outputs sit about 0.25 V either side of VDD/2 with
 the chopper spikes on top, and at 320 us, where the input flips to -10 mV, the period
 means of VOUTP and VOUTN swap sides.
 
