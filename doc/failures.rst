@@ -339,3 +339,12 @@ sets them with alter. The duty cycle and the arm resistance are parameters, and 
 offset seeds at duty 0.5 of `make datasheet-runs` repeat the figures of `signoff sim
 signoff/magpie.toml offset --corner tt` from before the change to every printed digit.
 Fixed in c10f988.
+
+Trim record generator shadowed by the trim bench
+------------------------------------------------
+
+After the model bench and make trim were merged, ten record tests failed with "module 'trim'
+has no attribute 'seeds'" (`python3 -m pytest -q tests`). The model bench's tests put
+benches/ on the import path and import the trim bench as `trim`, so the record tests, which
+imported records/trim.py by the same name, got the bench. The record generator is now
+records/trim_record.py. Fixed in 3dba7b5.
