@@ -76,7 +76,7 @@ is the worst over those runs. Rows after `model_gain` are the project's own, kep
 design review, and ch2_charge is the one row of the drawn ota_stage1 alone.
 
 <!-- results: begin -->
-Typed by tools/results_table.py from the tables of the signoff runs of .ci/run on a clean clone of 0f5a806 (signoff 1.6c), 2026-12-25.
+Typed by tools/results_table.py from the tables of the signoff runs of .ci/run on a clean clone of cf4cf9f (signoff 1.6c), 2026-12-25.
 
 | Row | Limit | Value | Corner | View | Status |
 |---|---|---|---|---|---|
@@ -94,7 +94,7 @@ Typed by tools/results_table.py from the tables of the signoff runs of .ci/run o
 | pm_cmfb2 | at least 50 deg | 81.465 deg | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
 | bandwidth | at least 10 kHz | 74.534 kHz | ss_hot | schematic, ota_stage1 extracted | met on the schematic |
 | startup | at most 1000 us | 47.343 us | ff_cold | schematic, ota_stage1 extracted | met on the schematic |
-| model_gain | at most 0.3 % | not measured | - | none | not measured |
+| model_gain | at most 0.3 % | 0.013 % | tt | model, against the transistors (schematic, ota_stage1 extracted) | met on the schematic |
 | offset_lowv | at most 60 uV | 10.857 uV | ff_hot_lowv sample 4 | schematic, ota_stage1 extracted | met on the schematic |
 | offset_spread | at least -60, at most 60 uV | -18.096 uV | tt, 3sigma of 30 samples | schematic, ota_stage1 extracted | met on the schematic |
 | output_swing | at least 250 mV | 579.31 mV | ff_hot_lowv sample 1 | schematic, ota_stage1 extracted | met on the schematic |
@@ -114,6 +114,8 @@ Typed by tools/results_table.py from the tables of the signoff runs of .ci/run o
 | late_clock_vg | at most 0.5 mV | 0.0082351 mV | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
 | vg_op_diff | at most 0.2 mV | 0.00060166 mV | tt sample 2 | schematic, ota_stage1 extracted | met on the schematic |
 | vg_op_vcmi | at most 2 mV | 0.00042266 mV | tt sample 2 | schematic, ota_stage1 extracted | met on the schematic |
+| trim_step_max | at most 0.5 % | 0.4255 % | tt | model, against the transistors (schematic, ota_stage1 extracted) | met on the schematic |
+| trim_step_min | at least 0.2 % | 0.3774 % | tt | model, against the transistors (schematic, ota_stage1 extracted) | met on the schematic |
 | ch2_charge | at most 0.1 fC | 4.6477e-09 fC | ff_hot | extracted | met |
 <!-- results: end -->
 
@@ -124,15 +126,14 @@ seeds at every corner, but not by the design as a whole: 5 of the 200 seeds of t
 spread below exceed 15 uV. The offset that is left comes from the sinks and pfet cascodes
 after CH2, which are not chopped.
 
-The table was typed before the model bench existed, so its model row reads not measured.
-The bench takes every parameter of the model from block simulations of the same run (the
+The model row comes from the model bench. It takes every parameter of the model from block simulations of the same run (the
 MIM units counted in the netlist, the OTA's gain and input capacitance, the held-phase
 bandwidth and noise, a chopping run for offset and ripple, the settling of the switches
 bench), trims the transistors at 27 C and runs the model at their code. At tt the
 transistors trim to code 15 with a gain of 49.922, and the model reads 49.928 at that
 code, 0.013% apart against the 0.3% of model_gain. The model's trim steps run from
-0.377% to 0.426% (`signoff sim signoff/magpie.toml model --corner tt`, transistors on the
-schematic with the extracted ota_stage1).
+0.377% to 0.426%, which trim_step_max and trim_step_min hold. The same figures came from
+`signoff sim signoff/magpie.toml model --corner tt` before the whole run.
 
 Two margins are thin. The supply current reads 268.1 uA at tt against 270 uA, and
 pm_cmfb1 reads 53.5 degrees at worst (ff_hot_lowv), inside its 50 degree limit but below
@@ -248,7 +249,7 @@ tests, runs `signoff run` on every configuration in signoff/ and prints signoff/
 ```
 
 It fails when a test fails or a verdict is SIGNOFF FAIL or SIGNOFF ERROR. The whole
-sign-off run of the table above took 28.7 minutes on 8 cores (201 minutes of CPU), most
+sign-off run of the table above took 26.3 minutes on 8 cores (177 minutes of CPU), most
 of it in the chopping benches on the extracted first stage.
 
 These targets run outside CI and write committed records:
@@ -290,10 +291,12 @@ the 500 draws about 9.
 
 The project needs `signoff`, the sign-off command of this machine (`signoff help`). Only a
 last line of SIGNOFF PASS is signed off. In the run above signoff/ota_stage1.toml ends in
-SIGNOFF PASS, and signoff/magpie.toml ends in SIGNOFF OPEN: every locked row that has its
-bench is met, and model_gain waits for the model. What remains open is listed in
-signoff/pending, which CI prints: the loop bench over mismatch, and the one die in 200 at
-ss_cold whose first-stage common mode leaves the CMFB1 range (records/ota_spread_cold.md).
+SIGNOFF PASS, and so does signoff/magpie.toml: every row is met
+apart from the noise stretch row, which is printed and gates nothing. Two of
+the project's own items stay open in signoff/pending, which CI prints after the verdicts:
+the loop bench has no run over mismatch, and one die in 200 at ss_cold holds its
+first-stage common mode outside the CMFB1 range (records/ota_spread_cold.md). signoff does
+not judge either, so the PASS does not cover them.
 
 The planted faults are patches in tests/faults/ that signoff applies to a copy. Besides the
 layout fault of ota_stage1 there are three circuit faults: CH3 wired straight (caught by
