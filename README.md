@@ -291,9 +291,8 @@ the 500 draws about 9.
 
 The project needs `signoff`, the sign-off command of this machine (`signoff help`). Only a
 last line of SIGNOFF PASS is signed off. In the run above signoff/ota_stage1.toml ends in
-SIGNOFF PASS, and so does signoff/magpie.toml: every row is met
-apart from the noise stretch row, which is printed and gates nothing. Two of
-the project's own items stay open in signoff/pending, which CI prints after the verdicts:
+SIGNOFF PASS, and so does signoff/magpie.toml: every row is met, apart from the noise
+stretch row, which is printed and gates nothing. Two of the project's own items stay open in signoff/pending, which CI prints after the verdicts:
 the loop bench has no run over mismatch, and one die in 200 at ss_cold holds its
 first-stage common mode outside the CMFB1 range (records/ota_spread_cold.md). signoff does
 not judge either, so the PASS does not cover them.

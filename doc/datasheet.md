@@ -5,8 +5,8 @@ the bridge sensor of a pressure transmitter, delivered as a SKY130 hard macro. I
 differential output of a resistive bridge, amplifies it by 50 and drives a differential ADC
 input. The gain is a ratio of MIM capacitors, trimmed once in production with a 5-bit code
 in 0.4% steps. Choppers at the input and inside the first stage move the amplifier's offset
-and 1/f noise up to 100 kHz, so the input-referred noise at the signal is the chopped floor
-of about 16 nV/rtHz.
+and 1/f noise up to 100 kHz, so the input-referred noise at the signal is the chopped floor,
+16.4 nV/rtHz at tt and at most 19.2 nV/rtHz over the corners (extracted, .noise estimate).
 
 Every figure below says where it comes from. "Extracted" means the drawn first stage
 (ota_stage1) as extracted by Magic, simulated with the schematics of the other eight cells.
