@@ -27,21 +27,14 @@ SPREADS = {
          ("fullscale", "gain", "function_typical", "min", 49.2, "V/V"),
          ("fullscale", "gain", "function_typical", "max", 51.2, "V/V")],
     ),
-    "ota": (
-        "OTA operating point and open-loop gain spread at tt",
-        "The ota bench simulates the schematics of bias, cmfb1, ota_stage2 and cmfb2 with the extracted ota_stage1.",
-        [("ota", "a0_db", "open_loop_gain", "min", 90.0, "dB"),
-         ("ota", "o1_cm", None, "max", None, "V"),
-         ("ota", "idd_ota_ua", None, "max", None, "uA")],
-    ),
-    "ota_cold": (
-        "OTA operating point and open-loop gain spread at ss_cold",
-        "The ota bench simulates the schematics of bias, cmfb1, ota_stage2 and cmfb2 with the extracted ota_stage1.",
-        [("ota", "a0_db", "open_loop_gain", "min", 90.0, "dB"),
-         ("ota", "o1_cm", None, "max", None, "V"),
-         ("ota", "idd_ota_ua", None, "max", None, "uA")],
-    ),
 }
+
+OTA_VIEWS = "The ota bench simulates the schematics of bias, cmfb1, ota_stage2 and cmfb2 with the extracted ota_stage1."
+OTA_FIGURES = [("ota", "a0_db", "open_loop_gain", "min", 90.0, "dB"),
+               ("ota", "o1_cm", None, "max", None, "V"),
+               ("ota", "idd_ota_ua", None, "max", None, "uA")]
+for name, corner in (("ota", "tt"), ("ota_cold", "ss_cold")):
+    SPREADS[name] = (f"OTA operating point and open-loop gain spread at {corner}", OTA_VIEWS, OTA_FIGURES)
 
 
 def values(folder, bench, figure):
