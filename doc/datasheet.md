@@ -211,8 +211,8 @@ devices after CH2, which the model carries.
 
 Output spectrum of the model at tt with the bridge balanced, 1 s record (`make
 model-records`). At tt without mismatch the chopper ripple is only 4.4 uV at 100 kHz. On a
-mismatch seed it is tens of mV peak to peak (38 and 48 mV on the two seeds of the model
-bench that were run), at 100 kHz and its odd harmonics.
+mismatch seed it is tens of mV peak to peak, at 100 kHz and its odd harmonics: 21 to 63 mV
+over the eight seeds of the offset bench at tt (records/datasheet_runs.md).
 
 ![Model output spectrum](model_spectrum.png)
 
