@@ -348,3 +348,13 @@ has no attribute 'seeds'" (`python3 -m pytest -q tests`). The model bench's test
 benches/ on the import path and import the trim bench as `trim`, so the record tests, which
 imported records/trim.py by the same name, got the bench. The record generator is now
 records/trim_record.py. Fixed in 3dba7b5.
+
+Open-loop gain read below its DC value
+--------------------------------------
+
+benches/ota.sp said that its DC return from the outputs to the inputs was a 1 Hz low-pass,
+but 1 Gohm with 159 mF puts the corner near 1 nHz. The model bench, which reads A0 from the
+same fixture, found the OTA's own pole near 7 Hz, so a0_db at 100 Hz (97.6 dB at tt) sits
+about 20 dB below the DC gain of 118 dB (`signoff sim signoff/magpie.toml model --corner
+tt`). The open_loop_gain row is therefore conservative, and it stays as it is. The comment
+now says what the fixture does, and the model bench reads A0 at 0.1 Hz. Fixed in 758aa58.

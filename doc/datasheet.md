@@ -136,7 +136,7 @@ The averaging over whole periods matters because the chopped offset of the OTA l
 partial period does not cancel.
 
 `make trim` runs exactly this procedure on the transistors (benches/trim.py) for the eight
-fixed mismatch seeds at tt. Its record (records/trim.md) gives codes 15 and 16, a worst
+fixed mismatch seeds at tt (extracted). Its record (records/trim.md) gives codes 15 and 16, a worst
 residual of 0.199% and no seed outside 0.25%. The same code held at every corner keeps the
 gain within 0.198% of 50 (extracted, gain_error_corners). The model's trim statistics over
 500 draws of the capacitor mismatch are in the model section.
@@ -223,7 +223,7 @@ settle within 1% in 36.7 us.
 ![Start-up](startup.png)
 
 The outputs of the fullscale bench, +10 mV and then -10 mV, with their averages over each
-chopper period (`make demo`). The spikes are the chopper edges, which the ADC should sample
+chopper period (schematic with the extracted ota_stage1, tt, `make demo`). The spikes are the chopper edges, which the ADC should sample
 away from, or average over whole periods.
 
 ![Outputs at full scale](demo.png)
