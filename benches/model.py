@@ -26,7 +26,7 @@ HARMONICS = 9
 SIDES = {"p": ("vgp", "chp", "fbp"), "n": ("vgn", "chn", "fbn")}
 
 # Unchopped after CH2: the stage-1 devices gated by these ports, and the whole of these cells
-AFTER_CH2_GATES = ("vbpc", "vcmfb1")
+AFTER_CH2_GATES = ("vbpc", "vbns")
 AFTER_CH2_CELLS = ("cmfb1", "ota_stage2", "cmfb2")
 FLICKER_BAND = (10.0, 1e3)
 

@@ -26,7 +26,7 @@ vin_n vgn vgn_dc dc 0 ac 0.5 180
 .nodeset v(voutp)={vdd/2} v(voutn)={vdd/2} v(xota.o1p)=0.62 v(xota.o1n)=0.62
 
 .control
-save voutp voutn xota.o1p xota.o1n vref1 vdd#branch
+save voutp voutn xota.o1p xota.o1n vref1 vdd#branch @m.xota.xcmfb1.xm7.msky130_fd_pr__pfet_01v8_lvt[id] @m.xota.xcmfb1.xm8.msky130_fd_pr__pfet_01v8_lvt[id]
 op
 let vout_cm = (v(voutp) + v(voutn))/2
 let o1_cm = (v(xota.o1p) + v(xota.o1n))/2
@@ -34,6 +34,12 @@ let idd_ota_ua = -i(vdd)*1e6
 echo "vout_cm = $&vout_cm"
 echo "o1_cm = $&o1_cm"
 echo "idd_ota_ua = $&idd_ota_ua"
+
+* CMFB1 range: the sense current left on the less loaded side, A (O1-gated) or B (VREF1-gated)
+let i_a = abs(@m.xota.xcmfb1.xm7.msky130_fd_pr__pfet_01v8_lvt[id])
+let i_b = abs(@m.xota.xcmfb1.xm8.msky130_fd_pr__pfet_01v8_lvt[id])
+let cmfb1_margin_pct = 50*(i_a + i_b - abs(i_a - i_b))/(i_a + i_b)
+echo "cmfb1_margin_pct = $&cmfb1_margin_pct"
 ac dec 10 10 1k
 let gdb = vdb(voutp, voutn)
 meas ac a0_db find gdb at=100

@@ -4,36 +4,36 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0 W=5 L=1 model=nfet_01v8 spiceprefix=X mult=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0 W=10 L=2 model=nfet_01v8 spiceprefix=X mult=1 nf=1}
 C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 lab=IREF}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IREF}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=VSS}
-T {5/1: 10 uA reference, L=1 like every tail} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MB1 W=5 L=1 model=nfet_01v8 spiceprefix=X mult=1 nf=1}
-T {5/1 at 10 uA into the folding reference} 340 45 0 0 0.2 0.2 {}
+T {10/2 reference unit at 10 uA, L = 2 like every IREF copy: 20 um2, sigma Vth 0.75 mV, 1.0% on every copied current} -60 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MB1 W=5 L=2 model=nfet_01v8 spiceprefix=X mult=1 nf=1}
+T {half unit, 5 uA: VBPF now feeds only the replicas and the CMFB1 references; 10 um2, 1.5%} 340 45 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 -30 2 0 {name=l5 lab=VBPF}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=IREF}
 C {devices/lab_pin.sym} 420 30 2 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 420 0 2 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MB2 W=6 L=3 nf=2 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MB2 W=3 L=3 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 30 2 0 {name=l9 lab=X1}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=VBPF}
 C {devices/lab_pin.sym} 820 -30 2 0 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 820 0 2 0 {name=l12 lab=VDD}
-T {two 3/3 units at 5 uA each, the folding-source unit} 740 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MB3 W=5 L=1 model=nfet_01v8 spiceprefix=X mult=1 nf=1}
-T {5/1 at 10 uA, the cascode branch current} 1140 45 0 0 0.2 0.2 {}
+T {one 3/3 unit at 5 uA, the unit of every VBPF copy: 9 um2, sigma Vth 1.95 mV, 1.0%} 740 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MB3 W=10 L=2 model=nfet_01v8 spiceprefix=X mult=1 nf=1}
+T {one unit at 10 uA, the cascode bias current} 1140 45 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -30 2 0 {name=l13 lab=VBPC}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=IREF}
 C {devices/lab_pin.sym} 1220 30 2 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 1220 0 2 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 0 0 0 {name=RB1 L=24 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 0 0 0 {name=RB1 L=21 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 -30 2 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1600 30 2 0 {name=l18 lab=SR}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l19 lab=VSS}
-T {2 x 18 kohm, 0.37 V at 10 uA: keeps VBPC up at ss_cold} 1540 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 0 0 0 {name=RB2 L=24 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {2 x 16 kohm, 0.32 V at 10 uA: VBPC sits where the cascodes keep 0.3 V at ss_hot under the higher O1 of the 6/2 stage 2} 1540 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 0 0 0 {name=RB2 L=21 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {as RB1} 1940 45 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2000 -30 2 0 {name=l20 lab=SR}
 C {devices/lab_pin.sym} 2000 30 2 0 {name=l21 lab=SR2}
@@ -50,12 +50,12 @@ C {devices/lab_pin.sym} 20 330 2 0 {name=l30 lab=VREF1}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l31 lab=VBPF}
 C {devices/lab_pin.sym} 20 270 2 0 {name=l32 lab=VDD}
 C {devices/lab_pin.sym} 20 300 2 0 {name=l33 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MB6 W=4 L=1 model=nfet_01v8 spiceprefix=X mult=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MB6 W=2 L=2 model=nfet_01v8 spiceprefix=X mult=1 nf=1}
 C {devices/lab_pin.sym} 420 270 2 0 {name=l34 lab=VREF1}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l35 lab=VREF1}
 C {devices/lab_pin.sym} 420 330 2 0 {name=l36 lab=VSS}
 C {devices/lab_pin.sym} 420 300 2 0 {name=l37 lab=VSS}
-T {one 4/1 finger of the stage-2 nfet at 5 uA} 340 345 0 0 0.2 0.2 {}
+T {2/2, a third of the 6/2 stage-2 nfet at 5 uA} 340 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 300 0 0 {name=RD1 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {divider unit of 23 kohm, 20 in series draw about 4 uA} 740 345 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 800 270 2 0 {name=l38 lab=VDD}
@@ -164,6 +164,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 900 0 0 {name=CD2 W=30 L=30 model=cap_mim
 C {devices/lab_pin.sym} 2800 870 2 0 {name=l100 lab=VCM}
 C {devices/lab_pin.sym} 2800 930 2 0 {name=l101 lab=VSS}
 T {1.8 pF: holds VCM against output swing} 2740 945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 900 0 0 {name=CB1 W=30 L=30 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {devices/lab_pin.sym} 3200 870 2 0 {name=l300 lab=VDD}
+C {devices/lab_pin.sym} 3200 930 2 0 {name=l301 lab=VBPF}
+T {1.8 pF on VBPF: without the folding-source gates the MB2 and MB7 cascoded diode rang at 14 MHz} 3140 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MB8 W=1.5 L=3 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 1170 2 0 {name=l204 lab=VDD}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l205 lab=VBPF}
@@ -202,12 +206,12 @@ C {devices/lab_pin.sym} 2380 1200 0 0 {name=l225 lab=VCMI}
 C {devices/lab_pin.sym} 2420 1230 2 0 {name=l226 lab=TR}
 C {devices/lab_pin.sym} 2420 1200 2 0 {name=l227 lab=VSS}
 T {pair replica at 2.5 uA with its gate on VCMI, as a follower: TR sits at the tail voltage} 2340 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1200 0 0 {name=MB11 W=2.5 L=1 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1200 0 0 {name=MB11 W=5 L=2 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2820 1170 2 0 {name=l228 lab=TR}
 C {devices/lab_pin.sym} 2780 1200 0 0 {name=l229 lab=IREF}
 C {devices/lab_pin.sym} 2820 1230 2 0 {name=l230 lab=VSS}
 C {devices/lab_pin.sym} 2820 1200 2 0 {name=l231 lab=VSS}
-T {half a 5/1 finger: 5 uA, shared by MB9 and MB10} 2740 1245 0 0 0.2 0.2 {}
+T {half unit: 5 uA, shared by MB9 and MB10} 2740 1245 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=IREF}
 C {devices/iopin.sym} -300 30 0 0 {name=p2 lab=VBPF}
 C {devices/iopin.sym} -300 60 0 0 {name=p3 lab=VBPC}

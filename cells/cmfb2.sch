@@ -74,12 +74,12 @@ C {devices/lab_pin.sym} 2020 270 2 0 {name=l39 lab=VBP2}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l40 lab=VCM}
 C {devices/lab_pin.sym} 2020 330 2 0 {name=l41 lab=T}
 C {devices/lab_pin.sym} 2020 300 2 0 {name=l42 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=M3 W=5 L=1 model=nfet_01v8 spiceprefix=X mult=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=M3 W=10 L=2 model=nfet_01v8 spiceprefix=X mult=1 nf=1}
 C {devices/lab_pin.sym} 2420 270 2 0 {name=l43 lab=T}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l44 lab=IREF}
 C {devices/lab_pin.sym} 2420 330 2 0 {name=l45 lab=VSS}
 C {devices/lab_pin.sym} 2420 300 2 0 {name=l46 lab=VSS}
-T {10 uA tail} 2340 345 0 0 0.2 0.2 {}
+T {one 10/2 unit of the IREF reference: 10 uA tail} 2340 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 300 0 0 {name=M4 W=4 L=1 model=pfet_01v8 spiceprefix=X mult=1 nf=1}
 T {4/1 diode, the mirror reference of M5} 2740 345 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2820 330 2 0 {name=l47 lab=A}

@@ -16,21 +16,21 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=VGN}
 C {devices/lab_pin.sym} 420 30 2 0 {name=l7 lab=TAIL}
 C {devices/lab_pin.sym} 420 0 2 0 {name=l8 lab=VSS}
 T {matched to M1} 340 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 W=80 L=1 nf=16 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 W=160 L=2 nf=16 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 -30 2 0 {name=l9 lab=TAIL}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=IREF}
 C {devices/lab_pin.sym} 820 30 2 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 820 0 2 0 {name=l12 lab=VSS}
-T {16 fingers of the 5/1 reference: 160 uA} 740 45 0 0 0.2 0.2 {}
+T {16 units of the 10/2 reference: 160 uA, 320 um2, sigma Vth 0.19 mV (0.3%) against MB0} 740 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 W=54 L=3 nf=18 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1220 30 2 0 {name=l13 lab=FP}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=VBPF}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=VFOLD}
 C {devices/lab_pin.sym} 1220 -30 2 0 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 1220 0 2 0 {name=l16 lab=VDD}
-T {18 fingers of the 3/3 unit: 90 uA, 10 uA left for the cascodes} 1140 45 0 0 0.2 0.2 {}
+T {18 fingers of the 3/3 unit: 9 times the VFOLD diode of cmfb1, 83 uA; 162 um2, sigma Vth 0.46 mV, 0.2%} 1140 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M5 W=54 L=3 nf=18 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1620 30 2 0 {name=l17 lab=FN}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=VBPF}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=VFOLD}
 C {devices/lab_pin.sym} 1620 -30 2 0 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 1620 0 2 0 {name=l20 lab=VDD}
 T {matched to M4} 1540 45 0 0 0.2 0.2 {}
@@ -96,13 +96,13 @@ C {devices/lab_pin.sym} 2420 300 2 0 {name=l60 lab=VDD}
 T {matched to M14} 2340 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=M16 W=20 L=20 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2820 270 2 0 {name=l61 lab=O1P}
-C {devices/lab_pin.sym} 2780 300 0 0 {name=l62 lab=VCMFB1}
+C {devices/lab_pin.sym} 2780 300 0 0 {name=l62 lab=VBNS}
 C {devices/lab_pin.sym} 2820 330 2 0 {name=l63 lab=SP}
 C {devices/lab_pin.sym} 2820 300 2 0 {name=l64 lab=VSS}
-T {upper 20/20 of a series pair, 20/40 with no model bin at L = 40: twice the area and 1/sqrt(2) of the gm of one unit, so half its offset} 2740 345 0 0 0.2 0.2 {}
+T {top 20/20 of a stack of four on the static VBNS (20/80, no model bin above L = 20): 5 uA, and a 1/f current an eighth of the 20/40 sink at 10 uA} 2740 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M17 W=20 L=20 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 570 2 0 {name=l65 lab=O1N}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l66 lab=VCMFB1}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l66 lab=VBNS}
 C {devices/lab_pin.sym} 20 630 2 0 {name=l67 lab=SN}
 C {devices/lab_pin.sym} 20 600 2 0 {name=l68 lab=VSS}
 T {matched to M16, upper unit of the O1N sink} -60 645 0 0 0.2 0.2 {}
@@ -120,16 +120,40 @@ C {devices/lab_pin.sym} 820 600 2 0 {name=l76 lab=VSS}
 T {matched to M18} 740 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M20 W=20 L=20 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1220 570 2 0 {name=l77 lab=SP}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l78 lab=VCMFB1}
-C {devices/lab_pin.sym} 1220 630 2 0 {name=l79 lab=VSS}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l78 lab=VBNS}
+C {devices/lab_pin.sym} 1220 630 2 0 {name=l79 lab=SP2}
 C {devices/lab_pin.sym} 1220 600 2 0 {name=l80 lab=VSS}
-T {lower 20/20 under M16} 1140 645 0 0 0.2 0.2 {}
+T {second 20/20 under M16} 1140 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=M21 W=20 L=20 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1620 570 2 0 {name=l81 lab=SN}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=l82 lab=VCMFB1}
-C {devices/lab_pin.sym} 1620 630 2 0 {name=l83 lab=VSS}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l82 lab=VBNS}
+C {devices/lab_pin.sym} 1620 630 2 0 {name=l83 lab=SN2}
 C {devices/lab_pin.sym} 1620 600 2 0 {name=l84 lab=VSS}
-T {lower 20/20 under M17} 1540 645 0 0 0.2 0.2 {}
+T {second 20/20 under M17} 1540 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M22 W=20 L=20 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 870 2 0 {name=l200 lab=SP2}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l201 lab=VBNS}
+C {devices/lab_pin.sym} 20 930 2 0 {name=l202 lab=SP3}
+C {devices/lab_pin.sym} 20 900 2 0 {name=l203 lab=VSS}
+T {third 20/20 under M16} -60 945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=M23 W=20 L=20 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 870 2 0 {name=l204 lab=SN2}
+C {devices/lab_pin.sym} 380 900 0 0 {name=l205 lab=VBNS}
+C {devices/lab_pin.sym} 420 930 2 0 {name=l206 lab=SN3}
+C {devices/lab_pin.sym} 420 900 2 0 {name=l207 lab=VSS}
+T {third 20/20 under M17} 340 945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=M24 W=20 L=20 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 870 2 0 {name=l208 lab=SP3}
+C {devices/lab_pin.sym} 780 900 0 0 {name=l209 lab=VBNS}
+C {devices/lab_pin.sym} 820 930 2 0 {name=l210 lab=VSS}
+C {devices/lab_pin.sym} 820 900 2 0 {name=l211 lab=VSS}
+T {bottom 20/20 under M16} 740 945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=M25 W=20 L=20 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 870 2 0 {name=l212 lab=SN3}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l213 lab=VBNS}
+C {devices/lab_pin.sym} 1220 930 2 0 {name=l214 lab=VSS}
+C {devices/lab_pin.sym} 1220 900 2 0 {name=l215 lab=VSS}
+T {bottom 20/20 under M17} 1140 945 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VGP}
 C {devices/iopin.sym} -300 30 0 0 {name=p2 lab=VGN}
 C {devices/iopin.sym} -300 60 0 0 {name=p3 lab=O1P}
@@ -137,9 +161,9 @@ C {devices/iopin.sym} -300 90 0 0 {name=p4 lab=O1N}
 C {devices/iopin.sym} -300 120 0 0 {name=p5 lab=CLK}
 C {devices/iopin.sym} -300 150 0 0 {name=p6 lab=CLKB}
 C {devices/iopin.sym} -300 180 0 0 {name=p7 lab=IREF}
-C {devices/iopin.sym} -300 210 0 0 {name=p8 lab=VBPF}
+C {devices/iopin.sym} -300 210 0 0 {name=p8 lab=VFOLD}
 C {devices/iopin.sym} -300 240 0 0 {name=p9 lab=VBPC}
 C {devices/iopin.sym} -300 360 0 0 {name=p13 lab=VBNC}
-C {devices/iopin.sym} -300 270 0 0 {name=p10 lab=VCMFB1}
+C {devices/iopin.sym} -300 270 0 0 {name=p10 lab=VBNS}
 C {devices/iopin.sym} -300 300 0 0 {name=p11 lab=VDD}
 C {devices/iopin.sym} -300 330 0 0 {name=p12 lab=VSS}

@@ -29,18 +29,18 @@ T {CLKB} -55 94 0 0 0.15 0.15 {}
 B 5 -62.5 117.5 -57.5 122.5 {name=IREF dir=inout}
 L 4 -80 120 -60 120 {}
 T {IREF} -55 114 0 0 0.15 0.15 {}
-B 5 -62.5 137.5 -57.5 142.5 {name=VBPF dir=inout}
+B 5 -62.5 137.5 -57.5 142.5 {name=VFOLD dir=inout}
 L 4 -80 140 -60 140 {}
-T {VBPF} -55 134 0 0 0.15 0.15 {}
+T {VFOLD} -55 134 0 0 0.15 0.15 {}
 B 5 -62.5 157.5 -57.5 162.5 {name=VBPC dir=inout}
 L 4 -80 160 -60 160 {}
 T {VBPC} -55 154 0 0 0.15 0.15 {}
 B 5 -62.5 177.5 -57.5 182.5 {name=VBNC dir=inout}
 L 4 -80 180 -60 180 {}
 T {VBNC} -55 174 0 0 0.15 0.15 {}
-B 5 -62.5 197.5 -57.5 202.5 {name=VCMFB1 dir=inout}
+B 5 -62.5 197.5 -57.5 202.5 {name=VBNS dir=inout}
 L 4 -80 200 -60 200 {}
-T {VCMFB1} -55 194 0 0 0.15 0.15 {}
+T {VBNS} -55 194 0 0 0.15 0.15 {}
 B 5 -62.5 217.5 -57.5 222.5 {name=VDD dir=inout}
 L 4 -80 220 -60 220 {}
 T {VDD} -55 214 0 0 0.15 0.15 {}

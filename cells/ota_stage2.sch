@@ -4,13 +4,13 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=12 L=1 nf=3 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=6 L=2 nf=2 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 lab=VOUTP}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=O1P}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=VSS}
-T {15 uA, three fingers of the 4/1 VREF1 replica} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 W=12 L=1 nf=3 model=nfet_01v8 spiceprefix=X mult=1}
+T {6/2 at 15 uA, three times the VREF1 replica: gm/Id near 10, so 1 mV of O1 CM error moves it by 1%} -60 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 W=6 L=2 nf=2 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 -30 2 0 {name=l5 lab=VOUTN}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=O1N}
 C {devices/lab_pin.sym} 420 30 2 0 {name=l7 lab=VSS}

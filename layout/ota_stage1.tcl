@@ -7,9 +7,12 @@
 # bus_order, where given, stacks the source and drain buses from the bottom up. In the
 # switches FP and FN go nearest the gate buses, side by side, so that CP and CN shield
 # neither, and the two cascode rows take opposite orders so that their sum is balanced.
+# The sink stacks (M16 M20 M22 M24 and M17 M21 M23 M25) share two rows in a checkerboard,
+# so that each side's centroid is the middle of the pair, and M16 and M17, which set the
+# noise and offset, sit either side of the centre.
 set groups {
     tail {
-        device nfet_01v8 w 5 l 1 nf 8 dummy_nf 2
+        device nfet_01v8 w 10 l 2 nf 8 dummy_nf 2
         row DAAD
         units {A {IREF TAIL VSS}}
     }
@@ -27,7 +30,7 @@ set groups {
     folding {
         device pfet_01v8 w 3 l 3 nf 3 dummy_nf 1
         row DABBAABBAABBAD
-        units {A {VBPF FP VDD} B {VBPF FN VDD}}
+        units {A {VFOLD FP VDD} B {VFOLD FN VDD}}
     }
     switches {
         device pfet_01v8_lvt w 4 l 0.35 nf 4 dummy_nf 2
@@ -47,10 +50,15 @@ set groups {
         units {A {VBPC O1P CP} B {VBPC O1N CN}}
         bus_order {O1N CN O1P CP}
     }
-    sinks {
+    sinks_low {
         device nfet_01v8 w 20 l 20 nf 1 dummy_nf 1
-        row DAEBCD
-        units {A {VCMFB1 O1P SP} B {VCMFB1 O1N SN} C {VCMFB1 SP VSS} E {VCMFB1 SN VSS}}
+        row DEABCD
+        units {A {VBNS O1P SP} B {VBNS SN O1N} C {VBNS SP2 SP} E {VBNS SN SN2}}
+    }
+    sinks_high {
+        device nfet_01v8 w 20 l 20 nf 1 dummy_nf 1
+        row DHGFJD
+        units {F {VBNS SP3 SP2} G {VBNS SN2 SN3} H {VBNS VSS SP3} J {VBNS SN3 VSS}}
     }
     clock_n {
         device nfet_01v8 w 1 l 0.15 nf 1 dummy_nf 1
@@ -65,19 +73,20 @@ set groups {
 }
 
 # Groups from bottom to top, all centred on x = 0
-set stack {tail pair pair_cascodes folding switches clock_n clock_p cascodes_low cascodes_high sinks}
+set stack {tail pair pair_cascodes folding switches clock_n clock_p cascodes_low cascodes_high sinks_low sinks_high}
 
 # Vertical metal3 tracks, innermost first. The two sides mirror each other, so that
 # FP and FN (and VGP and VGN) see the same neighbours. The clock inverters sit right
 # above the switches, so the clock tracks stay short, in the middle and far from the
 # pair, and cross no other row. GA and GB each get a mirrored pair of tracks, because
 # M6 mirrors M7 and M8 mirrors M9. CLK and CLKB are reached from above, on their tracks.
+# SP2 and SN2 join the two sink rows on short tracks in the unit gaps between their stripes.
 set left_tracks {VGP DP FP CP O1P TAIL IREF VBNC VSS VDD}
-set right_tracks {VGN DN FN CN O1N VBPF VBPC VCMFB1 VSS VDD}
-set centre_tracks {GA -1.5 GA 1.5 GB -3.0 GB 3.0 CLK -4.5 CLKB 4.5}
+set right_tracks {VGN DN FN CN O1N VFOLD VBPC VBNS VSS VDD}
+set centre_tracks {GA -1.5 GA 1.5 GB -3.0 GB 3.0 CLK -4.5 CLKB 4.5 SP2 21.4 SN2 -21.4}
 set port_edges {VGP bottom VGN bottom IREF bottom VSS bottom VDD top
-    O1P top O1N top VBPF top VBPC top VBNC top VCMFB1 top}
-set ports {VGP VGN O1P O1N CLK CLKB IREF VBPF VBPC VBNC VCMFB1 VDD VSS}
+    O1P top O1N top VFOLD top VBPC top VBNC top VBNS top}
+set ports {VGP VGN O1P O1N CLK CLKB IREF VFOLD VBPC VBNC VBNS VDD VSS}
 
 # Spacings in um
 set unit_gap 0.8

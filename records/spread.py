@@ -31,8 +31,11 @@ SPREADS = {
 
 OTA_VIEWS = "The ota bench simulates the schematics of bias, cmfb1, ota_stage2 and cmfb2 with the extracted ota_stage1."
 OTA_FIGURES = [("ota", "a0_db", "open_loop_gain", "min", 90.0, "dB"),
+               ("ota", "cmfb1_margin_pct", "cmfb1_range", "min", 25.0, "%"),
                ("ota", "o1_cm", None, "max", None, "V"),
                ("ota", "idd_ota_ua", None, "max", None, "uA")]
+# the supply spread that the bias must hold, as a share of the mean
+SUPPLY_SPREAD = {"ota": ("idd_ota_ua", 3.0)}
 for name, corner in (("ota", "tt"), ("ota_cold", "ss_cold")):
     SPREADS[name] = (f"OTA operating point and open-loop gain spread at {corner}", OTA_VIEWS, OTA_FIGURES)
 
@@ -75,6 +78,13 @@ def main(name, folder, command, out):
         bound = "at most" if side == "max" else "at least"
         lines.append(f"| {row} | {bound} {limit:g} {unit} | {len(found)} | {mean:.4g} {unit} | {sigma:.4g} {unit} "
                      f"| {worst:.4g} {unit} | {outside} |")
+    if name in SUPPLY_SPREAD:
+        figure, limit = SUPPLY_SPREAD[name]
+        mean, sigma = mean_sigma(values(folder, "ota", figure))
+        share = 100 * sigma / mean
+        verdict = "within" if share <= limit else "outside"
+        lines += ["", f"The OTA's supply current has a sigma of {share:.2f}% of its mean, {verdict} the "
+                  f"{limit:g}% that the bias is designed for."]
     Path(out).write_text("\n".join(lines) + "\n")
 
 

@@ -85,8 +85,8 @@ def test_devices_after_ch2():
 
 
 def test_no_device_after_ch2_in_stage1_fails():
-    text = HIERARCHY.replace("VBPC cp", "VBNC cp").replace("VCMFB1 O1P", "VBNC O1P").replace("vcmfb1 sp", "vbnc sp")
-    with pytest.raises(bench.BenchError, match="gate on VBPC or VCMFB1"):
+    text = HIERARCHY.replace("VBPC cp", "VBNC cp").replace("VBNS O1P", "VBNC O1P").replace("vbns sp", "vbnc sp")
+    with pytest.raises(bench.BenchError, match="gate on VBPC or VBNS"):
         bench.after_ch2(bench.subcircuits(text))
 
 
