@@ -301,7 +301,163 @@ questions:
        (both outputs at 0.21 V, ss_cold_lowp seed 1), so no phase margin can be read over
        the seeds.
      - Leaves stability over mismatch unshown
-     - Not fixed. The locked phase-margin rows run without mismatch. The loop's sweep now
-       starts at 1 Hz, which the seeds also showed was needed (Design failures, "Loop bench
-       under mismatch").
-     - listed in signoff/pending as loop_mismatch
+     - Fixed in the third round (R24). The copy sat in the state of R24's seed 18, and the
+       loop bench now probes all three loops in one closed copy of the macro, so every seed
+       is measured at its own operating point (Design failures, "Loop bench under
+       mismatch").
+     - the project's rows pm_signal_seeds, pm_cmfb1_seeds and pm_cmfb2_seeds
+
+Third round
+-----------
+
+With the specification built, the third round looked at the part in use: every die, the
+events a transmitter sees, and what an integrator needs. One independent designer read the
+whole landed design and worked cases with hand figures and operating-point runs, an
+integration trial built the macro from the documents alone, and runs of that round applied
+events that no bench applied. A second independent reading of the revised plan added R31
+to R35. The failing cases are the figures of that round (Design review of the plan, section
+"Third round"). This project has so far built the fixes of R24, R27, R34 and R35, and the
+others belong to later work, as the last column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R24
+     - The CMFB1 tails copied the IREF diode at 0.16 to 0.18 V of Vds against its 0.7 V,
+       so at ss_cold the sinks could take at most 13.6 uA against a branch of 7.5 uA with
+       a σ near 2.7 uA. One die in 200 left the range and its open-loop gain fell to 20 dB.
+       Stage 2 followed the stage-1 common mode, so the supply current spread by 26 uA σ.
+     - Blocks yield, degrades supply
+     - Confirmed first with the ota bench at ss_cold on seed 18 (fold 91.6 uA, tails
+       1.87 and 1.79 uA, O1 CM 1.26 V, 175 uA in each stage-2 device). CMFB1 now sets the
+       folding sources through their own gate VFOLD, and the sinks after CH2 are static.
+       Its sense tails copy a reference held at their own Vds, the IREF copies are one
+       10/2 family, and stage 2 runs at gm/Id near 10 from a 2/2 replica (Design failures,
+       "Stage-1 common mode out of the CMFB1 range under mismatch").
+     - `make ota-spread` (200 seeds at tt and ss_cold), the project's rows cmfb1_range and
+       supply_spread, and the planted fault cmfb1_static_unit
+   * - R25
+     - Bridge excitation switched on after the power-up window steps the input common
+       mode by 0.9 V, and only leakage brings the virtual grounds back.
+     - Blocks function in use
+     - Later work: a path that re-centres the grounds in operation.
+     - not built here
+   * - R26
+     - 60 mV of supply ripple at 10 kHz re-opens the power-up window every period.
+     - Blocks noise in use
+     - Later work: re-arm only on power-on and clock restart, or with hysteresis.
+     - not built here
+   * - R27
+     - The sinks after CH2 are not chopped, so their 1/f noise reaches the signal: a 1/f
+       corner near 15 Hz and 146 nV rms from 0.1 to 10 Hz in the model's parameters.
+     - Degrades noise in the sensor's band
+     - Each sink is four 20/20 units in series on a static gate at 5 uA instead of two at
+       10 uA, so its noise power falls by about eight. The datasheet now gives the band
+       figure and the corner instead of calling the low-frequency noise the chopped floor.
+     - the project's row noise_lf at every corner
+   * - R28
+     - CH2 leaves the OTA's own offset as a square wave at the output, which an ADC that
+       samples once a period reads as offset.
+     - Blocks offset for a sampling ADC
+     - Later work: the ripple-reduction loop.
+     - not built here
+   * - R29
+     - An integrator could not simulate the macro from the documents alone.
+     - Blocks integration
+     - Later work: macro netlists, a "How to simulate" section, a pin-only bench and a
+       model parameter file.
+     - not built here
+   * - R30
+     - The datasheet lacks the input and output common-mode ranges, the supply current
+       with IREF and its spread, and several system rules.
+     - Degrades integration
+     - The supply current with and without IREF and its spread are now given. The rest is
+       later work.
+     - the datasheet's operating conditions
+   * - R31
+     - The reviewer predicted that a resistor on the grounds charges the OTA offset onto
+       Cfb until the output clips. The runs of that round did not show it: through the
+       pins at tt on four seeds the square wave and the ground difference stayed flat
+       while the tee was closed, and relaxed over about 25 ms after it opened, to the
+       offset bench's state within 0.2 uV. A real power-up did leave up to twice the square
+       wave of a bench that starts from .ic (seed 4: 108 mV against about 55 mV).
+     - Degrades swing and the ripple loop's range; growth not confirmed
+     - Later work: the pin-only bench on seeds, and a ripple loop whose range covers the
+       state after the window.
+     - not built here
+   * - R32
+     - Sensing the ripple at the stage-1 output divides the square wave by the stage-2 gain
+       but not the integrator's offset.
+     - Blocks the ripple loop's budget
+     - Later work, with the ripple loop.
+     - not built here
+   * - R33
+     - With the clock held, a ripple loop would wrap stage 1 as a DC servo that the
+       held-phase benches then measure.
+     - Blocks the held-phase rows
+     - Later work, with the ripple loop.
+     - not built here
+   * - R34
+     - Two independent 2% currents of 85 and 77.5 uA give a branch σ of 2.3 uA, so a CMFB1
+       range of ±50% of the branch is only ±1.6 σ.
+     - Blocks the bias plan
+     - The branch no longer has to be absorbed by the sinks. CMFB1 moves the folding
+       sources over ±23 uA about their centre, about ten times the σ of what it must
+       absorb, and the sinks carry a defined 5 uA. The current table is in the README.
+     - cmfb1_range on 8 seeds at every corner, and `make ota-spread`
+   * - R35
+     - Longer sinks on the CMFB1 gate would load it five to six times more and take
+       pm_cmfb1 down, as a fourfold move once did.
+     - Blocks pm_cmfb1 with the noise fix
+     - The long sinks sit on the static VBNS, and CMFB1 drives a gate of two 3/3 units
+       plus the folding sources before CH2.
+     - pm_cmfb1 and pm_cmfb1_seeds at every corner, noise_lf
+
+Review of the changed bias plan
+-------------------------------
+
+Moving CMFB1 from the sinks to the folding sources changes the architecture, so the
+changed plan went to one more independent reviewer with the specification alone. It
+worked the headroom, range, start-up and stability of the new loop with small decks of its
+own at the corners and on 40 seeds at tt. Three faults came back. It also found that the
+sinks' 1/f current falls to 0.12 of its power, that the loop settles from O1 at either
+rail, and that the fold centre holds at all six corners with ideal tails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R36
+     - The plan's pfet sense pairs need about 0.77 V of Vsg at ss_cold, which leaves the
+       VBPF tail copies at 0.22 to 0.31 V against a Vdsat of 0.37 V. The steer then sits
+       off centre and O1 CM 27 mV below VREF1.
+     - Degrades cmfb1_range
+     - The first circuit showed the same (Design failures, "CMFB1 sense tails in triode
+       at ss_cold"). The sense pairs are lvt nfets, and their tails copy M13, which M14
+       holds at the tails' own Vds.
+     - cmfb1_range at ss_cold
+   * - R37
+     - The fold error is about 2.5 uA σ per side, and the planned minimum range of 3.4 uA
+       of sense current leaves only 1.8 σ to the 25% mark at ss_cold.
+     - Degrades cmfb1_range
+     - The sense tails carry 2 x 2.6 uA and M9 copies all of A, so the fold can move by
+       about ±23 uA. The static copy M10 is 12.2/2 (24 um²) in the new 10/2 family.
+     - cmfb1_range on 8 seeds, `make ota-spread`
+   * - R38
+     - The sink Vds row at 300 mV would pass a stack of four 20/20 units in triode: at
+       0.30 V the stack is 5 to 10% low and its output resistance falls fifty times.
+     - Degrades sink_headroom
+     - The project's row sink_headroom now asks for 450 mV.
+     - sink_headroom at every corner
+

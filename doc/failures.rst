@@ -259,8 +259,15 @@ tt,ff_hot_lowv`). The same sampled runs showed a second fault that is not fixed:
 the loop bench, which opens the CMFB2 loop, settles at a wrong operating point with both
 outputs at 0.21 V, after ngspice's dynamic gmin stepping fails (seed 1 at ss_cold_lowp,
 rerun by hand in a copy of its run folder). Its CMFB2 return ratio is then about 1e-6, so
-no phase margin over the seeds can be read from that copy. The locked phase-margin rows run
-without mismatch and are not affected, and the case is listed in signoff/pending.
+no phase margin over the seeds could be read from that copy. That copy was in the state of
+the next note, and three copies also meant three different dies under mismatch. The bench
+now has one closed copy with all three probes, each driven in turn, so every seed is
+measured at its own operating point. On that bench the signal loop first read -177 degrees
+at 1 Hz on four of the eight seeds at tt, because the return ratio was formed from the P
+side alone and an unbalanced seed adds a common-mode part there. It is now formed from the
+differences of the two sides, and the same seeds read -9.5 degrees at 10 mHz, as without
+mismatch (the loop bench on 8 seeds at every corner, schematic). Fixed in 7714790 and the
+commit after it.
 
 Noise bench stopped on the extracted stage 1
 --------------------------------------------
@@ -306,10 +313,22 @@ records/ota_spread_cold.md) shows the same state on seed 18 at ss_cold: the bias
 about 10% more current than nominal (MB1 10.4 uA against 9.5 uA), the stage-1 common mode
 goes to 1.34 V and the open-loop gain to 20 dB. The same seed at tt stays in range with
 0.86 V and 474 uA of OTA current, and the OTA current spreads by 26 uA sigma at tt. The
-eight locked seeds do not draw such a die. Not fixed: the bias mirrors are small units (5/1,
-3/3) whose mismatch multiplies along the chain, and CMFB1 has little range above its
-nominal point. Both need resizing, with the supply current, pm_cmfb1 and the offset spread
-rerun. Listed in signoff/pending as ota_cm_range and loop_mismatch.
+eight locked seeds do not draw such a die. The bias mirrors were small units (5/1,
+3/3) whose mismatch multiplied along the chain, and CMFB1 had little range above its
+nominal point.
+
+A schematic run of the ota bench at ss_cold confirmed the mechanism before anything was
+changed (`signoff sim signoff/magpie.toml ota --corner ss_cold --schematic --samples 18`,
+read by device in a copy of the run folder). Without mismatch the CMFB1 tails carried
+1.71 uA at 0.16 V of Vds against the diode's 0.75 V, the branch was 7.46 uA, and four times
+the tails gave the sinks at most 13.6 uA. On seed 18 MB1 gave 10.14 uA against 9.40 uA, the
+folding sources 91.6 and 90.8 uA, the branch needed 13.7 uA, and the stage-1 common mode went
+to 1.26 V with 175 uA in each stage-2 device.
+
+CMFB1 now sets the folding sources through a gate of their own, VFOLD, and the sinks after
+CH2 are static stacks on VBNS, so the branch is a defined 5 uA and CMFB1 can move the
+folding current by about ±23 uA. The IREF copies are one 10/2 family, and stage 2 runs at
+gm/Id near 10. Fixed in 7714790.
 
 Model output one step early
 ---------------------------
@@ -358,3 +377,71 @@ same fixture, found the OTA's own pole near 7 Hz, so a0_db at 100 Hz (97.6 dB at
 about 20 dB below the DC gain of 118 dB (`signoff sim signoff/magpie.toml model --corner
 tt`). The open_loop_gain row is therefore conservative, and it stays as it is. The comment
 now says what the fixture does, and the model bench reads A0 at 0.1 Hz. Fixed in 758aa58.
+
+CMFB1 sense tails in triode at ss_cold
+--------------------------------------
+
+The first cut of the new CMFB1 sensed O1 with lvt pfet pairs whose tails were VBPF copies.
+With stage 2 at gm/Id 10, VREF1 is 0.80 V at ss_cold, the sense devices needed about 0.75 V
+of Vsg, and the tails were left with 0.16 V against a Vdsat of 0.31 V. They carried 1.95 uA
+instead of 2.7 uA, O1 CM sat 53 mV below VREF1 and the CMFB1 share left was 28%
+(`signoff sim signoff/magpie.toml ota` at all six corners on a scratch copy of the
+netlists). The sense pairs are now lvt nfets, and their tails copy M13, which M14 holds at
+VREF1 less one sense Vgs, so M13 and the tails sit within 6 mV of each other at every
+corner. Fixed in 7714790.
+
+VBPF rang at 14 MHz
+-------------------
+
+Once the folding sources took their gate from VFOLD, VBPF kept only the small replica
+gates, and the cascoded diode of MB2 and MB7 oscillated at 14.4 MHz: 0.58 V peak to peak on
+VBPF and 0.24 V on VREF1, and 289 uA of supply current in the chopping bench at tt against
+254 uA at the operating point. The loop bench did not see it, because it opens only the
+signal and the two CMFB loops. Seen in a held-phase transient with a 0.5 uA step of IREF (a
+scratch deck on the noise bench's run folder). CB1, 1.8 pF of MIM from VBPF to VDD, gives
+the node its dominant pole again, and the same step then settles without ringing. The kick
+bench keeps this case as the project's row bias_ring at every corner, and the planted fault
+vbpf_no_cap removes CB1 (531 mV at tt and 943 mV at ff_hot with the fault). Fixed in
+7714790.
+
+Reference unit tried as a stack
+-------------------------------
+
+The IREF diode MB0 (5/1, 5 um²) gave about 2% of every copied current per σ, and the supply
+current spread by 6.4 uA σ over 60 seeds at tt with the new CMFB1. A first try kept the 5/1
+unit and built MB0 as two series pairs of it in parallel (20 um²). The stack does not copy
+like a single device: every IREF copy rose by about 9% and the supply current went from
+254 to 276 uA at tt (ota bench, scratch netlists). A static copy of 11.9/2 from the 5/1
+reference was worse, 45% high, and pushed CMFB1 out of range at every corner. Every IREF
+copy is now built from one 10/2 unit (20 um², σVth 0.75 mV, about 1% of current), the tail
+as 16 of them, and the supply current spreads by 3.3 uA σ over 60 seeds at tt. Fixed in
+7714790.
+
+Margins of the bias redesign
+----------------------------
+
+The redesign aimed at a supply current of at most 262 uA at tt, pm_cmfb1 of at least 60
+degrees at every corner and noise of at most 19 nV/rtHz at every corner. The first
+complete circuit met all three on the schematic: 256.5 uA in the supply bench at tt, a
+worst pm_cmfb1 of 70.1 degrees at ss_hot, and 18.8 nV/rtHz at ff_hot_lowv (`signoff sim`
+of supply, loop and noise at the six corners). Over the eight seeds pm_cmfb1 reads 59.7
+degrees at worst (ss_hot, seed 6), inside the 50 degree rows but just under the 60 degree
+aim.
+
+Low-frequency noise read through the held bench
+-----------------------------------------------
+
+The first noise_lf figure integrated the held-phase .noise of the devices after CH2 over
+0.1 to 10 Hz directly, and read 84.3 nV rms at ff_hot_lowv and 82.9 nV at ff_hot against
+80 nV, while tt read 62.0 nV (the first whole run on 7714790, extracted ota_stage1). Below
+about 1 Hz the referred sink noise at the hot corners fell as f^-2 in power instead of the
+f^-0.84 it shows from 2 Hz to 1 kHz. With the bench's DC path raised to 1e15 ohm the held gain
+was flat at 50.2 down to 0.1 Hz and ff_hot_lowv still read 83.1 nV (a copy of the run
+folder), so the cause is not the gain. At 85 C the pseudo-resistors load the virtual
+grounds below about 1 Hz and take the feedback factor down with frequency, which raises the
+output noise of anything inside the loop. The chopped amplifier sees those grounds only at
+100 kHz, where the pseudo-resistors are open. The figure now fits the spectrum of the
+devices after CH2 over 10 Hz to 1 kHz and integrates the fit over the band. Every corner
+then shows the same exponent, 0.84, and tt reads 61.7 nV, where the direct sum read 62.0.
+Fixed in the commit after 7714790.
+

@@ -82,10 +82,31 @@ def post(folder):
 # known answer
 
 def test_low_frequency_noise_by_hand():
-    total, flicker, corner = noise_lf.low_frequency_noise(spectra(), HIERARCHY)
+    total, flicker, corner, alpha = noise_lf.low_frequency_noise(spectra(), HIERARCHY)
     assert flicker * 1e9 == pytest.approx(FLICKER_NV, rel=1e-4)
     assert total * 1e9 == pytest.approx(TOTAL_NV, rel=1e-4)
     assert corner == pytest.approx(CORNER_HZ, rel=1e-3)
+    assert alpha == pytest.approx(1.0, abs=1e-6)
+
+
+def test_shallower_slope_by_hand():
+    # 30 nV/rtHz at 1 Hz falling as f^-0.8 in power: P = K (10^0.2 - 0.1^0.2) / 0.2
+    values = spectra()
+    gain = values["onoise_spectrum"] / values["inoise_spectrum"]
+    values[DEVICE] = gain * FLICKER_AT_1HZ / values["frequency"] ** 0.4
+    total, flicker, corner, alpha = noise_lf.low_frequency_noise(values, HIERARCHY)
+    power = FLICKER_AT_1HZ ** 2 * (10 ** 0.2 - 0.1 ** 0.2) / 0.2
+    assert alpha == pytest.approx(0.8, abs=1e-6)
+    assert flicker == pytest.approx(math.sqrt(power), rel=1e-4)
+    assert corner == pytest.approx((FLICKER_AT_1HZ / FLOOR) ** (2 / 0.8), rel=1e-3)
+
+
+def test_fit_ignores_the_held_bench_below_the_fit_band():
+    # a steeper rise below 10 Hz, as the held bench shows at the hot corners, moves nothing
+    values = spectra()
+    steep = values["frequency"] < 10
+    values[DEVICE] = np.where(steep, values[DEVICE] * 10 / values["frequency"], values[DEVICE])
+    assert noise_lf.low_frequency_noise(values, HIERARCHY)[1] * 1e9 == pytest.approx(FLICKER_NV, rel=1e-4)
 
 
 def test_post_prints_the_figures(tmp_path):
@@ -93,7 +114,7 @@ def test_post_prints_the_figures(tmp_path):
     result = post(run_folder(tmp_path / "run", values))
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert list(figures) == ["noise_lf_nv", "flicker_lf_nv", "lf_corner_hz"]
+    assert list(figures) == ["noise_lf_nv", "flicker_lf_nv", "lf_corner_hz", "flicker_slope"]
     assert float(figures["noise_lf_nv"]) == pytest.approx(TOTAL_NV, rel=1e-4)
     assert float(figures["flicker_lf_nv"]) == pytest.approx(FLICKER_NV, rel=1e-4)
     assert float(figures["lf_corner_hz"]) == pytest.approx(CORNER_HZ, rel=1e-3)
@@ -150,5 +171,11 @@ def test_non_finite_floor_fails(tmp_path):
 
 def test_non_finite_flicker_fails(tmp_path):
     values = spectra()
-    values[DEVICE][5] = np.inf
+    values[DEVICE][25] = np.inf
     failed(post(run_folder(tmp_path / "run", values)), "not usable")
+
+
+def test_white_noise_after_ch2_fails(tmp_path):
+    values = spectra()
+    values[DEVICE] = values["onoise_spectrum"] / values["inoise_spectrum"] * FLOOR
+    failed(post(run_folder(tmp_path / "run", values)), "no 1/f spectrum")

@@ -232,3 +232,22 @@ def test_datasheet_helpers():
         datasheet_runs.ohms("1meg")
     assert datasheet_runs.slope([49, 50, 51], [3.0, 1.0, -1.0]) == pytest.approx(-2.0)
     assert datasheet_runs.slope([1, 2, 5], [1.0, 2.0, 5.0]) == pytest.approx(1.0)
+
+
+def fake_ota_runs(folder, supply):
+    for seed, idd in enumerate(supply, 1):
+        run = folder / "spec" / "ota" / f"tt_sample_{seed}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"a0_db = 97.5\ncmfb1_margin_pct = {40 + seed % 7}\n"
+                                     f"o1_cm = 0.75\nidd_ota_ua = {idd}\n")
+
+
+@pytest.mark.parametrize("swing, verdict", [(10.0, "4.01% of its mean, outside"), (2.5, "1.00% of its mean, within")])
+def test_ota_spread_judges_the_supply_sigma(tmp_path, swing, verdict):
+    import spread
+    fake_ota_runs(tmp_path, [250 + swing * (1 if seed % 2 else -1) for seed in range(200)])
+    out = tmp_path / "ota.md"
+    spread.main("ota", tmp_path, "make ota-spread", out)
+    text = out.read_text()
+    assert verdict in text
+    assert "| cmfb1_range | at least 25 % | 200 | " in text and "| 40 % | 0 |" in text

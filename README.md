@@ -55,8 +55,38 @@ The cascodes sit before CH2, so their own mismatch is chopped, and they hold the
 drains still while CH2 hands each folding node from one pfet cascode to the other. Without
 them the small step between CP and CN at every CH2 edge went through the pair's gate-drain
 overlap onto the virtual grounds and became most of the offset. The pfet cascodes and the
-nfet sinks after CH2 are not chopped, so their mismatch stays offset. Each sink is two
-20/20 um units in series, which halves its share.
+nfet sinks after CH2 are not chopped, so their mismatch stays offset and their 1/f noise
+stays at the signal. Each sink is a stack of four 20/20 um units (20/80) on a static gate,
+VBNS, and carries 5 uA, so its 1/f noise power is about an eighth of the two-unit sink at
+10 uA that it replaces.
+
+The sinks take a fixed current, so the stage-1 common mode is held at the folding sources
+instead. CMFB1 compares O1P and O1N with VREF1 in two lvt nfet pairs and copies the current
+of the O1 side into VFOLD, the gate of the folding sources. VFOLD is a diode of two 3/3
+units fed by a static 12 uA, so the folding sources carry nine times what the copy leaves.
+A higher O1 common mode takes more of the diode current away and lowers the folding current.
+With the sense pairs balanced, the folding sources can move by about ±23 uA either way,
+about ten times the σ of the folding-source and tail mismatch that they must absorb. At
+power-up, with O1 at ground, the sense current is zero and the folding current is at its
+largest, so the loop starts from either end. The sense tails copy a reference that is held
+at their own Vds by a replica of the sense device. VREF1 is the Vgs of a 2/2 replica of the
+6/2 stage-2 nfet at 5 uA, so the stage-2 current follows the replica, and at gm/Id near 10
+it moves by only about 1% per mV of CMFB1 error. Every IREF copy (tail, references, static
+feeds, CMFB2 tail) is built from the same 10/2 unit, which gives about 1% of current per σ.
+
+| Leg, tt, held-phase operating point | Current |
+|---|---|
+| Folding sources, 2 x (78.5 pair side + 5.2 sink) | 2 x 83.7 uA |
+| CMFB1: sense tails 2 x 2.6, tail reference 2.6, VFOLD diode 9.4 and copy 2.6, VBNS stack 2.6 | 22.4 uA |
+| Stage 2, 2 x 13.9 | 27.8 uA |
+| CMFB2 tail | 9.4 uA |
+| Bias: VBPF 4.6, VBPC 9.9, VREF1 replica 4.6, VBNC replica 2.5, VCMI follower 4.6 | 26.2 uA |
+| VCM and VCMI divider, input_bias, clock buffers (the remainder) | 2.3 uA |
+| Total into VDD, IREF's 10 uA not included | 255.6 uA |
+
+The table comes from `signoff sim records/diagnostics.toml currents --schematic --corner
+tt`, which reads every leg by device name at the held-phase operating point. With the
+clocks running the supply bench reads about 1 uA more.
 
 Nothing but gigaohm pseudo-resistors sets the DC of VGP and VGN, so input_bias also has a
 power-up mode. A charge pump on CLK and CLKB tells it that the clock runs. At the first
@@ -189,18 +219,22 @@ the centre, and GA and GB each have a mirrored pair of tracks.
 
 | Group, bottom to top | Devices | Unit | Order |
 |---|---|---|---|
-| tail | M3 | 8 fingers of 5/1 | two units |
+| tail | M3 | 8 fingers of 10/2 | two units |
 | input pair | M1 (A), M2 (B) | 5 fingers of 20/0.5 | ABBA five times |
 | pair cascodes | M18 (A), M19 (B) | 5 fingers of 20/0.5 | ABBAABBAAB |
 | folding sources | M4 (A), M5 (B) | 3 fingers of 3/3 | ABBA three times |
 | CH2 switches | M6 to M9 | 4 fingers of 4/0.35 | M6 M8 M9 M7, mirrored about the centre |
 | clock inverters | M10 to M13 | one finger | two rows, GA inverter left, GB right |
 | cascodes | M14 (A), M15 (B) | 2 fingers of 10/8 | two rows, ABBAABBA under BAABBAAB |
-| sinks | M16, M17 upper, M20, M21 lower | 20/20 | M16 M21 M17 M20 |
+| sinks, lower row | M16, M17 top, M20, M21 second | 20/20 | M21 M16 M17 M20 |
+| sinks, upper row | M22, M23 third, M24, M25 bottom | 20/20 | M24 M22 M23 M25 |
 
 The units, their order and the track lists are parameters at the top of the script. The
 pair cascodes have five units each, so their row cannot be a true common centroid, and its
-two centroids are 0.2 units apart.
+two centroids are 0.2 units apart. In each sink row the two sides alternate, mirrored about
+the centre, and the two rows run in opposite orders, so each side's stack of four is
+centred on the block. SP2 and SN2, the only nets between the two rows, take short metal3
+tracks in the gaps between the units they join.
 
 signoff/ota_stage1.toml judges the drawn cell alone: DRC, LVS and one row, the
 differential charge that one CH2 clock edge leaves on VGP and VGN (benches/ch2_charge.sp).
