@@ -266,8 +266,7 @@ measured at its own operating point. On that bench the signal loop first read -1
 at 1 Hz on four of the eight seeds at tt, because the return ratio was formed from the P
 side alone and an unbalanced seed adds a common-mode part there. It is now formed from the
 differences of the two sides, and the same seeds read -9.5 degrees at 10 mHz, as without
-mismatch (the loop bench on 8 seeds at every corner, schematic). Fixed in 7714790 and the
-commit after it.
+mismatch (the loop bench on 8 seeds at every corner, schematic). Fixed in 7714790.
 
 Noise bench stopped on the extracted stage 1
 --------------------------------------------
@@ -443,5 +442,5 @@ output noise of anything inside the loop. The chopped amplifier sees those groun
 100 kHz, where the pseudo-resistors are open. The figure now fits the spectrum of the
 devices after CH2 over 10 Hz to 1 kHz and integrates the fit over the band. Every corner
 then shows the same exponent, 0.84, and tt reads 61.7 nV, where the direct sum read 62.0.
-Fixed in the commit after 7714790.
+Fixed in 6e72c5e.
 
