@@ -38,15 +38,17 @@ edc_p dcp 0 vol='v(xdut.vcmi) - (2*phase-1)*(v(voutp) - v(voutn))/2'
 rdc_n dcn xdut.vgn 1e12 noisy=0
 rdc_p dcp xdut.vgp 1e12 noisy=0
 
-* Gate steps as drain currents of gm times 1 mV, one device of each group, P side, and both
-* units of the P sink. A step always adds to the device's own current.
+* Gate steps as drain currents of gm times 1 mV, one device of each group, P side, and all
+* four units of the P sink. A step always adds to the device's own current.
 ipair xdut.xota.xstage1.dp xdut.xota.xstage1.tail dc 0 ac 0
 ipair_cascode xdut.xota.xstage1.fp xdut.xota.xstage1.dp dc 0
 ifolding vdd xdut.xota.xstage1.fp dc 0
 iswitch xdut.xota.xstage1.fp xdut.xota.xstage1.cp dc 0
 ipfet_cascode xdut.xota.xstage1.cp xdut.xota.o1p dc 0
 isink xdut.xota.o1p xdut.xota.xstage1.sp dc 0
-isink2 xdut.xota.xstage1.sp 0 dc 0
+isink2 xdut.xota.xstage1.sp xdut.xota.xstage1.sp2 dc 0
+isink3 xdut.xota.xstage1.sp2 xdut.xota.xstage1.sp3 dc 0
+isink4 xdut.xota.xstage1.sp3 0 dc 0
 icmfb1 xdut.xota.xcmfb1.a xdut.xota.xcmfb1.t1 dc 0
 istage2 voutp 0 dc 0
 
@@ -66,6 +68,8 @@ let i_switch = 1m*@m.xdut.xota.xstage1.xm6.msky130_fd_pr__pfet_01v8_lvt[gm]
 let i_pfet_cascode = 1m*@m.xdut.xota.xstage1.xm14.msky130_fd_pr__pfet_01v8_lvt[gm]
 let i_sink = 1m*@m.xdut.xota.xstage1.xm16.msky130_fd_pr__nfet_01v8[gm]
 let i_sink2 = 1m*@m.xdut.xota.xstage1.xm20.msky130_fd_pr__nfet_01v8[gm]
+let i_sink3 = 1m*@m.xdut.xota.xstage1.xm22.msky130_fd_pr__nfet_01v8[gm]
+let i_sink4 = 1m*@m.xdut.xota.xstage1.xm24.msky130_fd_pr__nfet_01v8[gm]
 let i_cmfb1 = 1m*@m.xdut.xota.xcmfb1.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
 let i_stage2 = 1m*@m.xdut.xota.xstage2.xm1.msky130_fd_pr__nfet_01v8[gm]
 set i_pair = "$&i_pair"
@@ -75,6 +79,8 @@ set i_switch = "$&i_switch"
 set i_pfet_cascode = "$&i_pfet_cascode"
 set i_sink = "$&i_sink"
 set i_sink2 = "$&i_sink2"
+set i_sink3 = "$&i_sink3"
+set i_sink4 = "$&i_sink4"
 set i_cmfb1 = "$&i_cmfb1"
 set i_stage2 = "$&i_stage2"
 
@@ -111,11 +117,15 @@ alter ipfet_cascode dc = 0
 
 alter isink dc = $i_sink
 alter isink2 dc = $i_sink2
+alter isink3 dc = $i_sink3
+alter isink4 dc = $i_sink4
 op
 let shift = 1e6*(v(xdut.vgp) - v(xdut.vgn) - $vg_a)
 set shift_sink = "$&shift"
 alter isink dc = 0
 alter isink2 dc = 0
+alter isink3 dc = 0
+alter isink4 dc = 0
 
 alter icmfb1 dc = $i_cmfb1
 op
