@@ -78,28 +78,28 @@ echo "vout_cm = $&vout_cm"
 alter vprobe_p acmag=1
 alter vprobe_n acmag=1
 alter @vprobe_n[acphase]=180
-ac dec 20 1 100meg
+ac dec 10 1 100meg
 alter vprobe_p acmag=0
 alter vprobe_n acmag=0
 alter iprobe_p acmag=1
 alter iprobe_n acmag=1
 alter @iprobe_n[acphase]=180
-ac dec 20 1 100meg
+ac dec 10 1 100meg
 alter iprobe_p acmag=0
 alter iprobe_n acmag=0
 
 alter vprobe_a acmag=1
-ac dec 20 1 100meg
+ac dec 10 1 100meg
 alter vprobe_a acmag=0
 alter iprobe_a acmag=1
-ac dec 20 1 100meg
+ac dec 10 1 100meg
 alter iprobe_a acmag=0
 
 alter vprobe_b acmag=1
-ac dec 20 1 100meg
+ac dec 10 1 100meg
 alter vprobe_b acmag=0
 alter iprobe_b acmag=1
-ac dec 20 1 100meg
+ac dec 10 1 100meg
 
 * the signal loop from differential quantities, so that the common-mode part that an
 * unbalanced seed adds to one side does not enter it
