@@ -8,7 +8,7 @@ XSCHEM_HOME := build/xschem-home
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist layout demo test check clean offset-spread input-bias-spread swing-spread ota-spread crossings noise-share model-records trim datasheet-runs gain-code-model
+.PHONY: all netlist layout demo test check clean offset-spread input-bias-spread swing-spread ota-spread loop-spread crossings noise-share model-records trim datasheet-runs gain-code-model
 
 all: netlist layout
 
@@ -67,6 +67,11 @@ ota-spread: netlist layout
 	$(PYTHON) records/spread.py ota build/ota_spread "make ota-spread" records/ota_spread.md
 	signoff sim signoff/magpie.toml ota --corner ss_cold --samples 200 -j $(JOBS) --out build/ota_spread_cold
 	$(PYTHON) records/spread.py ota_cold build/ota_spread_cold "make ota-spread" records/ota_spread_cold.md
+
+# 200 seeds of the loop bench at tt: the three phase margins over mismatch, outside CI
+loop-spread: netlist layout
+	signoff sim signoff/magpie.toml loop --corner tt --samples 200 -j $(JOBS) --out build/loop_spread
+	$(PYTHON) records/spread.py loop build/loop_spread "make loop-spread" records/loop_spread.md
 
 # the model at tt from the model bench's parameters: a 1 s spectrum and 500 trim draws, outside CI
 model-records: netlist layout

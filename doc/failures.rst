@@ -423,10 +423,14 @@ The redesign aimed at a supply current of at most 262 uA at tt, pm_cmfb1 of at l
 degrees at every corner and noise of at most 19 nV/rtHz at every corner. The first
 complete circuit met all three on the schematic: 256.5 uA in the supply bench at tt, a
 worst pm_cmfb1 of 70.1 degrees at ss_hot, and 18.8 nV/rtHz at ff_hot_lowv (`signoff sim`
-of supply, loop and noise at the six corners). Over the eight seeds pm_cmfb1 reads 59.7
-degrees at worst (ss_hot, seed 6), inside the 50 degree rows but just under the 60 degree
-aim.
-
+of supply, loop and noise at the six corners). With the extracted ota_stage1 (the whole
+run on 7714790) the supply current reads 256.1 uA, pm_cmfb1 83.5 degrees at worst and
+81.6 degrees over the eight seeds, but the noise reads 19.09 nV/rtHz at ff_hot_lowv, 0.09
+above the aim and 0.06 below the 19.15 of the circuit before. The input pair gives about 85%
+of that floor (its thermal noise and its 1/f noise at 100 kHz) and the folding sources
+about 7%. The pair current is pinned by the supply, and longer folding sources would lift
+their Vsg and take VFOLD, 0.26 V at ss_cold today, below what the static copy M10 needs
+there. No second attempt was made, so the aim stays missed by 0.09 nV/rtHz at that corner.
 Low-frequency noise read through the held bench
 -----------------------------------------------
 

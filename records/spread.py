@@ -29,6 +29,14 @@ SPREADS = {
     ),
 }
 
+SPREADS["loop"] = (
+    "Phase margins over mismatch at tt",
+    "The loop bench simulates the schematic with the extracted ota_stage1, with all three probes in one closed copy of the macro.",
+    [("loop", "pm_signal_deg", "pm_signal_seeds", "min", 50.0, "deg"),
+     ("loop", "pm_cmfb1_deg", "pm_cmfb1_seeds", "min", 50.0, "deg"),
+     ("loop", "pm_cmfb2_deg", "pm_cmfb2_seeds", "min", 50.0, "deg")],
+)
+
 OTA_VIEWS = "The ota bench simulates the schematics of bias, cmfb1, ota_stage2 and cmfb2 with the extracted ota_stage1."
 OTA_FIGURES = [("ota", "a0_db", "open_loop_gain", "min", 90.0, "dB"),
                ("ota", "cmfb1_margin_pct", "cmfb1_range", "min", 25.0, "%"),

@@ -160,15 +160,15 @@ The model row comes from the model bench. It takes every parameter of the model 
 MIM units counted in the netlist, the OTA's gain and input capacitance, the held-phase
 bandwidth and noise, a chopping run for offset and ripple, the settling of the switches
 bench), trims the transistors at 27 C and runs the model at their code. At tt the
-transistors trim to code 15 with a gain of 49.922, and the model reads 49.928 at that
+transistors trim to code 15 with a gain of 49.924, and the model reads 49.930 at that
 code, 0.013% apart against the 0.3% of model_gain. The model's trim steps run from
-0.377% to 0.426%, which trim_step_max and trim_step_min hold. The same figures came from
-`signoff sim signoff/magpie.toml model --corner tt` before the whole run.
+0.377% to 0.426%, which trim_step_max and trim_step_min hold.
 
-Two margins are thin. The supply current reads 268.1 uA at tt against 270 uA, and
-pm_cmfb1 reads 53.5 degrees at worst (ff_hot_lowv), inside its 50 degree limit but below
-the 60 degrees the plan designs for. Both come from the CMFB1 output mirror that the series sinks needed
-(Design failures, "CMFB1 margin under the series sinks").
+The bias redesign aimed at 262 uA of supply current at tt, 60 degrees of pm_cmfb1 and
+19 nV/rtHz of noise at every corner. The supply current reads 256.1 uA and pm_cmfb1 at
+least 83.5 degrees (81.6 degrees over the seeds). The noise reads 19.09 nV/rtHz at
+ff_hot_lowv, 0.09 nV/rtHz above that aim and inside the 20 nV/rtHz row (Design failures,
+"Margins of the bias redesign").
 
 ### Offset spread
 
@@ -326,16 +326,21 @@ the 500 draws about 9.
 The project needs `signoff`, the sign-off command of this machine (`signoff help`). Only a
 last line of SIGNOFF PASS is signed off. In the run above signoff/ota_stage1.toml ends in
 SIGNOFF PASS, and so does signoff/magpie.toml: every row is met, apart from the noise
-stretch row, which is printed and gates nothing. Two of the project's own items stay open in signoff/pending, which CI prints after the verdicts:
-the loop bench has no run over mismatch, and one die in 200 at ss_cold holds its
-first-stage common mode outside the CMFB1 range (records/ota_spread_cold.md). signoff does
-not judge either, so the PASS does not cover them.
+stretch row, which is printed and gates nothing. signoff/pending, which CI prints after the
+verdicts, lists what is still open: the ripple-reduction loop and the wider gain range that
+the specification names for later, and three cases of the third design review (late bridge
+excitation, supply ripple, the integration views). signoff does not judge them, so the PASS
+does not cover them.
 
 The planted faults are patches in tests/faults/ that signoff applies to a copy. Besides the
-layout fault of ota_stage1 there are three circuit faults: CH3 wired straight (caught by
-function_typical), the power-up tee left floating (vg_op_diff), and one unit too many in the
-TRIM1 row of the capacitor network (trim_step_max). The last moves the model's gain at every
-code with bit 1 set, so the steps around it become 0.85% and 0%.
+layout fault of ota_stage1 there are five circuit faults: CH3 wired straight (caught by
+function_typical), the power-up tee left floating (vg_op_diff), one unit too many in the
+TRIM1 row of the capacitor network (trim_step_max), the VBPF capacitor of bias left out
+(bias_ring), and the static copy M10 of cmfb1 drawn as one reference unit (cmfb1_range).
+The third moves the model's gain at every code with bit 1 set, so the steps around it
+become 0.85% and 0%. Without CB1 the kick bench reads up to 942 mV of ringing (ff_hot) and
+misses at five of the six corners, and with M10 at 10 uA CMFB1 keeps only 4.6 to 14.4% of
+its range over the seeds (the faults check of the whole run).
 
 ## Layout of the repository
 

@@ -4,9 +4,12 @@ magpie-bridge is a chopper-stabilised, capacitively coupled instrumentation ampl
 the bridge sensor of a pressure transmitter, delivered as a SKY130 hard macro. It takes the
 differential output of a resistive bridge, amplifies it by 50 and drives a differential ADC
 input. The gain is a ratio of MIM capacitors, trimmed once in production with a 5-bit code
-in 0.4% steps. Choppers at the input and inside the first stage move the amplifier's offset
-and 1/f noise up to 100 kHz, so the input-referred noise at the signal is the chopped floor,
-16.4 nV/rtHz at tt and at most 19.2 nV/rtHz over the corners (extracted, .noise estimate).
+in 0.4% steps. Choppers at the input and inside the first stage move the offset and 1/f
+noise of the input pair and the folding sources up to 100 kHz. The input-referred noise in
+the signal band is therefore the chopped floor, 16.4 nV/rtHz at tt and at most 19.1 nV/rtHz
+over the corners, plus the 1/f noise of the devices after the first stage's chopper, which
+stays below the floor above about 1 Hz. From 0.1 Hz to 10 Hz the noise is 62 nV rms at tt
+and at most 72 nV rms over the corners (extracted, .noise estimate, noise_lf).
 
 Every figure below says where it comes from. "Extracted" means the drawn first stage
 (ota_stage1) as extracted by Magic, simulated with the schematics of the other eight cells.
@@ -59,6 +62,13 @@ The SPICE subcircuit is `magpie_ccia` with the port order
 | Chopper clock frequency | | 100 | | kHz |
 | IREF | | 10 | | uA |
 | Load per output | | | 2 | pF |
+
+The supply current is the current into VDD with the clocks running: 256.1 uA at tt
+(extracted, supply_current). It does not include the 10 uA that IREF sinks, which the
+system's reference supplies, so the macro takes 266 uA in all. It spreads with mismatch by
+σ = 3.6 uA at tt and 4.1 uA at ss_cold over 200 seeds of the OTA with its bias (`make
+ota-spread`, records/ota_spread.md and records/ota_spread_cold.md), and the mean plus 3σ
+over 30 seeds of the supply bench at tt is 265.3 uA (extracted, supply_spread).
 
 The design is verified at these conditions only. Other clock frequencies move the settling
 loss of the choppers and the power-up timing and are not characterised.
@@ -300,15 +310,19 @@ The specification's rows that the runs judge are met, except the noise stretch r
 is 12.9 nV/rtHz at tt after the noise gain. These items are open and listed in the
 project's pending list:
 
-- Under mismatch, one die in 200 at ss_cold (seed 18 of `make ota-spread`) holds its
-  first-stage common mode outside the range of CMFB1: the bias mirrors give about 10% more
-  current, the open-loop gain falls to 20 dB and the amplifier does not work. The OTA
-  current also spreads by 26 uA sigma at tt (records/ota_spread.md), so the typical supply
-  current of 268 uA says little about a single die. The bias mirrors and the CMFB1 range
-  are to be resized.
-- The phase margins are judged without mismatch, because the loop bench's CMFB2 copy falls
-  into the same state under mismatch at the crossing ss_cold_lowp.
-- The supply current at tt (268.1 uA against 270 uA) and pm_cmfb1 at ff_hot_lowv (53.5
-  degrees against 50) have thin margins.
+- The ripple-reduction loop is not built. The chopped offset of the OTA leaves a square
+  wave of tens of mV at the outputs on most dies, and an ADC that samples once a period at
+  a fixed phase reads half of it, over the gain, as offset. Average whole chopper periods.
+- The wider gain range is not built.
+- Once the power-up window has closed, nothing but the pseudo-resistors returns the virtual
+  grounds to VCMI, so bridge excitation switched on after the clock leaves the gain wrong
+  for minutes (33.2 instead of 50 at ss_cold in a run of the design review). Switch the excitation on before
+  the clock starts.
+- 60 mV of supply ripple at 10 kHz opens the power-up window every period, and its
+  megohms then add noise at the inputs.
+- No self-contained macro netlist, pin-only bench or model parameter file is delivered yet.
 - Only ota_stage1 is drawn. The other cells are schematics with estimated wire loads, so
   the area of the macro is an estimate.
+
+The noise at ff_hot_lowv (19.09 nV/rtHz) is 0.09 nV/rtHz above the 19 nV/rtHz that the
+design aims for, inside the 20 nV/rtHz row.
