@@ -73,6 +73,9 @@ at their own Vds by a replica of the sense device. VREF1 is the Vgs of a 2/2 rep
 6/2 stage-2 nfet at 5 uA, so the stage-2 current follows the replica, and at gm/Id near 10
 it moves by only about 1% per mV of CMFB1 error. Every IREF copy (tail, references, static
 feeds, CMFB2 tail) is built from the same 10/2 unit, which gives about 1% of current per σ.
+The folding sources and the static feed M10 sit inside the CMFB1 loop, so their ratios need
+not be exact, and the other mirrors copy their reference at L = 2 or longer, the CMFB1 tails
+at their reference's own Vds.
 
 | Leg, tt, held-phase operating point | Current |
 |---|---|
@@ -152,9 +155,9 @@ Typed by tools/results_table.py from the tables of the signoff runs of .ci/run o
 The noise stretch row is missed. 12 nV/rtHz is probably out of reach with an nfet_01v8
 pair, whose 1/f noise alone is 12.9 nV/rtHz at tt after the noise gain (pair_1f_nv of
 `make noise-share`, on the schematic). The offset stretch row is met on the eight locked
-seeds at every corner, but not by the design as a whole: 5 of the 200 seeds of the offset
-spread below exceed 15 uV. The offset that is left comes from the sinks and pfet cascodes
-after CH2, which are not chopped.
+seeds at every corner, and at tt by all 200 seeds of the offset spread below, the worst at
+9.65 uV. Over seeds at the other corners it was not run. The offset that is left comes from
+the sinks and pfet cascodes after CH2, which are not chopped.
 
 The model row comes from the model bench. It takes every parameter of the model from block simulations of the same run (the
 MIM units counted in the netlist, the OTA's gain and input capacitance, the held-phase
@@ -174,12 +177,22 @@ ff_hot_lowv, 0.09 nV/rtHz above that aim and inside the 20 nV/rtHz row (Design f
 
 The eight locked seeds are a small sample, so `make offset-spread` runs 200 seeds of the
 offset bench at tt, on the schematic with the extracted ota_stage1. The last record
-(records/offset_spread.md) reads a mean of 0.00 uV and σ = 6.78 uV, with a worst seed of
-23.0 uV and none above 60 uV, so 60 uV lies 8.9 σ from the mean. Before the pair
-cascodes and the series sinks the same bench read σ = 31 uV with 10 of 200 seeds above
-60 uV. The record also holds the split of the eight locked seeds into the static
-unchopped offset and the virtual-ground shift of each device group. In CI the project's
-row offset_spread keeps the mean ± 3σ of 30 seeds inside ±60 uV.
+(records/offset_spread.md) reads a mean of -0.09 uV and σ = 2.83 uV, with a worst seed of
+9.65 uV, so no seed reaches the 15 uV stretch row and 60 uV lies 21 σ from the mean. The
+static sinks of 20/80 at 5 uA took the σ down from 6.78 uV, and before the pair cascodes and
+the series sinks the same bench read σ = 31 uV with 10 of 200 seeds above 60 uV. The record
+also holds the split of the eight locked seeds into the static unchopped offset and the
+virtual-ground shift of each device group: a 1 mV step on all four units of one sink now
+moves the grounds by 13 uV. In CI the project's row offset_spread keeps the mean ± 3σ of 30
+seeds inside ±60 uV.
+
+The bias sets cmfb1_range and the supply current, so `make ota-spread` runs the ota bench
+on 200 seeds at tt and 200 at ss_cold (records/ota_spread.md, records/ota_spread_cold.md).
+Every seed keeps at least 40.4% of the CMFB1 range at tt and 38.7% at ss_cold (row 25%),
+the open-loop gain is at least 97.5 dB, and the OTA current has σ = 3.6 uA, 1.4% of its
+mean, at tt (4.1 uA at ss_cold). Before the redesign one seed in 200 at ss_cold left the
+range with 20 dB of gain, and the σ at tt was 26 uA. `make loop-spread` runs the loop bench
+on 200 seeds at tt (records/loop_spread.md).
 
 input_bias sets the virtual-ground rows, so `make input-bias-spread` runs their benches on
 200 seeds at tt too (records/input_bias_spread.md). The worst of them reads 0.60 uV between
@@ -197,11 +210,11 @@ the fullscale record shows at 0.04% σ.
 `make crossings` runs the shortest bench of each block once at the crossings of the
 specification's ranges: ss at 1.71 V and -40 C with low passives, ff at 1.89 V and -40 C
 with high passives, ss at 1.89 V and -40 C, ff at 1.71 V and -40 C, ss at 1.71 V and 85 C
-with low passives, and ff_hot_lowv. The last record (records/crossings.md) misses no row.
-Its tightest figures are noise at 19.15 nV/rtHz and pm_cmfb1 at 53.5 degrees, both at
-ff_hot_lowv, and that crossing is also a corner of every CI run. The loop bench runs at
-the crossings without mismatch only, because its CMFB2 copy finds a wrong operating point under
-mismatch (listed in signoff/pending).
+with low passives, and ff_hot_lowv. The last record (records/crossings.md), run on the
+redesigned bias, misses no row. Its tightest figures are noise at 19.09 nV/rtHz and
+noise_lf at 71.8 nV, both at ff_hot_lowv, which is also a corner of every CI run, and
+pm_cmfb1 at 69.8 degrees at ff, 1.89 V, -40 C with high passives. The crossings run without
+mismatch, apart from two seeds of vg_op.
 
 ## Layout of ota_stage1
 

@@ -7,9 +7,10 @@ input. The gain is a ratio of MIM capacitors, trimmed once in production with a 
 in 0.4% steps. Choppers at the input and inside the first stage move the offset and 1/f
 noise of the input pair and the folding sources up to 100 kHz. The input-referred noise in
 the signal band is therefore the chopped floor, 16.4 nV/rtHz at tt and at most 19.1 nV/rtHz
-over the corners, plus the 1/f noise of the devices after the first stage's chopper, which
-stays below the floor above about 1 Hz. From 0.1 Hz to 10 Hz the noise is 62 nV rms at tt
-and at most 72 nV rms over the corners (extracted, .noise estimate, noise_lf).
+over the corners, plus the 1/f noise of the devices after the first stage's chopper, whose
+density meets the floor at 0.91 Hz at tt (0.77 to 1.10 Hz over the corners). From 0.1 Hz to 10 Hz
+the noise is 62 nV rms at tt and at most 72 nV rms over the corners (extracted, .noise
+estimate, noise_lf).
 
 Every figure below says where it comes from. "Extracted" means the drawn first stage
 (ota_stage1) as extracted by Magic, simulated with the schematics of the other eight cells.
@@ -43,7 +44,7 @@ with 50.2 at code 16 before the loop-gain and settling losses.
 | VINP, VINN | analog in | Bridge outputs. Common mode 0.9 V, differential at most ±10 mV. Designed for a bridge of 1 kohm arms (500 ohm source per input); see the input section below |
 | VOUTP, VOUTN | analog out | Common mode VDD/2. Load at most 2 pF to VSS on each side (the ADC's sampling capacitor). ±500 mV differential at full scale |
 | CLK, CLKB | digital in | Complementary 100 kHz chopper clock, 50% duty, 2 ns edges, driven through at most 50 ohm. CLK high is phase A |
-| IREF | analog in | 10 uA bias current sunk by the macro. The pin sits near 0.70 V at tt and 0.75 V at ss_cold (schematic operating points of the ota bench), and the benches feed it from a current source returned to VDD |
+| IREF | analog in | 10 uA bias current sunk by the macro. The pin sits near 0.67 V at tt and 0.72 V at ss_cold (schematic operating points of the ota bench), and the benches feed it from a current source returned to VDD |
 | TRIM4 ... TRIM0 | digital in | Static gain-trim code, binary, TRIM4 is the MSB. Full CMOS levels, held for the life of the part |
 | VDD | supply | 1.71 V to 1.89 V |
 | VSS | ground | |
@@ -80,13 +81,13 @@ at tt, on the schematic with the extracted ota_stage1.
 
 **Clock duty cycle.** The chopped offset of the OTA leaves a square wave on the outputs,
 and a duty cycle away from 50% leaves part of it in the mean. Over the eight mismatch seeds
-the offset moves by 8.5 uV per % of duty (rms), and by 13.6 uV per % on the worst seed,
-whose ripple is 63 mV peak to peak. A clock within 50 ± 0.5% keeps this term to about 4 uV rms over
-the seeds and 7 uV on the worst one, against the 60 uV offset limit. CLKB must be the complement of CLK,
+the offset moves by 8.4 uV per % of duty (rms), and by 16.0 uV per % on the worst seed,
+whose ripple is 74 mV peak to peak. A clock within 50 ± 0.5% keeps this term to about 4 uV rms over
+the seeds and 8 uV on the worst one, against the 60 uV offset limit. CLKB must be the complement of CLK,
 because each chopper takes its own phase from both.
 
 **Clock edges.** The offset does not depend on the edge time between 1 ns and 5 ns: the
-slope is 0.010 uV per ns (rms over the seeds), at the resolution of the runs.
+slope is 0.007 uV per ns (rms over the seeds), at the resolution of the runs.
 
 **Input impedance.** The chopped input capacitors draw a mean current proportional to the
 input. The differential input resistance is 903 kohm at code 16, which corresponds to
@@ -99,10 +100,10 @@ depends on the arm resistance R (the differential source resistance is R). The d
 
 | Arm resistance | Gain at code 16 (V/V) | Change from 1 kohm |
 |---|---|---|
-| 350 ohm | 50.155 | +0.07% |
-| 1 kohm | 50.120 | |
-| 3 kohm | 50.013 | -0.21% |
-| 10 kohm | 49.628 | -0.98% |
+| 350 ohm | 50.157 | +0.07% |
+| 1 kohm | 50.123 | |
+| 3 kohm | 50.012 | -0.22% |
+| 10 kohm | 49.632 | -0.98% |
 
 Trim at the bridge of the application, because the trim then absorbs the divider. A bridge
 whose arm resistance drifts with temperature moves the gain by the divider's slope, about
@@ -121,7 +122,7 @@ window late.
 The system must therefore start the clock after, or together with, VDD and IREF, and should
 discard the output until the window has closed, about 0.5 ms after the first clock edge.
 With VDD ramped from 0 in 10 us, clocks running and +10 mV applied, the period-averaged
-output settles within 1% of its final value in 47 us or less at every corner (extracted,
+output settles within 1% of its final value in 34 us or less at every corner (extracted,
 startup row). The start-up curve below shows the tt case.
 
 ## Gain trim
@@ -148,7 +149,7 @@ partial period does not cancel.
 `make trim` runs exactly this procedure on the transistors (benches/trim.py) for the eight
 fixed mismatch seeds at tt (extracted). Its record (records/trim.md) gives codes 15 and 16, a worst
 residual of 0.199% and no seed outside 0.25%. The same code held at every corner keeps the
-gain within 0.198% of 50 (extracted, gain_error_corners). The model's trim statistics over
+gain within 0.197% of 50 (extracted, gain_error_corners). The model's trim statistics over
 500 draws of the capacitor mismatch are in the model section.
 
 ## Performance
@@ -228,7 +229,7 @@ over the eight seeds of the offset bench at tt (records/datasheet_runs.md).
 
 Start-up with VDD ramped from 0 in 10 us, clocks and +10 mV running, then -10 mV from
 1300 us (schematic with the extracted ota_stage1, tt, `make datasheet-runs`). The outputs
-settle within 1% in 36.7 us.
+settle within 1% in 31.3 us.
 
 ![Start-up](startup.png)
 
