@@ -274,7 +274,7 @@ area of 29,352 um2 (187.5 by 156.5 um).
 Two commands do all the set-up on a fresh machine of this kind (ngspice, xschem, Magic and
 signoff are part of it). The first builds the netlists and the layout and runs the macro at
 tt with +10 mV and then -10 mV through the bench bridge, and prints the gain
-(`gain = 50.1201`, the function_typical figure of the run above):
+(`gain = 50.1231`, the function_typical figure of the run above):
 
 ```
 make demo
@@ -327,12 +327,12 @@ timing. `make model-records` takes the parameters that the model bench writes at
 noise from 10 Hz to 1 kHz, then runs the trim procedure on 500 draws in which every MIM unit
 has its own value, with the unit's sigma from a block simulation of 300 units under the
 kit's mismatch. Every figure in its record is a model figure. The last record
-(records/model_records.md) reads 0.537 uV rms at the input from 10 Hz to 1 kHz, and a unit
-sigma of 0.152%. The trim chose code 15 on 445 draws and 16 on 55, and left a residual of
--0.099% mean and 0.104% σ, the worst at -0.200% against the specification's 0.25%. Without
+(records/model_records.md) reads 0.518 uV rms at the input from 10 Hz to 1 kHz, and a unit
+sigma of 0.152%. The trim chose code 15 on 453 draws and 16 on 47, and left a residual of
+-0.101% mean and 0.097% σ, the worst at -0.200% against the specification's 0.25%. Without
 mismatch the model trims to code 15 at 0.14% below 50, so the residual is set by the code
 step far more than by the capacitor spread. The 1 s record takes about 2 minutes of CPU and
-the 500 draws about 9.
+the 500 draws about 8.
 
 ## Sign-off
 

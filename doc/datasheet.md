@@ -148,7 +148,7 @@ partial period does not cancel.
 
 `make trim` runs exactly this procedure on the transistors (benches/trim.py) for the eight
 fixed mismatch seeds at tt (extracted). Its record (records/trim.md) gives codes 15 and 16, a worst
-residual of 0.199% and no seed outside 0.25%. The same code held at every corner keeps the
+residual of 0.200% and no seed outside 0.25%. The same code held at every corner keeps the
 gain within 0.197% of 50 (extracted, gain_error_corners). The model's trim statistics over
 500 draws of the capacitor mismatch are in the model section.
 
@@ -290,10 +290,10 @@ Its record (records/model_records.md) gives, as model figures:
 
 | Figure | Value |
 |---|---|
-| Input-referred noise, 10 Hz to 1 kHz | 0.537 uV rms |
+| Input-referred noise, 10 Hz to 1 kHz | 0.518 uV rms |
 | MIM unit sigma, from 300 units under the kit's mismatch | 0.152% |
-| Trim codes over 500 draws | 15 on 445 draws, 16 on 55 |
-| Trim residual, mean and sigma | -0.099%, 0.104% |
+| Trim codes over 500 draws | 15 on 453 draws, 16 on 47 |
+| Trim residual, mean and sigma | -0.101%, 0.097% |
 | Worst trim residual | -0.200% |
 | Draws beyond 0.25% | none |
 
