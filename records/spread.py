@@ -48,10 +48,14 @@ for name, corner in (("ota", "tt"), ("ota_cold", "ss_cold")):
     SPREADS[name] = (f"OTA operating point and open-loop gain spread at {corner}", OTA_VIEWS, OTA_FIGURES)
 
 
+# benches whose figures a post script prints
+POST_LOGS = {"loop": "post.log"}
+
+
 def values(folder, bench, figure):
     """The figure of every seed, leaving out the run without mismatch."""
     found = {}
-    for run, printed in runs(folder, bench).items():
+    for run, printed in runs(folder, bench, POST_LOGS.get(bench, "run.log")).items():
         if "_sample_" not in run:
             continue
         if figure not in printed or not math.isfinite(printed[figure]):

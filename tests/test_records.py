@@ -251,3 +251,15 @@ def test_ota_spread_judges_the_supply_sigma(tmp_path, swing, verdict):
     text = out.read_text()
     assert verdict in text
     assert "| cmfb1_range | at least 25 % | 200 | " in text and "| 40 % | 0 |" in text
+
+
+def test_loop_spread_reads_the_post_log(tmp_path):
+    import spread
+    for seed in range(1, 201):
+        run = tmp_path / "spec" / "loop" / f"tt_sample_{seed}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text("vout_cm = 0.9\n")
+        (run / "post.log").write_text(f"pm_signal_deg = 87\npm_cmfb1_deg = {60 + seed % 40}\npm_cmfb2_deg = 70\n")
+    out = tmp_path / "loop.md"
+    spread.main("loop", tmp_path, "make loop-spread", out)
+    assert "| pm_cmfb1_seeds | at least 50 deg | 200 | " in out.read_text() and "| 60 deg | 0 |" in out.read_text()

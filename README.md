@@ -192,7 +192,8 @@ Every seed keeps at least 40.4% of the CMFB1 range at tt and 38.7% at ss_cold (r
 the open-loop gain is at least 97.5 dB, and the OTA current has σ = 3.6 uA, 1.4% of its
 mean, at tt (4.1 uA at ss_cold). Before the redesign one seed in 200 at ss_cold left the
 range with 20 dB of gain, and the σ at tt was 26 uA. `make loop-spread` runs the loop bench
-on 200 seeds at tt (records/loop_spread.md).
+on 200 seeds at tt (records/loop_spread.md): the phase margins are at least 85.7 degrees for
+the signal loop, 67.0 for CMFB1 (mean 90.1, σ 6.6) and 69.5 for CMFB2.
 
 input_bias sets the virtual-ground rows, so `make input-bias-spread` runs their benches on
 200 seeds at tt too (records/input_bias_spread.md). The worst of them reads 0.60 uV between
@@ -306,6 +307,8 @@ These targets run outside CI and write committed records:
 | `make offset-spread` | 200 seeds of the offset bench at tt, and the split bench on the 8 locked seeds | records/offset_spread.md |
 | `make input-bias-spread` | 200 seeds of the vg_op and slow_ramp benches at tt | records/input_bias_spread.md |
 | `make swing-spread` | 200 seeds of the fullscale bench at tt | records/swing_spread.md |
+| `make ota-spread` | 200 seeds of the ota bench at tt and at ss_cold | records/ota_spread.md, records/ota_spread_cold.md |
+| `make loop-spread` | 200 seeds of the loop bench at tt | records/loop_spread.md |
 | `make crossings` | the shortest bench of each block at the crossings of the supply, temperature and passive ranges | records/crossings.md |
 | `make noise-share` | the noise bench with the input pair's share, on the schematic | printed only |
 | `make model-records` | the model bench at tt, then the model for 1 s with the bridge balanced and the trim procedure on 500 draws of the capacitor mismatch | records/model_records.md, doc/model_spectrum.png |
