@@ -89,7 +89,7 @@ at their reference's own Vds.
 
 The table comes from `signoff sim records/diagnostics.toml currents --schematic --corner
 tt`, which reads every leg by device name at the held-phase operating point. With the
-clocks running the supply bench reads about 1 uA more.
+clocks running the supply bench reads about 0.5 uA more.
 
 Nothing but gigaohm pseudo-resistors sets the DC of VGP and VGN, so input_bias also has a
 power-up mode. A charge pump on CLK and CLKB tells it that the clock runs. At the first
@@ -169,7 +169,8 @@ code, 0.013% apart against the 0.3% of model_gain. The model's trim steps run fr
 
 The bias redesign aimed at 262 uA of supply current at tt, 60 degrees of pm_cmfb1 and
 19 nV/rtHz of noise at every corner. The supply current reads 256.1 uA and pm_cmfb1 at
-least 83.5 degrees (81.6 degrees over the seeds). The noise reads 19.09 nV/rtHz at
+least 83.5 degrees (81.6 degrees over the eight seeds, 67.0 degrees at worst over the 200
+seeds of the loop spread below). The noise reads 19.09 nV/rtHz at
 ff_hot_lowv, 0.09 nV/rtHz above that aim and inside the 20 nV/rtHz row (Design failures,
 "Margins of the bias redesign").
 
@@ -196,12 +197,13 @@ on 200 seeds at tt (records/loop_spread.md): the phase margins are at least 85.7
 the signal loop, 67.0 for CMFB1 (mean 90.1, σ 6.6) and 69.5 for CMFB2.
 
 input_bias sets the virtual-ground rows, so `make input-bias-spread` runs their benches on
-200 seeds at tt too (records/input_bias_spread.md). The worst of them reads 0.60 uV between
+200 seeds at tt too (records/input_bias_spread.md, from before the bias redesign, which did
+not change input_bias). The worst of them reads 0.60 uV between
 the grounds at the chopping operating point (limit 0.2 mV), and 0.18 mV of common-mode error
 and 0.05 mV of difference 2 ms after a 10 ms supply ramp (limits 20 mV and 0.5 mV).
 `make swing-spread` does the same for the fullscale bench (records/swing_spread.md): the
-outputs stay at least 536 mV from either rail on every seed (limit 250 mV), and the gain
-has σ = 0.021 V/V about 50.12. The trim bench was not run on 200 seeds: at about 2 minutes
+outputs stay at least 612 mV from either rail on every seed (limit 250 mV), and the gain
+has σ = 0.022 V/V about 50.12. The trim bench was not run on 200 seeds: at about 2 minutes
 of CPU a seed it needs some 50 minutes on 8 cores. Its trimmed error is set by the code
 step of 0.4% and by the gain spread, and the stage-1 change moves only the second, which
 the fullscale record shows at 0.04% σ.
@@ -261,14 +263,14 @@ so the CLK track runs down next to the VGP track.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ch2_charge, at most 0.1 fC | 1.7e-9 fC | 3.6e-9 fC | 4.6e-9 fC |
-| ch2_charge with the fault | 2.81 fC | 2.63 fC | 2.97 fC |
-| fold_peak_mv | 9.9 mV | 5.5 mV | 12.9 mV |
-| fold_settle_ns | 2.3 ns | 16.0 ns | 2.2 ns |
+| ch2_charge, at most 0.1 fC | 1.1e-9 fC | 8.8e-9 fC | 1.9e-9 fC |
+| ch2_charge with the fault | 3.23 fC | 3.03 fC | 3.42 fC |
+| fold_peak_mv | 9.5 mV | 5.1 mV | 12.7 mV |
+| fold_settle_ns | 2.3 ns | 19.7 ns | 2.3 ns |
 
 Every figure above comes from the extracted layout in `signoff run signoff/ota_stage1.toml`
 of the whole run above, which ends in SIGNOFF PASS with zero DRC errors, LVS matched and an
-area of 29,352 um2 (187.5 by 156.5 um).
+area of 35,088 um2 (187.5 by 187.1 um). The second sink row made it 30.6 um taller.
 
 ## Running it
 

@@ -282,7 +282,7 @@ netlist, takes A0 and the input capacitance from an OTA run, the bandwidth and t
 from held-phase runs, the offset and the ripple's nine harmonics from a chopping run, and the
 settling loss from the switches bench. It then trims the transistors at 27 C and 1.8 V with
 the trim bench's own code and measures the model at the code the transistors chose. At tt
-the transistors trim to code 15 with a gain of 49.922 and the model reads 49.928, 0.013%
+the transistors trim to code 15 with a gain of 49.924 and the model reads 49.930, 0.013%
 apart against the 0.3% of model_gain (`signoff sim signoff/magpie.toml model --corner tt`).
 
 `make model-records` runs the model for 1 s and over 500 draws of the capacitor mismatch.
