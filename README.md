@@ -109,47 +109,54 @@ is the worst over those runs. Rows after `model_gain` are the project's own, kep
 design review, and ch2_charge is the one row of the drawn ota_stage1 alone.
 
 <!-- results: begin -->
-Typed by tools/results_table.py from the tables of the signoff runs of .ci/run on a clean clone of cf4cf9f (signoff 1.6c), 2026-12-25.
+Typed by tools/results_table.py from the tables of the signoff runs of .ci/run on a clean clone of 5749fb4 (signoff 1.6c), 2026-12-25.
 
 | Row | Limit | Value | Corner | View | Status |
 |---|---|---|---|---|---|
-| function_typical | at least 49.2, at most 51.2 V/V | 50.12 V/V | tt | schematic, ota_stage1 extracted | met on the schematic |
-| function_corners | at least 47.7, at most 52.7 V/V | 50.096 V/V | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
-| gain_error_trimmed | at most 0.25 % | 0.1986 % | tt sample 6 | schematic, ota_stage1 extracted | met on the schematic |
-| gain_error_corners | at most 1.5 % | 0.198 % | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
-| offset | at most 60 uV | 11.678 uV | ff_cold sample 4 | schematic, ota_stage1 extracted | met on the schematic |
-| offset_stretch | at most 15 uV | 11.678 uV | ff_cold sample 4 | schematic, ota_stage1 extracted | met on the schematic (stretch) |
-| noise | at most 20 nV/rtHz | 19.153 nV/rtHz | ff_hot_lowv | schematic, ota_stage1 extracted | met on the schematic |
-| noise_stretch | at most 12 nV/rtHz | 19.153 nV/rtHz | ff_hot_lowv | schematic, ota_stage1 extracted | missed on the schematic (stretch) |
-| supply_current | at most 270 uA | 268.09 uA | tt | schematic, ota_stage1 extracted | met on the schematic |
-| pm_signal | at least 50 deg | 89.974 deg | ff_hot_lowv | schematic, ota_stage1 extracted | met on the schematic |
-| pm_cmfb1 | at least 50 deg | 53.542 deg | ff_hot_lowv | schematic, ota_stage1 extracted | met on the schematic |
-| pm_cmfb2 | at least 50 deg | 81.465 deg | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
-| bandwidth | at least 10 kHz | 74.534 kHz | ss_hot | schematic, ota_stage1 extracted | met on the schematic |
-| startup | at most 1000 us | 47.343 us | ff_cold | schematic, ota_stage1 extracted | met on the schematic |
+| function_typical | at least 49.2, at most 51.2 V/V | 50.123 V/V | tt | schematic, ota_stage1 extracted | met on the schematic |
+| function_corners | at least 47.7, at most 52.7 V/V | 50.095 V/V | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
+| gain_error_trimmed | at most 0.25 % | 0.2002 % | tt sample 4 | schematic, ota_stage1 extracted | met on the schematic |
+| gain_error_corners | at most 1.5 % | 0.1967 % | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
+| offset | at most 60 uV | 4.2649 uV | ff_hot sample 7 | schematic, ota_stage1 extracted | met on the schematic |
+| offset_stretch | at most 15 uV | 4.2649 uV | ff_hot sample 7 | schematic, ota_stage1 extracted | met on the schematic (stretch) |
+| noise | at most 20 nV/rtHz | 19.091 nV/rtHz | ff_hot_lowv | schematic, ota_stage1 extracted | met on the schematic |
+| noise_stretch | at most 12 nV/rtHz | 19.091 nV/rtHz | ff_hot_lowv | schematic, ota_stage1 extracted | missed on the schematic (stretch) |
+| supply_current | at most 270 uA | 256.07 uA | tt | schematic, ota_stage1 extracted | met on the schematic |
+| pm_signal | at least 50 deg | 85.417 deg | ff_hot_lowv | schematic, ota_stage1 extracted | met on the schematic |
+| pm_cmfb1 | at least 50 deg | 83.542 deg | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
+| pm_cmfb2 | at least 50 deg | 66.902 deg | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
+| bandwidth | at least 10 kHz | 79.901 kHz | ss_hot | schematic, ota_stage1 extracted | met on the schematic |
+| startup | at most 1000 us | 33.872 us | ss_hot | schematic, ota_stage1 extracted | met on the schematic |
 | model_gain | at most 0.3 % | 0.013 % | tt | model, against the transistors (schematic, ota_stage1 extracted) | met on the schematic |
-| offset_lowv | at most 60 uV | 10.857 uV | ff_hot_lowv sample 4 | schematic, ota_stage1 extracted | met on the schematic |
-| offset_spread | at least -60, at most 60 uV | -18.096 uV | tt, 3sigma of 30 samples | schematic, ota_stage1 extracted | met on the schematic |
-| output_swing | at least 250 mV | 579.31 mV | ff_hot_lowv sample 1 | schematic, ota_stage1 extracted | met on the schematic |
+| offset_lowv | at most 60 uV | 4.3643 uV | ff_hot_lowv sample 7 | schematic, ota_stage1 extracted | met on the schematic |
+| offset_spread | at least -60, at most 60 uV | -7.1153 uV | tt, 3sigma of 30 samples | schematic, ota_stage1 extracted | met on the schematic |
+| output_swing | at least 250 mV | 568.44 mV | ff_hot_lowv sample 1 | schematic, ota_stage1 extracted | met on the schematic |
 | ch1_resistance | at most 300 ohm | 148.66 ohm | ss_cold | schematic | met on the schematic |
 | chopper_settling | at most 0.2 % | 0.18474 % | ss_cold | schematic | met on the schematic |
 | ch1_phase | at least 1 flag | 1 flag | tt | schematic | met on the schematic |
 | ch3_phase | at least 1 flag | 1 flag | tt | schematic | met on the schematic |
 | powerup_pulse | at least 100, at most 600 us | 147.66 us | ff_cold | schematic | met on the schematic |
 | powerup_release | at most 0.5 mV | 0.001 mV | ss_cold | schematic | met on the schematic |
-| folding_headroom | at least 350 mV | 524.23 mV | ff_cold | schematic, ota_stage1 extracted | met on the schematic |
-| cascode_headroom | at least 200 mV | 361.68 mV | ss_hot | schematic, ota_stage1 extracted | met on the schematic |
-| sink_headroom | at least 300 mV | 636.03 mV | ff_hot_lowv | schematic, ota_stage1 extracted | met on the schematic |
-| tail_headroom | at least 150 mV | 347.7 mV | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
-| open_loop_gain | at least 90 dB | 95.604 dB | ss_hot | schematic, ota_stage1 extracted | met on the schematic |
+| folding_headroom | at least 350 mV | 515.58 mV | ff_cold | schematic, ota_stage1 extracted | met on the schematic |
+| cascode_headroom | at least 200 mV | 296.39 mV | ss_hot | schematic, ota_stage1 extracted | met on the schematic |
+| sink_headroom | at least 450 mV | 709.78 mV | ff_hot_lowv | schematic, ota_stage1 extracted | met on the schematic |
+| tail_headroom | at least 150 mV | 347.34 mV | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
+| open_loop_gain | at least 90 dB | 95.471 dB | ss_hot | schematic, ota_stage1 extracted | met on the schematic |
+| cmfb1_range | at least 25 % | 38.676 % | ss_cold sample 1 | schematic, ota_stage1 extracted | met on the schematic |
+| supply_spread | at most 290 uA | 265.34 uA | tt, 3sigma of 30 samples | schematic, ota_stage1 extracted | met on the schematic |
+| pm_signal_seeds | at least 50 deg | 85.149 deg | ff_hot_lowv sample 5 | schematic, ota_stage1 extracted | met on the schematic |
+| pm_cmfb1_seeds | at least 50 deg | 81.663 deg | ss_cold sample 5 | schematic, ota_stage1 extracted | met on the schematic |
+| pm_cmfb2_seeds | at least 50 deg | 66.229 deg | ss_cold sample 8 | schematic, ota_stage1 extracted | met on the schematic |
+| bias_ring | at most 1 mV | 5.9678e-06 mV | ss_hot | schematic, ota_stage1 extracted | met on the schematic |
+| noise_lf | at most 80 nV | 71.759 nV | ff_hot_lowv | schematic, ota_stage1 extracted | met on the schematic |
 | slow_ramp_vg_cm | at most 20 mV | 0.215 mV | ff_hot_lowv sample 7 | schematic | met on the schematic |
 | slow_ramp_vg_diff | at most 0.5 mV | 0.047 mV | ff_hot_lowv sample 6 | schematic | met on the schematic |
-| late_clock_vg | at most 0.5 mV | 0.0082351 mV | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
-| vg_op_diff | at most 0.2 mV | 0.00060166 mV | tt sample 2 | schematic, ota_stage1 extracted | met on the schematic |
-| vg_op_vcmi | at most 2 mV | 0.00042266 mV | tt sample 2 | schematic, ota_stage1 extracted | met on the schematic |
+| late_clock_vg | at most 0.5 mV | 0.003518 mV | tt | schematic, ota_stage1 extracted | met on the schematic |
+| vg_op_diff | at most 0.2 mV | 0.00059041 mV | tt sample 6 | schematic, ota_stage1 extracted | met on the schematic |
+| vg_op_vcmi | at most 2 mV | 0.00039722 mV | tt sample 8 | schematic, ota_stage1 extracted | met on the schematic |
 | trim_step_max | at most 0.5 % | 0.4255 % | tt | model, against the transistors (schematic, ota_stage1 extracted) | met on the schematic |
 | trim_step_min | at least 0.2 % | 0.3774 % | tt | model, against the transistors (schematic, ota_stage1 extracted) | met on the schematic |
-| ch2_charge | at most 0.1 fC | 4.6477e-09 fC | ff_hot | extracted | met |
+| ch2_charge | at most 0.1 fC | 8.7895e-09 fC | ss_cold | extracted | met |
 <!-- results: end -->
 
 The noise stretch row is missed. 12 nV/rtHz is probably out of reach with an nfet_01v8
@@ -299,8 +306,8 @@ tests, runs `signoff run` on every configuration in signoff/ and prints signoff/
 ```
 
 It fails when a test fails or a verdict is SIGNOFF FAIL or SIGNOFF ERROR. The whole
-sign-off run of the table above took 26.3 minutes on 8 cores (177 minutes of CPU), most
-of it in the chopping benches on the extracted first stage.
+.ci/run of the table above, tests included, took 25.2 minutes on 8 cores (172 minutes of
+CPU), most of it in the chopping benches on the extracted first stage.
 
 These targets run outside CI and write committed records:
 

@@ -155,48 +155,55 @@ gain within 0.197% of 50 (extracted, gain_error_corners). The model's trim stati
 ## Performance
 
 <!-- datasheet rows: begin -->
-Typed by tools/results_table.py from the tables of the signoff runs of .ci/run on a clean clone of cf4cf9f (signoff 1.6c), 2026-12-25. Min and max are over the corners
+Typed by tools/results_table.py from the tables of the signoff runs of .ci/run on a clean clone of 5749fb4 (signoff 1.6c), 2026-12-25. Min and max are over the corners
 and seeds that each row runs. Typ is the figure at tt without mismatch, where the row runs there.
 
 | Row | What | Limit | Min | Typ | Max | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_typical | Full-scale gain at mid-code, chopping, 27 C typical | at least 49.2, at most 51.2 | 50.12 | 50.1201 | 50.12 | V/V | schematic, ota_stage1 extracted | met on the schematic |
-| function_corners | Full-scale gain at mid-code, chopping, every corner | at least 47.7, at most 52.7 | 50.096 | 50.1201 | 50.134 | V/V | schematic, ota_stage1 extracted | met on the schematic |
-| gain_error_trimmed | Gain error after trim, 27 C typical, each of 8 mismatch seeds | at most 0.25 | 0.1133 | - | 0.1986 | % | schematic, ota_stage1 extracted | met on the schematic |
-| gain_error_corners | Gain error at each corner with the code found at 27 C, 1.8 V | at most 1.5 | 0.1124 | 0.1565 | 0.198 | % | schematic, ota_stage1 extracted | met on the schematic |
-| offset | Input offset over 50 chopper periods, 8 mismatch seeds at every corner | at most 60 | 0.97954 | - | 11.678 | uV | schematic, ota_stage1 extracted | met on the schematic |
-| offset_stretch | Input offset, stretch | at most 15 | 0.97954 | - | 11.678 | uV | schematic, ota_stage1 extracted | met on the schematic (stretch) |
-| noise | Input-referred noise at 100 kHz, choppers held (.noise estimate) | at most 20 | 14.314 | 16.3944 | 19.153 | nV/rtHz | schematic, ota_stage1 extracted | met on the schematic |
-| noise_stretch | Input-referred noise at 100 kHz, stretch | at most 12 | 14.314 | 16.3944 | 19.153 | nV/rtHz | schematic, ota_stage1 extracted | missed on the schematic (stretch) |
-| supply_current | Supply current, clocks running, 1.8 V, 27 C typical | at most 270 | 268.09 | 268.087 | 268.09 | uA | schematic, ota_stage1 extracted | met on the schematic |
-| pm_signal | Phase margin of the differential signal loop | at least 50 | 89.974 | 92.0547 | 94.358 | deg | schematic, ota_stage1 extracted | met on the schematic |
-| pm_cmfb1 | Phase margin of the first-stage CMFB loop | at least 50 | 53.542 | 61.3927 | 69.301 | deg | schematic, ota_stage1 extracted | met on the schematic |
-| pm_cmfb2 | Phase margin of the output CMFB loop | at least 50 | 81.465 | 81.9774 | 82.513 | deg | schematic, ota_stage1 extracted | met on the schematic |
-| bandwidth | Closed-loop -3 dB bandwidth, choppers held | at least 10 | 74.534 | 91.704 | 113.29 | kHz | schematic, ota_stage1 extracted | met on the schematic |
-| startup | Power-up to settled output, clocks running, full-scale input | at most 1000 | 32.091 | 36.6667 | 47.343 | us | schematic, ota_stage1 extracted | met on the schematic |
+| function_typical | Full-scale gain at mid-code, chopping, 27 C typical | at least 49.2, at most 51.2 | 50.123 | 50.1231 | 50.123 | V/V | schematic, ota_stage1 extracted | met on the schematic |
+| function_corners | Full-scale gain at mid-code, chopping, every corner | at least 47.7, at most 52.7 | 50.095 | 50.1231 | 50.135 | V/V | schematic, ota_stage1 extracted | met on the schematic |
+| gain_error_trimmed | Gain error after trim, 27 C typical, each of 8 mismatch seeds | at most 0.25 | 0.1003 | - | 0.2002 | % | schematic, ota_stage1 extracted | met on the schematic |
+| gain_error_corners | Gain error at each corner with the code found at 27 C, 1.8 V | at most 1.5 | 0.0994 | 0.1521 | 0.1967 | % | schematic, ota_stage1 extracted | met on the schematic |
+| offset | Input offset over 50 chopper periods, 8 mismatch seeds at every corner | at most 60 | 0.29811 | - | 4.2649 | uV | schematic, ota_stage1 extracted | met on the schematic |
+| offset_stretch | Input offset, stretch | at most 15 | 0.29811 | - | 4.2649 | uV | schematic, ota_stage1 extracted | met on the schematic (stretch) |
+| noise | Input-referred noise at 100 kHz, choppers held (.noise estimate) | at most 20 | 14.295 | 16.3541 | 19.091 | nV/rtHz | schematic, ota_stage1 extracted | met on the schematic |
+| noise_stretch | Input-referred noise at 100 kHz, stretch | at most 12 | 14.295 | 16.3541 | 19.091 | nV/rtHz | schematic, ota_stage1 extracted | missed on the schematic (stretch) |
+| supply_current | Supply current, clocks running, 1.8 V, 27 C typical | at most 270 | 256.07 | 256.067 | 256.07 | uA | schematic, ota_stage1 extracted | met on the schematic |
+| pm_signal | Phase margin of the differential signal loop | at least 50 | 85.417 | 86.8433 | 88.925 | deg | schematic, ota_stage1 extracted | met on the schematic |
+| pm_cmfb1 | Phase margin of the first-stage CMFB loop | at least 50 | 83.542 | 91.1001 | 97.763 | deg | schematic, ota_stage1 extracted | met on the schematic |
+| pm_cmfb2 | Phase margin of the output CMFB loop | at least 50 | 66.902 | 70.83 | 76.026 | deg | schematic, ota_stage1 extracted | met on the schematic |
+| bandwidth | Closed-loop -3 dB bandwidth, choppers held | at least 10 | 79.901 | 98.3036 | 121 | kHz | schematic, ota_stage1 extracted | met on the schematic |
+| startup | Power-up to settled output, clocks running, full-scale input | at most 1000 | 28.364 | 31.2855 | 33.872 | us | schematic, ota_stage1 extracted | met on the schematic |
 | model_gain | Model trimmed gain against the transistors' trimmed gain | at most 0.3 | 0.013 | 0.013 | 0.013 | % | model, against the transistors (schematic, ota_stage1 extracted) | met on the schematic |
-| offset_lowv | Input offset over 50 chopper periods, 8 mismatch seeds at ff, 1.71 V, 85 C (review R13) | at most 60 | 1.5242 | - | 10.857 | uV | schematic, ota_stage1 extracted | met on the schematic |
-| offset_spread | Signed input offset, mean and 3 sigma over 30 mismatch seeds at tt (review R11) | at least -60, at most 60 | -18.096 | - | 17.304 | uV | schematic, ota_stage1 extracted | met on the schematic |
-| output_swing | Least distance of either output from a rail with +10 mV applied, ripple included (review R14) | at least 250 | 579.31 | - | 686.94 | mV | schematic, ota_stage1 extracted | met on the schematic |
+| offset_lowv | Input offset over 50 chopper periods, 8 mismatch seeds at ff, 1.71 V, 85 C (review R13) | at most 60 | 0.57378 | - | 4.3643 | uV | schematic, ota_stage1 extracted | met on the schematic |
+| offset_spread | Signed input offset, mean and 3 sigma over 30 mismatch seeds at tt (review R11) | at least -60, at most 60 | -7.1153 | - | 6.6385 | uV | schematic, ota_stage1 extracted | met on the schematic |
+| output_swing | Least distance of either output from a rail with +10 mV applied, ripple included (review R14) | at least 250 | 568.44 | - | 689.81 | mV | schematic, ota_stage1 extracted | met on the schematic |
 | ch1_resistance | Input chopper transmission gate at 0.9 V (review R5) | at most 300 | 25.006 | 46.4878 | 148.66 | ohm | schematic | met on the schematic |
 | chopper_settling | Charge not delivered at the end of a half period, all chopped paths (review R5) | at most 0.2 | 0.10884 | 0.133312 | 0.18474 | % | schematic | met on the schematic |
 | ch1_phase | CH1 straight in phase A and crossed in phase B | at least 1 | 1 | 1.0 | 1 | flag | schematic | met on the schematic |
 | ch3_phase | CH3 crossed in phase A and straight in phase B (review R2) | at least 1 | 1 | 1.0 | 1 | flag | schematic | met on the schematic |
 | powerup_pulse | Power-up window of input_bias after a 10 us supply ramp, clocks running (review R3, R4) | at least 100, at most 600 | 147.66 | 234.171 | 425.87 | us | schematic | met on the schematic |
 | powerup_release | Virtual-ground difference after the power-up pulse releases (review R3, R8) | at most 0.5 | 0 | 0.0 | 0.001 | mV | schematic | met on the schematic |
-| folding_headroom | Folding-source Vsd, its Vdsat of about 0.3 V plus 50 mV (review R7) | at least 350 | 524.23 | 602.155 | 667.48 | mV | schematic, ota_stage1 extracted | met on the schematic |
-| cascode_headroom | Stage-1 cascode Vsd (review R7) | at least 200 | 361.68 | 506.608 | 652.59 | mV | schematic, ota_stage1 extracted | met on the schematic |
-| sink_headroom | Stage-1 sink Vds, its Vdsat of about 0.25 V plus 50 mV (review R7) | at least 300 | 636.03 | 686.646 | 735.98 | mV | schematic, ota_stage1 extracted | met on the schematic |
-| tail_headroom | Input-pair tail Vds, its Vdsat of about 0.1 V plus 50 mV (review R7) | at least 150 | 347.7 | 456.094 | 555.88 | mV | schematic, ota_stage1 extracted | met on the schematic |
-| open_loop_gain | OTA open-loop gain with its bias, so that 1/(A0 beta) stays below 0.25% | at least 90 | 95.604 | 97.93062 | 100.48 | dB | schematic, ota_stage1 extracted | met on the schematic |
+| folding_headroom | Folding-source Vsd, its Vdsat of about 0.3 V plus 50 mV (review R7) | at least 350 | 515.58 | 591.59 | 655.65 | mV | schematic, ota_stage1 extracted | met on the schematic |
+| cascode_headroom | Stage-1 cascode Vsd (review R7) | at least 200 | 296.39 | 452.493 | 613.34 | mV | schematic, ota_stage1 extracted | met on the schematic |
+| sink_headroom | Stage-1 sink stack Vds: the four 20/20 units lose current and output resistance below about 0.45 V (review R7, R38) | at least 450 | 709.78 | 753.501 | 795.88 | mV | schematic, ota_stage1 extracted | met on the schematic |
+| tail_headroom | Input-pair tail Vds, its Vdsat of about 0.1 V plus 50 mV (review R7) | at least 150 | 347.34 | 455.806 | 555.65 | mV | schematic, ota_stage1 extracted | met on the schematic |
+| open_loop_gain | OTA open-loop gain with its bias, so that 1/(A0 beta) stays below 0.25% | at least 90 | 95.471 | 97.78961 | 100.34 | dB | schematic, ota_stage1 extracted | met on the schematic |
+| cmfb1_range | Share of the CMFB1 sense current left on its less loaded side, 8 seeds (review R24) | at least 25 | 38.676 | - | 49.99 | % | schematic, ota_stage1 extracted | met on the schematic |
+| supply_spread | Supply current, mean and 3 sigma over 30 mismatch seeds at tt (review R24) | at most 290 | 246.77 | - | 265.34 | uA | schematic, ota_stage1 extracted | met on the schematic |
+| pm_signal_seeds | Phase margin of the signal loop on 8 mismatch seeds (review R24) | at least 50 | 85.149 | - | 89.584 | deg | schematic, ota_stage1 extracted | met on the schematic |
+| pm_cmfb1_seeds | Phase margin of the CMFB1 loop on 8 mismatch seeds (review R24, R35) | at least 50 | 81.663 | - | 100.84 | deg | schematic, ota_stage1 extracted | met on the schematic |
+| pm_cmfb2_seeds | Phase margin of the CMFB2 loop on 8 mismatch seeds (review R24) | at least 50 | 66.229 | - | 76.741 | deg | schematic, ota_stage1 extracted | met on the schematic |
+| bias_ring | Largest swing of VBPF, VREF1, VFOLD, VBNS and both common modes 28 to 38 us after a 5% step of IREF, choppers held | at most 1 | 2.8459e-07 | 5.88799e-07 | 5.9678e-06 | mV | schematic, ota_stage1 extracted | met on the schematic |
+| noise_lf | Input-referred noise from 0.1 to 10 Hz, a .noise estimate: the chopped floor plus the 1/f noise of the devices after CH2, fitted over 10 Hz to 1 kHz (review R27, R35) | at most 80 | 54.372 | 61.727 | 71.759 | nV | schematic, ota_stage1 extracted | met on the schematic |
 | slow_ramp_vg_cm | Virtual-ground CM against VCMI 2 ms after a 10 ms supply ramp (case C1) | at most 20 | 0.054 | - | 0.215 | mV | schematic | met on the schematic |
 | slow_ramp_vg_diff | Virtual-ground difference 2 ms after a 10 ms supply ramp (case C1) | at most 0.5 | 0 | - | 0.047 | mV | schematic | met on the schematic |
-| late_clock_vg | Virtual-ground difference with the clocks starting 1 ms after the supply (case C2) | at most 0.5 | 0.00069352 | 0.00398285 | 0.0082351 | mV | schematic, ota_stage1 extracted | met on the schematic |
-| vg_op_diff | Virtual-ground difference at the chopping operating point, power-up switch open, 8 seeds (review R12) | at most 0.2 | 1.0991e-10 | - | 0.00060166 | mV | schematic, ota_stage1 extracted | met on the schematic |
-| vg_op_vcmi | Worse virtual ground against VCMI at the chopping operating point, switch open, 8 seeds (review R12) | at most 2 | 3.1673e-06 | - | 0.00042266 | mV | schematic, ota_stage1 extracted | met on the schematic |
+| late_clock_vg | Virtual-ground difference with the clocks starting 1 ms after the supply (case C2) | at most 0.5 | 0.00010611 | 0.00351798 | 0.003518 | mV | schematic, ota_stage1 extracted | met on the schematic |
+| vg_op_diff | Virtual-ground difference at the chopping operating point, power-up switch open, 8 seeds (review R12) | at most 0.2 | 5.3313e-10 | - | 0.00059041 | mV | schematic, ota_stage1 extracted | met on the schematic |
+| vg_op_vcmi | Worse virtual ground against VCMI at the chopping operating point, switch open, 8 seeds (review R12) | at most 2 | 5.1575e-06 | - | 0.00039722 | mV | schematic, ota_stage1 extracted | met on the schematic |
 | trim_step_max | Largest gain step between adjacent trim codes in the model. Above 0.5% a gain between two codes can lie more than 0.25% from both | at most 0.5 | 0.4255 | 0.4255 | 0.4255 | % | model, against the transistors (schematic, ota_stage1 extracted) | met on the schematic |
 | trim_step_min | Smallest gain step between adjacent trim codes in the model, at least half the nominal 0.4% so that no code is missing | at least 0.2 | 0.3774 | 0.3774 | 0.3774 | % | model, against the transistors (schematic, ota_stage1 extracted) | met on the schematic |
-| ch2_charge | Differential charge that one CH2 clock edge puts on VGP and VGN, loaded as in the macro (review R18) | at most 0.1 | 1.7322e-09 | 1.73219e-09 | 4.6477e-09 | fC | extracted | met |
+| ch2_charge | Differential charge that one CH2 clock edge puts on VGP and VGN, loaded as in the macro (review R18) | at most 0.1 | 1.0714e-09 | 1.07142e-09 | 8.7895e-09 | fC | extracted | met |
 <!-- datasheet rows: end -->
 
 The first fifteen rows are the specification's, with its limits. The rest are the
@@ -246,23 +253,23 @@ The drawn ota_stage1 (layout/ota_stage1.tcl, `make layout`).
 ## Area
 
 <!-- area: begin -->
-Typed by tools/results_table.py. The ota_stage1 area is signoff's ota_stage1.area_um2 from the signoff runs of .ci/run on a clean clone of cf4cf9f (signoff 1.6c), 2026-12-25.
-The other cells are not drawn: their area is an estimate, gate area times 4.8 (the ratio that
+Typed by tools/results_table.py. The ota_stage1 area is signoff's ota_stage1.area_um2 from the signoff runs of .ci/run on a clean clone of 5749fb4 (signoff 1.6c), 2026-12-25.
+The other cells are not drawn: their area is an estimate, gate area times 4.4 (the ratio that
 the drawn ota_stage1 shows), MIM capacitors at their plate plus 1.2 um each way, and poly resistors
 at their body, with no capacitor placed over active circuits.
 
 | Cell | Area (um2) | Source |
 |---|---|---|
-| ota_stage1 | 29,352 | drawn, as reported |
-| bias | 5,696 | estimate |
-| cap_network | 9,743 | estimate |
-| chop_fb | 170 | estimate |
-| chop_in | 831 | estimate |
-| cmfb1 | 2,114 | estimate |
-| cmfb2 | 2,509 | estimate |
-| input_bias | 3,927 | estimate |
-| ota_stage2 | 39,173 | estimate |
-| magpie_ccia | 93,515 | estimate, before wiring between cells |
+| ota_stage1 | 35,088 | drawn, as reported |
+| bias | 6,530 | estimate |
+| cap_network | 9,728 | estimate |
+| chop_fb | 156 | estimate |
+| chop_in | 763 | estimate |
+| cmfb1 | 4,618 | estimate |
+| cmfb2 | 2,567 | estimate |
+| input_bias | 3,686 | estimate |
+| ota_stage2 | 39,154 | estimate |
+| magpie_ccia | 102,290 | estimate, before wiring between cells |
 <!-- area: end -->
 
 ## Real-number model
