@@ -76,7 +76,9 @@ it moves by only about 1% per mV of CMFB1 error. Every IREF copy (tail, referenc
 feeds, CMFB2 tail) is built from the same 10/2 unit, which gives about 1% of current per σ.
 The folding sources and the static feed M10 sit inside the CMFB1 loop, so their ratios need
 not be exact, and the other mirrors copy their reference at L = 2 or longer, the CMFB1 tails
-at their reference's own Vds.
+at their reference's own Vds. VBPF now feeds only small replica gates, so CB1 (1.8 pF of MIM) gives
+its cascoded diode a dominant pole, and the kick bench, a 5% step of IREF with the choppers
+held, checks that every bias node and both common modes settle (bias_ring).
 
 | Leg, tt, held-phase operating point | Current |
 |---|---|
@@ -105,9 +107,10 @@ no off device on a virtual ground has more than microvolts across it.
 
 Each row is judged by `signoff` at the corners of the locked limits (tt, ss_cold, ss_hot,
 ff_cold, ff_hot) and at the project's own corner ff_hot_lowv (ff, 1.71 V, 85 C, passives
-low), with 8 fixed mismatch seeds where the row says so (30 for offset_spread). The value
-is the worst over those runs. Rows after `model_gain` are the project's own, kept from the
-design review, and ch2_charge is the one row of the drawn ota_stage1 alone.
+low), with 8 fixed mismatch seeds where the row says so (30 for offset_spread and
+supply_spread). The value is the worst over those runs. Rows after `model_gain` are the
+project's own, kept from the design review, and ch2_charge is the one row of the drawn
+ota_stage1 alone.
 
 <!-- results: begin -->
 Typed by tools/results_table.py from the tables of the signoff runs of .ci/run on a clean clone of 5749fb4 (signoff 1.6c), 2026-12-25.
