@@ -334,7 +334,7 @@ others belong to later work, as the last column says.
        a σ near 2.7 uA. One die in 200 left the range and its open-loop gain fell to 20 dB.
        Stage 2 followed the stage-1 common mode, so the supply current spread by 26 uA σ.
      - Blocks yield, degrades supply
-     - Confirmed first with the ota bench at ss_cold on seed 18 (fold 91.6 uA, tails
+     - Confirmed first with the ota bench at ss_cold on seed 18, schematic (fold 91.6 uA, tails
        1.87 and 1.79 uA, O1 CM 1.26 V, 175 uA in each stage-2 device). CMFB1 now sets the
        folding sources through their own gate VFOLD, and the sinks after CH2 are static.
        Its sense tails copy a reference held at their own Vds, the IREF copies are one

@@ -384,7 +384,7 @@ The first cut of the new CMFB1 sensed O1 with lvt pfet pairs whose tails were VB
 With stage 2 at gm/Id 10, VREF1 is 0.80 V at ss_cold, the sense devices needed about 0.75 V
 of Vsg, and the tails were left with 0.16 V against a Vdsat of 0.31 V. They carried 1.95 uA
 instead of 2.7 uA, O1 CM sat 53 mV below VREF1 and the CMFB1 share left was 28%
-(`signoff sim signoff/magpie.toml ota` at all six corners on a scratch copy of the
+(`signoff sim signoff/magpie.toml ota` at all six corners, schematic, on a scratch copy of the
 netlists). The sense pairs are now lvt nfets, and their tails copy M13, which M14 holds at
 VREF1 less one sense Vgs, so M13 and the tails sit within 6 mV of each other at every
 corner. Fixed in 7714790.
@@ -397,7 +397,7 @@ gates, and the cascoded diode of MB2 and MB7 oscillated at 14.4 MHz: 0.58 V peak
 VBPF and 0.24 V on VREF1, and 289 uA of supply current in the chopping bench at tt against
 254 uA at the operating point. The loop bench did not see it, because it opens only the
 signal and the two CMFB loops. Seen in a held-phase transient with a 0.5 uA step of IREF (a
-scratch deck on the noise bench's run folder). CB1, 1.8 pF of MIM from VBPF to VDD, gives
+scratch deck on the noise bench's run folder, schematic). CB1, 1.8 pF of MIM from VBPF to VDD, gives
 the node its dominant pole again, and the same step then settles without ringing. The kick
 bench keeps this case as the project's row bias_ring at every corner, and the planted fault
 vbpf_no_cap removes CB1 (531 mV at tt and 943 mV at ff_hot with the fault). Fixed in
@@ -410,7 +410,7 @@ The IREF diode MB0 (5/1, 5 um²) gave about 2% of every copied current per σ, a
 current spread by 6.4 uA σ over 60 seeds at tt with the new CMFB1. A first try kept the 5/1
 unit and built MB0 as two series pairs of it in parallel (20 um²). The stack does not copy
 like a single device: every IREF copy rose by about 9% and the supply current went from
-254 to 276 uA at tt (ota bench, scratch netlists). A static copy of 11.9/2 from the 5/1
+254 to 276 uA at tt (ota bench, schematic, scratch netlists). A static copy of 11.9/2 from the 5/1
 reference was worse, 45% high, and pushed CMFB1 out of range at every corner. Every IREF
 copy is now built from one 10/2 unit (20 um², σVth 0.75 mV, about 1% of current), the tail
 as 16 of them, and the supply current spreads by 3.3 uA σ over 60 seeds at tt. Fixed in
