@@ -8,7 +8,7 @@ XSCHEM_HOME := build/xschem-home
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist layout demo test check clean offset-spread input-bias-spread swing-spread ota-spread loop-spread crossings noise-share model-records trim datasheet-runs gain-code-model
+.PHONY: all netlist layout demo test check clean offset-spread input-bias-spread swing-spread ota-spread loop-spread crossings noise-share model-records trim datasheet-runs gain-code-model slow-ramp-long comparator-spread excitation-recovery
 
 all: netlist layout
 
@@ -55,6 +55,29 @@ offset-spread: netlist layout
 input-bias-spread: netlist layout
 	signoff sim signoff/magpie.toml vg_op slow_ramp --corner tt --samples 200 -j $(JOBS) --out build/input_bias_spread
 	$(PYTHON) records/spread.py input_bias build/input_bias_spread "make input-bias-spread" records/input_bias_spread.md
+
+# 200 seeds of the ground comparator's trip points at tt and at ss_cold, outside CI
+comparator-spread: netlist
+	signoff sim signoff/magpie.toml ground_comparator --corner tt --samples 200 -j $(JOBS) --out build/comparator_spread
+	$(PYTHON) records/spread.py ground_comparator build/comparator_spread "make comparator-spread" records/ground_comparator_spread.md
+	signoff sim signoff/magpie.toml ground_comparator --corner ss_cold --samples 200 -j $(JOBS) --out build/comparator_spread_cold
+	$(PYTHON) records/spread.py ground_comparator_cold build/comparator_spread_cold "make comparator-spread" records/ground_comparator_spread_cold.md
+
+# the excitation switched on late, and off and on again, at tt and ss_cold, outside CI
+EVENT_CORNERS := tt ss_cold
+
+excitation-recovery: netlist layout
+	signoff sim records/diagnostics.toml excitation_recovery --samples 0 -j $(JOBS) \
+	  --corner $(subst $(space),$(comma),$(EVENT_CORNERS)) --out build/excitation_recovery
+	$(PYTHON) records/events.py build/excitation_recovery "make excitation-recovery" records/events.md $(EVENT_CORNERS)
+
+# the slow_ramp bench with a 100 ms supply ramp at every corner, no mismatch, outside CI
+RAMP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot ff_hot_lowv
+
+slow-ramp-long: netlist
+	signoff sim signoff/magpie.toml slow_ramp --at ramp=100m --samples 0 -j $(JOBS) \
+	  --corner $(subst $(space),$(comma),$(RAMP_CORNERS)) --out build/slow_ramp_long
+	$(PYTHON) records/slow_ramp_long.py build/slow_ramp_long "make slow-ramp-long" records/slow_ramp_long.md $(RAMP_CORNERS)
 
 # 200 seeds of the fullscale bench at tt, for the output swing with the chopped ripple, outside CI
 swing-spread: netlist layout

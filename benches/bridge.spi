@@ -1,10 +1,12 @@
 * bench fixture: bridge, clocks, bias, trim code and ADC loads around magpie_ccia
-.param code=16 v1=0 v2=0 t1=20u t2=1 o1cm=0.62
+.param code=16 v1=0 v2=0 t1=20u t2=1
 * clock duty cycle (CLK high) and bridge arm resistance
 .param duty=0.5 rarm=1k
+* excitation: exc0 from the start, exc1 from texc1 and exc2 from texc2, each step a 1 us edge
+.param exc0=1.8 exc1=1.8 exc2=1.8 texc1=1 texc2=2
 
-* bridge, 4 arms of rarm from a fixed 1.8 V, series sources give the open-circuit input
-vexc exc 0 1.8
+* bridge, 4 arms of rarm from the excitation, series sources give the open-circuit input
+vexc exc 0 pwl(0 {exc0} {texc1} {exc0} {texc1+1u} {exc1} {texc2} {exc1} {texc2+1u} {exc2})
 rtp exc bp {rarm}
 rbp bp 0 {rarm}
 rtn exc bn {rarm}
@@ -35,7 +37,16 @@ cload_p voutp 0 2p
 cload_n voutn 0 2p
 
 * start at the common mode with the bridge balanced
-.ic v(voutp)={vdd/2} v(voutn)={vdd/2} v(xdut.xota.o1p)={o1cm} v(xdut.xota.o1n)={o1cm}
+.ic v(voutp)={vdd/2} v(voutn)={vdd/2}
+
+* Bench only: O1P and O1N are tied to a copy of VREF1 through the operating point and let go
+* at 3 ns, so stage 1 starts at its own reference at every corner and seed. The copy is a
+* buffer, so the stage-1 current that the tie carries does not pull VREF1.
+estart_ref start_ref 0 xdut.vref1 0 1
+vstart start 0 pwl(0 1 2n 1 3n 0)
+sstart_p xdut.xota.o1p start_ref start 0 start_tie
+sstart_n xdut.xota.o1n start_ref start 0 start_tie
+.model start_tie sw vt=0.5 vh=0 ron=1 roff=1e15
 
 * power-up window already over: clock detector on, timer run out
 .ic v(xdut.xinb.act)=0 v(xdut.xinb.vt)={vdd}

@@ -29,7 +29,7 @@ xprobe vgp_probe vgn_probe vcm_probe vdd 0 clk clkb input_bias
 
 .control
 set num_threads=1
-save vdd xdut.pup_l xdut.act xdut.vt xdut.vs xdut.still vgp vgn vcmi
+save vdd xdut.pup_l xdut.act xdut.vt xdut.vs xdut.far vgp vgn vcmi
 tran 0.2u 1m
 
 * pulse width and state after release

@@ -1,5 +1,6 @@
-* slow_ramp: input_bias with a 10 ms supply ramp, state of the virtual grounds 2 ms later
-vdd vdd 0 dc {vdd} pwl(0 0 10m {vdd})
+* slow_ramp: input_bias with a slow supply ramp (10 ms unless ramp is set), state of the virtual grounds 2 ms after it
+.param ramp=10m
+vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 rcm_top vdd vcmi 400k
 rcm_bot vcmi 0 600k
 ccm vcmi 0 2p
@@ -19,11 +20,16 @@ cgn vgn 0 8p
 .option reltol=1e-5 gmin=1e-15
 
 .control
-save vgp vgn vcmi xdut.pup_l xdut.still xdut.flag xdut.vt xdut.vs vdd
-tran 2u 12.02m
-meas tran vgp_end find v(vgp) at=12m
-meas tran vgn_end find v(vgn) at=12m
-meas tran vcmi_end find v(vcmi) at=12m
+save vgp vgn vcmi xdut.pup_l xdut.far xdut.flag xdut.vt xdut.vs vdd
+
+* end of the ramp, read from the source
+let ramp_end = @vdd[pwl][2]
+let sample_time = ramp_end + 2m
+let stop = sample_time + 20u
+tran 2u $&stop
+meas tran vgp_end find v(vgp) at=$&sample_time
+meas tran vgn_end find v(vgn) at=$&sample_time
+meas tran vcmi_end find v(vcmi) at=$&sample_time
 let vg_cm_err_mv = abs((vgp_end + vgn_end)/2 - vcmi_end)*1000
 let vg_diff_mv = abs(vgp_end - vgn_end)*1000
 echo "vg_cm_err_mv = $&vg_cm_err_mv"

@@ -107,3 +107,46 @@ T {as C3} 740 645 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 800 570 2 0 {name=l92 lab=VDD}
 C {devices/lab_pin.sym} 800 630 2 0 {name=l93 lab=VBP2}
 T {C3, C4: 3.6 pF dominant pole of the CM loop} 340 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=M6 W=4 L=1 model=pfet_01v8 spiceprefix=X mult=1 nf=1}
+C {devices/lab_pin.sym} 1220 570 2 0 {name=l94 lab=VDD}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l95 lab=VBP2}
+C {devices/lab_pin.sym} 1220 630 2 0 {name=l96 lab=REP1}
+C {devices/lab_pin.sym} 1220 600 2 0 {name=l97 lab=VDD}
+T {replica of a 4/1 load finger, four in series: a quarter of its current, 1 uA} 1140 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=M7 W=4 L=1 model=pfet_01v8 spiceprefix=X mult=1 nf=1}
+C {devices/lab_pin.sym} 1620 570 2 0 {name=l98 lab=REP1}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l99 lab=VBP2}
+C {devices/lab_pin.sym} 1620 630 2 0 {name=l100 lab=REP2}
+C {devices/lab_pin.sym} 1620 600 2 0 {name=l101 lab=VDD}
+T {as M6} 1540 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=M8 W=4 L=1 model=pfet_01v8 spiceprefix=X mult=1 nf=1}
+C {devices/lab_pin.sym} 2020 570 2 0 {name=l102 lab=REP2}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l103 lab=VBP2}
+C {devices/lab_pin.sym} 2020 630 2 0 {name=l104 lab=REP3}
+C {devices/lab_pin.sym} 2020 600 2 0 {name=l105 lab=VDD}
+T {as M6} 1940 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=M9 W=4 L=1 model=pfet_01v8 spiceprefix=X mult=1 nf=1}
+C {devices/lab_pin.sym} 2420 570 2 0 {name=l106 lab=REP3}
+C {devices/lab_pin.sym} 2380 600 0 0 {name=l107 lab=VBP2}
+C {devices/lab_pin.sym} 2420 630 2 0 {name=l108 lab=EXCESS}
+C {devices/lab_pin.sym} 2420 600 2 0 {name=l109 lab=VDD}
+T {as M6} 2340 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=M10 W=3 L=4.5 model=nfet_01v8 spiceprefix=X mult=1 nf=1}
+C {devices/lab_pin.sym} 2820 570 2 0 {name=l110 lab=EXCESS}
+C {devices/lab_pin.sym} 2780 600 0 0 {name=l111 lab=IREF}
+C {devices/lab_pin.sym} 2820 630 2 0 {name=l112 lab=VSS}
+C {devices/lab_pin.sym} 2820 600 2 0 {name=l113 lab=VSS}
+T {3/4.5 on IREF: 1.4 times the replica current. Kept small, because a large gate here couples the replica signal into IREF and costs CMFB1 phase margin} 2740 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M11 W=0.5 L=0.5 model=nfet_01v8 spiceprefix=X mult=1 nf=1}
+C {devices/lab_pin.sym} 20 870 2 0 {name=l114 lab=EXCESS}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l115 lab=EXCESS}
+C {devices/lab_pin.sym} 20 930 2 0 {name=l116 lab=VSS}
+C {devices/lab_pin.sym} 20 900 2 0 {name=l117 lab=VSS}
+T {one small finger, so EXCESS stays fast: takes the replica current above M10} -60 945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=M12 W=15 L=0.5 model=nfet_01v8 spiceprefix=X mult=1 nf=30}
+C {devices/lab_pin.sym} 420 870 2 0 {name=l118 lab=A}
+C {devices/lab_pin.sym} 380 900 0 0 {name=l119 lab=EXCESS}
+C {devices/lab_pin.sym} 420 930 2 0 {name=l120 lab=VSS}
+C {devices/lab_pin.sym} 420 900 2 0 {name=l121 lab=VSS}
+T {30 fingers of M11, so 0.3 uA in M11 gives the 9 uA that M5 must copy} 340 945 0 0 0.2 0.2 {}
+T {VBP2 clamp. The loads stop below twice their normal current, where the replica outruns M10 and M12 turns M5 on. Normally EXCESS sits below 0.1 V and M11, M12 are off.} -60 1020 0 0 0.2 0.2 {}

@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 2680 300 0 0 {name=l45 lab=ACT}
 C {devices/lab_pin.sym} 2720 270 2 0 {name=l46 lab=VDD}
 C {devices/lab_pin.sym} 2720 300 2 0 {name=l47 lab=VDD}
 T {as MF1N} 2640 345 0 0 0.2 0.2 {}
-T {slow copy of VCMI: a switched-capacitor RC of about 0.7 ms, reset to VCMI while no clock runs} -60 480 0 0 0.3 0.3 {}
+T {slow copy of VCMI: a switched-capacitor RC of about 0.7 ms, reset to VCMI while no clock runs or the tee is closed} -60 480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MV1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 630 2 0 {name=l48 lab=NS}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l49 lab=CLK}
@@ -115,12 +115,12 @@ C {devices/lab_pin.sym} 920 600 2 0 {name=l63 lab=VSS}
 T {gate cap, about 1 pF: 75 x CV1, 0.75 ms at 100 kHz} 840 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MV3 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 630 2 0 {name=l64 lab=VS}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l65 lab=FLAG}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l65 lab=VSR}
 C {devices/lab_pin.sym} 1220 570 2 0 {name=l66 lab=VCMI}
 C {devices/lab_pin.sym} 1220 600 2 0 {name=l67 lab=VCMI}
-T {2/0.5 lvt: the copy follows VCMI with no clock,
+T {2/0.5 lvt: the copy follows VCMI with no clock or a closed tee,
 fast enough at ss_cold for a 10 us supply ramp} 1140 645 0 0 0.2 0.2 {}
-T {rise detector: STILL falls while VCMI is more than 21 to 44 mV above its slow copy} -60 780 0 0 0.3 0.3 {}
+T {ground comparator bias: NB sets its nA tails and output sinks} -60 780 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MB1 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 930 2 0 {name=l68 lab=B1}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l69 lab=PB}
@@ -139,77 +139,16 @@ C {devices/lab_pin.sym} 580 900 0 0 {name=l77 lab=NB}
 C {devices/lab_pin.sym} 620 930 2 0 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 620 900 2 0 {name=l79 lab=VSS}
 T {1/4 diode} 540 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=MT W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 870 2 0 {name=l80 lab=TAIL}
-C {devices/lab_pin.sym} 880 900 0 0 {name=l81 lab=NB}
-C {devices/lab_pin.sym} 920 930 2 0 {name=l82 lab=VSS}
-C {devices/lab_pin.sym} 920 900 2 0 {name=l83 lab=VSS}
-T {1/4: tail equal to the stack} 840 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MP1A W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 870 2 0 {name=l84 lab=D1}
-C {devices/lab_pin.sym} 1180 900 0 0 {name=l85 lab=VS}
-C {devices/lab_pin.sym} 1220 930 2 0 {name=l86 lab=TAIL}
-C {devices/lab_pin.sym} 1220 900 2 0 {name=l87 lab=VSS}
-T {4/4 units in weak inversion: twice the width on the copy
-side gives n Vt ln 2, 21 to 44 mV over the corners} 1140 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=MP1B W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 870 2 0 {name=l88 lab=D1}
-C {devices/lab_pin.sym} 1480 900 0 0 {name=l89 lab=VS}
-C {devices/lab_pin.sym} 1520 930 2 0 {name=l90 lab=TAIL}
-C {devices/lab_pin.sym} 1520 900 2 0 {name=l91 lab=VSS}
-T {second unit on the copy} 1440 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=MP2 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 870 2 0 {name=l92 lab=CMO}
-C {devices/lab_pin.sym} 1780 900 0 0 {name=l93 lab=VCMI}
-C {devices/lab_pin.sym} 1820 930 2 0 {name=l94 lab=TAIL}
-C {devices/lab_pin.sym} 1820 900 2 0 {name=l95 lab=VSS}
-T {one unit on VCMI} 1740 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 900 0 0 {name=ML1 W=4 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 930 2 0 {name=l96 lab=D1}
-C {devices/lab_pin.sym} 2080 900 0 0 {name=l97 lab=D1}
-C {devices/lab_pin.sym} 2120 870 2 0 {name=l98 lab=VDD}
-C {devices/lab_pin.sym} 2120 900 2 0 {name=l99 lab=VDD}
-T {4/8: 32 um2 for matching} 2040 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 900 0 0 {name=ML2 W=4 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 930 2 0 {name=l100 lab=CMO}
-C {devices/lab_pin.sym} 2380 900 0 0 {name=l101 lab=D1}
-C {devices/lab_pin.sym} 2420 870 2 0 {name=l102 lab=VDD}
-C {devices/lab_pin.sym} 2420 900 2 0 {name=l103 lab=VDD}
-T {as ML1} 2340 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 900 0 0 {name=MO1N W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 870 2 0 {name=l104 lab=RISE}
-C {devices/lab_pin.sym} 2680 900 0 0 {name=l105 lab=CMO}
-C {devices/lab_pin.sym} 2720 930 2 0 {name=l106 lab=VSS}
-C {devices/lab_pin.sym} 2720 900 2 0 {name=l107 lab=VSS}
-T {0.42/2: slow comparator edge} 2640 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 900 0 0 {name=MO1P W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 930 2 0 {name=l108 lab=RISE}
-C {devices/lab_pin.sym} 2980 900 0 0 {name=l109 lab=CMO}
-C {devices/lab_pin.sym} 3020 870 2 0 {name=l110 lab=VDD}
-C {devices/lab_pin.sym} 3020 900 2 0 {name=l111 lab=VDD}
-T {as MO1N} 2940 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 900 0 0 {name=MO2N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3320 870 2 0 {name=l112 lab=STILL}
-C {devices/lab_pin.sym} 3280 900 0 0 {name=l113 lab=RISE}
-C {devices/lab_pin.sym} 3320 930 2 0 {name=l114 lab=VSS}
-C {devices/lab_pin.sym} 3320 900 2 0 {name=l115 lab=VSS}
-T {0.42/0.5} 3240 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 900 0 0 {name=MO2P W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3620 930 2 0 {name=l116 lab=STILL}
-C {devices/lab_pin.sym} 3580 900 0 0 {name=l117 lab=RISE}
-C {devices/lab_pin.sym} 3620 870 2 0 {name=l118 lab=VDD}
-C {devices/lab_pin.sym} 3620 900 2 0 {name=l119 lab=VDD}
-T {1/0.5} 3540 945 0 0 0.2 0.2 {}
-T {timer: RST clears CT while no clock runs or VCMI still rises} -60 1080 0 0 0.3 0.3 {}
+T {timer: RST clears CT while no clock runs, or once the window has run out with the grounds away from VS} -60 1080 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MX1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 2 0 {name=l120 lab=RST}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l121 lab=FLAG}
 C {devices/lab_pin.sym} 20 1230 2 0 {name=l122 lab=RN}
 C {devices/lab_pin.sym} 20 1200 2 0 {name=l123 lab=VSS}
-T {NAND of FLAG and STILL} -60 1245 0 0 0.2 0.2 {}
+T {NAND of FLAG and RE} -60 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MX2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1170 2 0 {name=l124 lab=RN}
-C {devices/lab_pin.sym} 280 1200 0 0 {name=l125 lab=STILL}
+C {devices/lab_pin.sym} 280 1200 0 0 {name=l125 lab=RE}
 C {devices/lab_pin.sym} 320 1230 2 0 {name=l126 lab=VSS}
 C {devices/lab_pin.sym} 320 1200 2 0 {name=l127 lab=VSS}
 T {as MX1} 240 1245 0 0 0.2 0.2 {}
@@ -221,7 +160,7 @@ C {devices/lab_pin.sym} 620 1200 2 0 {name=l131 lab=VDD}
 T {1/0.5} 540 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=MX4 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1230 2 0 {name=l132 lab=RST}
-C {devices/lab_pin.sym} 880 1200 0 0 {name=l133 lab=STILL}
+C {devices/lab_pin.sym} 880 1200 0 0 {name=l133 lab=RE}
 C {devices/lab_pin.sym} 920 1170 2 0 {name=l134 lab=VDD}
 C {devices/lab_pin.sym} 920 1200 2 0 {name=l135 lab=VDD}
 T {1/0.5} 840 1245 0 0 0.2 0.2 {}
@@ -406,3 +345,284 @@ C {devices/lab_pin.sym} 1480 2100 0 0 {name=l247 lab=XN}
 C {devices/lab_pin.sym} 1520 2070 2 0 {name=l248 lab=VGN}
 C {devices/lab_pin.sym} 1520 2100 2 0 {name=l249 lab=VCMI}
 T {as MR2P} 1440 2145 0 0 0.2 0.2 {}
+T {ground comparator, above: ABOVE_B falls while the ground CM is more than n Vt ln(4/3) above VS} -60 2280 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MGAT W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2370 2 0 {name=l300 lab=TA}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l301 lab=NB}
+C {devices/lab_pin.sym} 20 2430 2 0 {name=l302 lab=VSS}
+C {devices/lab_pin.sym} 20 2400 2 0 {name=l303 lab=VSS}
+T {1/4: tail copy of the NB diode, 9 to 15 nA} -60 2445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2400 0 0 {name=MGAP W=1 L=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2370 2 0 {name=l304 lab=DA}
+C {devices/lab_pin.sym} 280 2400 0 0 {name=l305 lab=VGP}
+C {devices/lab_pin.sym} 320 2430 2 0 {name=l306 lab=TA}
+C {devices/lab_pin.sym} 320 2400 2 0 {name=l307 lab=VSS}
+T {1/5 in weak inversion: about 12 fF on the ground,
+and about 1 mV of Vth sigma} 240 2445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2400 0 0 {name=MGAN W=1 L=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2370 2 0 {name=l308 lab=DA}
+C {devices/lab_pin.sym} 580 2400 0 0 {name=l309 lab=VGN}
+C {devices/lab_pin.sym} 620 2430 2 0 {name=l310 lab=TA}
+C {devices/lab_pin.sym} 620 2400 2 0 {name=l311 lab=VSS}
+T {as MGAP: the two gates average the grounds} 540 2445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2400 0 0 {name=MGAS1 W=1 L=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 2370 2 0 {name=l312 lab=OA}
+C {devices/lab_pin.sym} 880 2400 0 0 {name=l313 lab=VS}
+C {devices/lab_pin.sym} 920 2430 2 0 {name=l314 lab=TA}
+C {devices/lab_pin.sym} 920 2400 2 0 {name=l315 lab=VSS}
+T {1/5 on VS, matched to the ground side} 840 2445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=MGAS2 W=1 L=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2370 2 0 {name=l316 lab=OA}
+C {devices/lab_pin.sym} 1180 2400 0 0 {name=l317 lab=VS}
+C {devices/lab_pin.sym} 1220 2430 2 0 {name=l318 lab=TA}
+C {devices/lab_pin.sym} 1220 2400 2 0 {name=l319 lab=VSS}
+T {as MGAS1} 1140 2445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2400 0 0 {name=MGAD1 W=2 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2370 2 0 {name=l320 lab=VDD}
+C {devices/lab_pin.sym} 1480 2400 0 0 {name=l321 lab=DA}
+C {devices/lab_pin.sym} 1520 2430 2 0 {name=l322 lab=DA}
+C {devices/lab_pin.sym} 1520 2400 2 0 {name=l323 lab=VDD}
+T {2/8 unit of the ratio mirror, in weak inversion:
+16 um2, about 1.5 mV of Vth sigma a unit} 1440 2445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2400 0 0 {name=MGAD2 W=2 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2370 2 0 {name=l324 lab=VDD}
+C {devices/lab_pin.sym} 1780 2400 0 0 {name=l325 lab=DA}
+C {devices/lab_pin.sym} 1820 2430 2 0 {name=l326 lab=DA}
+C {devices/lab_pin.sym} 1820 2400 2 0 {name=l327 lab=VDD}
+T {diode unit} 1740 2445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2400 0 0 {name=MGAD3 W=2 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 2370 2 0 {name=l328 lab=VDD}
+C {devices/lab_pin.sym} 2080 2400 0 0 {name=l329 lab=DA}
+C {devices/lab_pin.sym} 2120 2430 2 0 {name=l330 lab=DA}
+C {devices/lab_pin.sym} 2120 2400 2 0 {name=l331 lab=VDD}
+T {diode unit} 2040 2445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 2400 0 0 {name=MGAD4 W=2 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 2370 2 0 {name=l332 lab=VDD}
+C {devices/lab_pin.sym} 2380 2400 0 0 {name=l333 lab=DA}
+C {devices/lab_pin.sym} 2420 2430 2 0 {name=l334 lab=DA}
+C {devices/lab_pin.sym} 2420 2400 2 0 {name=l335 lab=VDD}
+T {diode unit} 2340 2445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 2400 0 0 {name=MGAC1 W=2 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 2370 2 0 {name=l336 lab=VDD}
+C {devices/lab_pin.sym} 2680 2400 0 0 {name=l337 lab=DA}
+C {devices/lab_pin.sym} 2720 2430 2 0 {name=l338 lab=OA}
+C {devices/lab_pin.sym} 2720 2400 2 0 {name=l339 lab=VDD}
+T {3 units of copy: OA rises once the ground
+side carries 4/3 of the VS side} 2640 2445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 2400 0 0 {name=MGAC2 W=2 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 2370 2 0 {name=l340 lab=VDD}
+C {devices/lab_pin.sym} 2980 2400 0 0 {name=l341 lab=DA}
+C {devices/lab_pin.sym} 3020 2430 2 0 {name=l342 lab=OA}
+C {devices/lab_pin.sym} 3020 2400 2 0 {name=l343 lab=VDD}
+T {copy unit} 2940 2445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 2400 0 0 {name=MGAC3 W=2 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3320 2370 2 0 {name=l344 lab=VDD}
+C {devices/lab_pin.sym} 3280 2400 0 0 {name=l345 lab=DA}
+C {devices/lab_pin.sym} 3320 2430 2 0 {name=l346 lab=OA}
+C {devices/lab_pin.sym} 3320 2400 2 0 {name=l347 lab=VDD}
+T {copy unit} 3240 2445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 2400 0 0 {name=MGAO W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 2370 2 0 {name=l348 lab=VDD}
+C {devices/lab_pin.sym} 3580 2400 0 0 {name=l349 lab=OA}
+C {devices/lab_pin.sym} 3620 2430 2 0 {name=l350 lab=ABOVE_B}
+C {devices/lab_pin.sym} 3620 2400 2 0 {name=l351 lab=VDD}
+T {0.42/1 gain stage: OA falls only to the tail,
+so a gate cannot read it directly} 3540 2445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 2400 0 0 {name=MGAK W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3920 2370 2 0 {name=l352 lab=ABOVE_B}
+C {devices/lab_pin.sym} 3880 2400 0 0 {name=l353 lab=NB}
+C {devices/lab_pin.sym} 3920 2430 2 0 {name=l354 lab=VSS}
+C {devices/lab_pin.sym} 3920 2400 2 0 {name=l355 lab=VSS}
+T {1/4: 9 to 15 nA pull-down} 3840 2445 0 0 0.2 0.2 {}
+T {ground comparator, below: BELOW rises while the ground CM is more than n Vt ln(4/3) below VS} -60 2580 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=MGBT W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2670 2 0 {name=l356 lab=TB}
+C {devices/lab_pin.sym} -20 2700 0 0 {name=l357 lab=NB}
+C {devices/lab_pin.sym} 20 2730 2 0 {name=l358 lab=VSS}
+C {devices/lab_pin.sym} 20 2700 2 0 {name=l359 lab=VSS}
+T {as MGAT} -60 2745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2700 0 0 {name=MGBP W=1 L=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2670 2 0 {name=l360 lab=DB}
+C {devices/lab_pin.sym} 280 2700 0 0 {name=l361 lab=VGP}
+C {devices/lab_pin.sym} 320 2730 2 0 {name=l362 lab=TB}
+C {devices/lab_pin.sym} 320 2700 2 0 {name=l363 lab=VSS}
+T {as MGAP} 240 2745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2700 0 0 {name=MGBN W=1 L=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2670 2 0 {name=l364 lab=DB}
+C {devices/lab_pin.sym} 580 2700 0 0 {name=l365 lab=VGN}
+C {devices/lab_pin.sym} 620 2730 2 0 {name=l366 lab=TB}
+C {devices/lab_pin.sym} 620 2700 2 0 {name=l367 lab=VSS}
+T {as MGAN} 540 2745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2700 0 0 {name=MGBS1 W=1 L=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 2670 2 0 {name=l368 lab=OB}
+C {devices/lab_pin.sym} 880 2700 0 0 {name=l369 lab=VS}
+C {devices/lab_pin.sym} 920 2730 2 0 {name=l370 lab=TB}
+C {devices/lab_pin.sym} 920 2700 2 0 {name=l371 lab=VSS}
+T {as MGAS1} 840 2745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2700 0 0 {name=MGBS2 W=1 L=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2670 2 0 {name=l372 lab=OB}
+C {devices/lab_pin.sym} 1180 2700 0 0 {name=l373 lab=VS}
+C {devices/lab_pin.sym} 1220 2730 2 0 {name=l374 lab=TB}
+C {devices/lab_pin.sym} 1220 2700 2 0 {name=l375 lab=VSS}
+T {as MGBS1} 1140 2745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2700 0 0 {name=MGBD1 W=2 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2670 2 0 {name=l376 lab=VDD}
+C {devices/lab_pin.sym} 1480 2700 0 0 {name=l377 lab=DB}
+C {devices/lab_pin.sym} 1520 2730 2 0 {name=l378 lab=DB}
+C {devices/lab_pin.sym} 1520 2700 2 0 {name=l379 lab=VDD}
+T {3 units of diode on the ground side} 1440 2745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2700 0 0 {name=MGBD2 W=2 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2670 2 0 {name=l380 lab=VDD}
+C {devices/lab_pin.sym} 1780 2700 0 0 {name=l381 lab=DB}
+C {devices/lab_pin.sym} 1820 2730 2 0 {name=l382 lab=DB}
+C {devices/lab_pin.sym} 1820 2700 2 0 {name=l383 lab=VDD}
+T {diode unit} 1740 2745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2700 0 0 {name=MGBD3 W=2 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 2670 2 0 {name=l384 lab=VDD}
+C {devices/lab_pin.sym} 2080 2700 0 0 {name=l385 lab=DB}
+C {devices/lab_pin.sym} 2120 2730 2 0 {name=l386 lab=DB}
+C {devices/lab_pin.sym} 2120 2700 2 0 {name=l387 lab=VDD}
+T {diode unit} 2040 2745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 2700 0 0 {name=MGBC1 W=2 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 2670 2 0 {name=l388 lab=VDD}
+C {devices/lab_pin.sym} 2380 2700 0 0 {name=l389 lab=DB}
+C {devices/lab_pin.sym} 2420 2730 2 0 {name=l390 lab=OB}
+C {devices/lab_pin.sym} 2420 2700 2 0 {name=l391 lab=VDD}
+T {4 units of copy: OB falls once the VS side
+carries 4/3 of the ground side} 2340 2745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 2700 0 0 {name=MGBC2 W=2 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 2670 2 0 {name=l392 lab=VDD}
+C {devices/lab_pin.sym} 2680 2700 0 0 {name=l393 lab=DB}
+C {devices/lab_pin.sym} 2720 2730 2 0 {name=l394 lab=OB}
+C {devices/lab_pin.sym} 2720 2700 2 0 {name=l395 lab=VDD}
+T {copy unit} 2640 2745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 2700 0 0 {name=MGBC3 W=2 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 2670 2 0 {name=l396 lab=VDD}
+C {devices/lab_pin.sym} 2980 2700 0 0 {name=l397 lab=DB}
+C {devices/lab_pin.sym} 3020 2730 2 0 {name=l398 lab=OB}
+C {devices/lab_pin.sym} 3020 2700 2 0 {name=l399 lab=VDD}
+T {copy unit} 2940 2745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 2700 0 0 {name=MGBC4 W=2 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3320 2670 2 0 {name=l400 lab=VDD}
+C {devices/lab_pin.sym} 3280 2700 0 0 {name=l401 lab=DB}
+C {devices/lab_pin.sym} 3320 2730 2 0 {name=l402 lab=OB}
+C {devices/lab_pin.sym} 3320 2700 2 0 {name=l403 lab=VDD}
+T {copy unit} 3240 2745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 2700 0 0 {name=MGBO W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 2670 2 0 {name=l404 lab=VDD}
+C {devices/lab_pin.sym} 3580 2700 0 0 {name=l405 lab=OB}
+C {devices/lab_pin.sym} 3620 2730 2 0 {name=l406 lab=BELOW}
+C {devices/lab_pin.sym} 3620 2700 2 0 {name=l407 lab=VDD}
+T {as MGAO} 3540 2745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 2700 0 0 {name=MGBK W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3920 2670 2 0 {name=l408 lab=BELOW}
+C {devices/lab_pin.sym} 3880 2700 0 0 {name=l409 lab=NB}
+C {devices/lab_pin.sym} 3920 2730 2 0 {name=l410 lab=VSS}
+C {devices/lab_pin.sym} 3920 2700 2 0 {name=l411 lab=VSS}
+T {as MGAK} 3840 2745 0 0 0.2 0.2 {}
+T {ground comparator logic: FAR while the grounds are out of the window either way} -60 2880 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=MGL1N W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2970 2 0 {name=l412 lab=BELOW_B}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l413 lab=BELOW}
+C {devices/lab_pin.sym} 20 3030 2 0 {name=l414 lab=VSS}
+C {devices/lab_pin.sym} 20 3000 2 0 {name=l415 lab=VSS}
+T {0.42/2: little crowbar current on the slow edge} -60 3045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 3000 0 0 {name=MGL1P W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2970 2 0 {name=l416 lab=VDD}
+C {devices/lab_pin.sym} 280 3000 0 0 {name=l417 lab=BELOW}
+C {devices/lab_pin.sym} 320 3030 2 0 {name=l418 lab=BELOW_B}
+C {devices/lab_pin.sym} 320 3000 2 0 {name=l419 lab=VDD}
+T {as MGL1N} 240 3045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 3000 0 0 {name=MGL2N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2970 2 0 {name=l420 lab=FAR}
+C {devices/lab_pin.sym} 580 3000 0 0 {name=l421 lab=ABOVE_B}
+C {devices/lab_pin.sym} 620 3030 2 0 {name=l422 lab=GX}
+C {devices/lab_pin.sym} 620 3000 2 0 {name=l423 lab=VSS}
+T {NAND of ABOVE_B and BELOW_B} 540 3045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 3000 0 0 {name=MGL3N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 2970 2 0 {name=l424 lab=GX}
+C {devices/lab_pin.sym} 880 3000 0 0 {name=l425 lab=BELOW_B}
+C {devices/lab_pin.sym} 920 3030 2 0 {name=l426 lab=VSS}
+C {devices/lab_pin.sym} 920 3000 2 0 {name=l427 lab=VSS}
+T {0.42/0.5} 840 3045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3000 0 0 {name=MGL2P W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2970 2 0 {name=l428 lab=VDD}
+C {devices/lab_pin.sym} 1180 3000 0 0 {name=l429 lab=ABOVE_B}
+C {devices/lab_pin.sym} 1220 3030 2 0 {name=l430 lab=FAR}
+C {devices/lab_pin.sym} 1220 3000 2 0 {name=l431 lab=VDD}
+T {1/0.5} 1140 3045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 3000 0 0 {name=MGL3P W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2970 2 0 {name=l432 lab=VDD}
+C {devices/lab_pin.sym} 1480 3000 0 0 {name=l433 lab=BELOW_B}
+C {devices/lab_pin.sym} 1520 3030 2 0 {name=l434 lab=FAR}
+C {devices/lab_pin.sym} 1520 3000 2 0 {name=l435 lab=VDD}
+T {1/0.5} 1440 3045 0 0 0.2 0.2 {}
+T {re-arm: FAR restarts the timer only once its window has run out} -60 3180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3300 0 0 {name=MGD1P W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3270 2 0 {name=l436 lab=VDD}
+C {devices/lab_pin.sym} -20 3300 0 0 {name=l437 lab=PUP}
+C {devices/lab_pin.sym} 20 3330 2 0 {name=l438 lab=DONE}
+C {devices/lab_pin.sym} 20 3300 2 0 {name=l439 lab=VDD}
+T {0.42/0.5} -60 3345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 3300 0 0 {name=MGD1N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 3270 2 0 {name=l440 lab=DONE}
+C {devices/lab_pin.sym} 280 3300 0 0 {name=l441 lab=PUP}
+C {devices/lab_pin.sym} 320 3330 2 0 {name=l442 lab=DX}
+C {devices/lab_pin.sym} 320 3300 2 0 {name=l443 lab=VSS}
+T {DONE falls slowly, so a re-arm
+empties CT before it lets go} 240 3345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 3300 0 0 {name=MGD2N W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3270 2 0 {name=l444 lab=DX}
+C {devices/lab_pin.sym} 580 3300 0 0 {name=l445 lab=NB}
+C {devices/lab_pin.sym} 620 3330 2 0 {name=l446 lab=VSS}
+C {devices/lab_pin.sym} 620 3300 2 0 {name=l447 lab=VSS}
+T {1/4: 9 to 15 nA, DONE falls in a few us} 540 3345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 3300 0 0 {name=MGL4N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 3270 2 0 {name=l448 lab=RE}
+C {devices/lab_pin.sym} 880 3300 0 0 {name=l449 lab=FAR}
+C {devices/lab_pin.sym} 920 3330 2 0 {name=l450 lab=RX}
+C {devices/lab_pin.sym} 920 3300 2 0 {name=l451 lab=VSS}
+T {NAND of FAR and DONE: RE low re-arms the timer} 840 3345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3300 0 0 {name=MGL5N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3270 2 0 {name=l452 lab=RX}
+C {devices/lab_pin.sym} 1180 3300 0 0 {name=l453 lab=DONE}
+C {devices/lab_pin.sym} 1220 3330 2 0 {name=l454 lab=VSS}
+C {devices/lab_pin.sym} 1220 3300 2 0 {name=l455 lab=VSS}
+T {0.42/0.5} 1140 3345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 3300 0 0 {name=MGL4P W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 3270 2 0 {name=l456 lab=VDD}
+C {devices/lab_pin.sym} 1480 3300 0 0 {name=l457 lab=FAR}
+C {devices/lab_pin.sym} 1520 3330 2 0 {name=l458 lab=RE}
+C {devices/lab_pin.sym} 1520 3300 2 0 {name=l459 lab=VDD}
+T {1/0.5} 1440 3345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 3300 0 0 {name=MGL5P W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 3270 2 0 {name=l460 lab=VDD}
+C {devices/lab_pin.sym} 1780 3300 0 0 {name=l461 lab=DONE}
+C {devices/lab_pin.sym} 1820 3330 2 0 {name=l462 lab=RE}
+C {devices/lab_pin.sym} 1820 3300 2 0 {name=l463 lab=VDD}
+T {1/0.5} 1740 3345 0 0 0.2 0.2 {}
+T {VS reset: VS is tied to VCMI while no clock runs or the tee is closed} -60 3480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3600 0 0 {name=MGR1N W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3570 2 0 {name=l464 lab=VSR}
+C {devices/lab_pin.sym} -20 3600 0 0 {name=l465 lab=ACT}
+C {devices/lab_pin.sym} 20 3630 2 0 {name=l466 lab=VSS}
+C {devices/lab_pin.sym} 20 3600 2 0 {name=l467 lab=VSS}
+T {0.42/2: ACT is a slow node} -60 3645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 3600 0 0 {name=MGR2N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 3570 2 0 {name=l468 lab=VSR}
+C {devices/lab_pin.sym} 280 3600 0 0 {name=l469 lab=PUP_L}
+C {devices/lab_pin.sym} 320 3630 2 0 {name=l470 lab=VSS}
+C {devices/lab_pin.sym} 320 3600 2 0 {name=l471 lab=VSS}
+T {NOR of ACT and PUP_L} 240 3645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3600 0 0 {name=MGR1P W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3570 2 0 {name=l472 lab=VDD}
+C {devices/lab_pin.sym} 580 3600 0 0 {name=l473 lab=ACT}
+C {devices/lab_pin.sym} 620 3630 2 0 {name=l474 lab=RY}
+C {devices/lab_pin.sym} 620 3600 2 0 {name=l475 lab=VDD}
+T {as MGR1N} 540 3645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 3600 0 0 {name=MGR2P W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 3570 2 0 {name=l476 lab=RY}
+C {devices/lab_pin.sym} 880 3600 0 0 {name=l477 lab=PUP_L}
+C {devices/lab_pin.sym} 920 3630 2 0 {name=l478 lab=VSR}
+C {devices/lab_pin.sym} 920 3600 2 0 {name=l479 lab=VDD}
+T {1/0.5} 840 3645 0 0 0.2 0.2 {}

@@ -346,13 +346,17 @@ others belong to later work, as the last column says.
      - Bridge excitation switched on after the power-up window steps the input common
        mode by 0.9 V, and only leakage brings the virtual grounds back.
      - Blocks function in use
-     - Later work: a path that re-centres the grounds in operation.
-     - not built here
+     - A ground comparator in input_bias re-opens the tee whenever the ground common mode
+       leaves VS by more than its trip (fourth round, R39 and R43).
+     - the project's rows excitation_late and supply_events at every corner, and the
+       planted fault ground_comparator_open
    * - R26
      - 60 mV of supply ripple at 10 kHz re-opens the power-up window every period.
      - Blocks noise in use
-     - Later work: re-arm only on power-on and clock restart, or with hysteresis.
-     - not built here
+     - The rise detector is gone. The timer re-arms on power-on, on clock restart and on
+       the ground comparator, which watches the grounds against the filtered VS, so supply
+       ripple no longer reaches it (fourth round, R39).
+     - the project's row supply_ripple at every corner
    * - R27
      - The sinks after CH2 are not chopped, so their 1/f noise reaches the signal: a 1/f
        corner near 15 Hz and 146 nV rms from 0.1 to 10 Hz in the model's parameters.
@@ -461,3 +465,81 @@ rail, and that the fold centre holds at all six corners with ideal tails.
      - The project's row sink_headroom now asks for 450 mV.
      - sink_headroom at every corner
 
+
+Fourth round: the grounds in use
+--------------------------------
+
+With the bias rebuilt, one independent designer read the landed circuit and the plans for
+the virtual grounds and the ripple-reduction loop, and runs of that round checked what a
+bench could show (Design review of the plan, section "Fourth round"). The grounds' part of
+it is built here. R41 and R42 belong to the ripple-reduction loop and stay with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R39
+     - The window ended once VCMI rose more slowly than the rise detector could see. A
+       100 ms supply ramp left the grounds 423 mV below VCMI 2 ms after the ramp at tt.
+     - Blocks start-up on a slow supply
+     - A comparator in input_bias watches the ground common mode against VS and re-arms the
+       timer while they differ by more than its trip, 9.1 to 13.5 mV over the corners
+       (ground_comparator bench, input_bias schematic). The window now ends on the
+       grounds' state, and the rise detector is gone.
+     - the project's rows slow_ramp_50_vg_cm, slow_ramp_vg_cm and slow_ramp_vg_diff, and
+       `make slow-ramp-long` (100 ms at every corner)
+   * - R40
+     - With the excitation switched off the tail starved, O1 rose to VDD and CMFB2 turned
+       the stage-2 loads fully on: 567 uA of supply on average at tt, with peaks of 1.46 mA.
+     - Blocks the supply budget in use
+     - The comparator re-opens the tee within microseconds of the step, and a clamp in
+       cmfb2 holds VBP2 up once a replica of a load finger passes about twice its normal
+       current. With O1 forced to VDD the loads carry 1.56 to 1.99 times their normal
+       current over the corners, against 12.6 to 22.9 before (stage2_bound bench).
+     - the project's rows supply_events and stage2_bound at every corner
+   * - R41
+     - A ripple loop that senses at FBP and FBN nulls the signal.
+     - Blocks the ripple loop
+     - Later work, with the ripple loop.
+     - not built here
+   * - R42
+     - The ripple loop's range was sized at tt, while gm1 grows at cold.
+     - Blocks the ripple loop at cold
+     - Later work, with the ripple loop.
+     - not built here
+   * - R43
+     - A servo on the far ends of the pseudo-resistors cannot move the grounds, and a
+       detector on the stage-1 common mode never sees an upward step.
+     - Blocks excitation_late
+     - Neither was built. The comparator sees both directions at the grounds themselves,
+       and the excitation bench steps both ways.
+     - the project's row excitation_late, with its planted fault ground_comparator_open
+
+The comparator was built as the plan asks, with three changes that the runs of this round
+pointed to.
+
+- The plan asks it to release the tee below about 5 mV. The trips spread by about 1.3 mV σ
+  over seeds at tt, so a release threshold of 5 mV would sit about 4 σ from VS, and a die
+  beyond it would hold the tee closed for good, with its megohms on the grounds. The
+  comparator trips at 9.1 to 13.5 mV instead (nominal, over the corners), and it does not
+  release the tee itself: it re-arms the timer, whose full window then ties the grounds to
+  VCMI until they agree to well under a millivolt.
+- The plan asks it to work with or without a clock. It senses without a clock, but it acts
+  only through the timer, and the timer runs only with a clock. A first version also closed
+  the tee directly while FAR was high. That made a loop through the tee that every operating
+  point without a clock must solve, and at ss_cold it did not converge: the noise bench fell
+  back on a wrong operating point and read a spectrum falling as f^-2.84, and the loop bench
+  fell back on a transient operating point with the output common mode 12 mV low (Design
+  failures, "Operating point with the comparator on the tee"). Without a clock the grounds
+  are left to the pseudo-resistors, as the run of R40 found harmless (248 uA at tt with the
+  clock 1 ms late), and the first clock edges open the timed window.
+- VS is now tied to VCMI while the tee is closed. Released at the first clock edges, VS
+  lagged a VCMI that was still rising, and the comparator held the window for about 2.5 ms
+  (Design failures, "Power-up window held by a lagging VS"). With supply ripple during a
+  window the grounds follow VCMI through the tee while a filtered VS would not, so the
+  comparator re-arms the timer only once a window has run out.

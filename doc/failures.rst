@@ -448,3 +448,47 @@ devices after CH2 over 10 Hz to 1 kHz and integrates the fit over the band. Ever
 then shows the same exponent, 0.84, and tt reads 61.7 nV, where the direct sum read 62.0.
 Fixed in 6e72c5e.
 
+
+Power-up window held by a lagging VS
+------------------------------------
+
+The first ground comparator cleared the timer whenever the grounds were away from VS, and VS
+was tied to VCMI only while no clock ran. In the powerup bench VCMI was still rising when
+the first clock edges released VS (0.85 V against 0.96 V at 20 us at tt), and VS then
+followed with its 0.75 ms time constant. The grounds sat at VCMI through the tee, so the
+comparator saw them about 200 mV above VS and held the window past the end of the 1 ms run:
+powerup_pulse read -0.16 us at tt and -0.11 us at ss_cold, the sign of a window that never
+closed (`signoff sim` of powerup on the schematic of input_bias). VS is now tied to VCMI
+while the tee is closed as well, and the comparator re-arms the timer only once a window has
+run out. The pulse then reads 145.5 to 413 us over the corners.
+
+Stage-2 clamp stuck on, and CMFB1 disturbed through IREF
+--------------------------------------------------------
+
+The first clamp in cmfb2 used a 1/1 pfet as the replica of a load finger and a 1.6/2 nfet on
+IREF as its reference sink. The narrow replica carried 0.41 of a 4/1 load finger instead of
+a quarter, and the sink 0.82 of its ratio, so the clamp point fell below the normal load
+current. It held the loads at 24.9 uA against the 27.9 uA that stage 2 needs, with CMFB2
+pinned and 263.6 uA of supply at tt. The replica is now four 4/1 fingers in series. A second
+version made the sink of six 10/2 IREF units in series. In normal operation that stack sits
+in triode and carries the replica's signal current, and its 120 um² of gate coupled that
+current into IREF, so pm_cmfb1 fell from 91.1 to 79.4 degrees at tt (76.8 at ss_hot). A
+10 Mohm resistor in front of the stack's gates gave 90.8 degrees back, which confirmed the
+path. The sink is now one 3/4.5 device, and pm_cmfb1 reads 90.3 degrees at tt. Seen in
+`signoff sim` runs of the loop and stage2_bound benches on the schematic with the extracted
+ota_stage1.
+
+Operating point with the comparator on the tee
+----------------------------------------------
+
+The first ground comparator also closed the tee directly while FAR was high, so that it
+worked without a clock. With the clock held, that is a loop from the grounds through the
+comparator and the tee back to the grounds, and the operating point of every held-phase
+bench must solve it. At ss_cold gmin and source stepping both failed: the noise bench went
+on from a wrong operating point (the grounds 97 mV below VCMI with FAR high) and read a
+spectrum after CH2 falling as f^-2.84, and the loop bench fell back on a transient operating
+point with the output common mode at 0.843 V against 0.855 V. Nodesets on the comparator
+and the grounds cured the noise bench but not the loop bench (`signoff sim` of noise, loop
+and kick at ss_cold, schematic with the extracted ota_stage1). The direct path is gone, and
+the comparator acts only through the timer, which needs a clock. The held benches then
+converge as they did before the comparator.

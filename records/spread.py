@@ -37,6 +37,14 @@ SPREADS["loop"] = (
      ("loop", "pm_cmfb2_deg", "pm_cmfb2_seeds", "min", 50.0, "deg")],
 )
 
+GROUND_VIEWS = "The ground_comparator bench simulates the input_bias schematic alone, with the clock held and both grounds swept together around VCMI."
+GROUND_FIGURES = [("ground_comparator", "trip_min_mv", "ground_trip_min", "min", 4.0, "mV"),
+                  ("ground_comparator", "trip_max_mv", "ground_trip_max", "max", 18.0, "mV"),
+                  ("ground_comparator", "offset_mv", None, "max", None, "mV"),
+                  ("ground_comparator", "offset_abs_mv", None, "max", None, "mV")]
+for name, corner in (("ground_comparator", "tt"), ("ground_comparator_cold", "ss_cold")):
+    SPREADS[name] = (f"Ground comparator trip points at {corner}", GROUND_VIEWS, GROUND_FIGURES)
+
 OTA_VIEWS = "The ota bench simulates the schematics of bias, cmfb1, ota_stage2 and cmfb2 with the extracted ota_stage1."
 OTA_FIGURES = [("ota", "a0_db", "open_loop_gain", "min", 90.0, "dB"),
                ("ota", "cmfb1_margin_pct", "cmfb1_range", "min", 25.0, "%"),
