@@ -63,13 +63,15 @@ comparator-spread: netlist
 	signoff sim signoff/magpie.toml ground_comparator --corner ss_cold --samples 200 -j $(JOBS) --out build/comparator_spread_cold
 	$(PYTHON) records/spread.py ground_comparator_cold build/comparator_spread_cold "make comparator-spread" records/ground_comparator_spread_cold.md
 
-# the excitation switched on late, and off and on again, at tt and ss_cold, outside CI
+# the excitation switched on late, and off and on again, at tt and ss_cold, then the same
+# events through the pins alone at tt with a late clock and supply ripple, outside CI
 EVENT_CORNERS := tt ss_cold
 
 excitation-recovery: netlist layout
 	signoff sim records/diagnostics.toml excitation_recovery --samples 0 -j $(JOBS) \
 	  --corner $(subst $(space),$(comma),$(EVENT_CORNERS)) --out build/excitation_recovery
-	$(PYTHON) records/events.py build/excitation_recovery "make excitation-recovery" records/events.md $(EVENT_CORNERS)
+	signoff sim records/diagnostics.toml events_pins --samples 0 --corner tt --out build/events_pins
+	$(PYTHON) records/events.py build/excitation_recovery,build/events_pins "make excitation-recovery" records/events.md $(EVENT_CORNERS)
 
 # the slow_ramp bench with a 100 ms supply ramp at every corner, no mismatch, outside CI
 RAMP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot ff_hot_lowv

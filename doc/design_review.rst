@@ -490,15 +490,16 @@ it is built here. R41 and R42 belong to the ripple-reduction loop and stay with 
      - A comparator in input_bias watches the ground common mode against VS and re-arms the
        timer while they differ by more than its trip, 9.1 to 13.5 mV over the corners
        (ground_comparator bench, input_bias schematic). The window now ends on the
-       grounds' state, and the rise detector is gone.
+       grounds' state, and the rise detector is gone. The 50 ms ramp replaces the 100 ms
+       one in CI, because 100 ms of input_bias costs 5 to 7 minutes of CPU a corner.
      - the project's rows slow_ramp_50_vg_cm, slow_ramp_vg_cm and slow_ramp_vg_diff, and
        `make slow-ramp-long` (100 ms at every corner)
    * - R40
      - With the excitation switched off the tail starved, O1 rose to VDD and CMFB2 turned
        the stage-2 loads fully on: 567 uA of supply on average at tt, with peaks of 1.46 mA.
      - Blocks the supply budget in use
-     - The comparator re-opens the tee within microseconds of the step, and a clamp in
-       cmfb2 holds VBP2 up once a replica of a load finger passes about twice its normal
+     - The comparator opens a window at the step, so the tee holds the grounds at VCMI
+       while the tail would starve, and a clamp in cmfb2 holds VBP2 up once a replica of a load finger passes about twice its normal
        current. With O1 forced to VDD the loads carry 1.56 to 1.99 times their normal
        current over the corners, against 12.6 to 22.9 before (stage2_bound bench).
      - the project's rows supply_events and stage2_bound at every corner

@@ -97,11 +97,30 @@ clocks running the supply bench reads about 0.5 uA more.
 Nothing but gigaohm pseudo-resistors sets the DC of VGP and VGN, so input_bias also has a
 power-up mode. A charge pump on CLK and CLKB tells it that the clock runs. At the first
 clock edges a window opens in which a T-switch ties each virtual ground to VCMI through a
-few megohms. The window lasts a timed 148 to 426 us over the corners (powerup_pulse), and longer while VCMI still runs ahead
-of a switched-capacitor copy of itself, as on a slow supply ramp. A clock that stops
+few megohms, for a timed 145 to 413 us over the corners (powerup_pulse). A clock that stops
 clears the timer and leaves the switch open, so the held-clock noise, loop and ac benches
 see no extra noise from it. While the switch is open its middle node is tied to VCMI, so
 no off device on a virtual ground has more than microvolts across it.
+
+Once the window has closed, events in use can still move the grounds: bridge excitation
+switched on after the clock steps the input common mode by 0.9 V, and a pulsed bridge
+steps it down and up again. Only leakage would bring the grounds back, over minutes. So
+input_bias also has a ground comparator. Two weak-inversion pairs compare the average of
+VGP and VGN with VS, a switched-capacitor copy of VCMI with a time constant of 0.75 ms. Each
+pair has one 1/5 device on each ground and two on VS, and a 4:3 mirror sets its trip at
+n·UT·ln(4/3) from VS, 9.1 to 13.5 mV over the corners. While the grounds sit outside that
+window after a window has run out, the comparator re-arms the timer, and the new window
+ties the grounds to VCMI again until they agree to well under a millivolt. VS is tied to
+VCMI while the tee is closed, so it starts from VCMI at every release. Because VS filters
+the supply, ripple inside 1.71 to 1.89 V cannot trip the comparator, and the grounds do
+not follow VCMI while the tee is open. The comparator adds four small gates to each ground
+and 0.08 nV/rtHz to the noise at ff_hot_lowv.
+
+When stage 1 leaves its range anyway, for instance in the microseconds before the tee has
+pulled the grounds back, the stage-1 outputs rise towards VDD and CMFB2 would turn the
+stage-2 loads fully on. A clamp in cmfb2 holds VBP2 up once a replica of a load finger
+(four 4/1 fingers in series, a quarter of its current) passes a reference copy of IREF, so
+the loads carry at most about twice their normal current (stage2_bound).
 
 ## Results
 
@@ -326,6 +345,9 @@ These targets run outside CI and write committed records:
 | `make noise-share` | the noise bench with the input pair's share, on the schematic | printed only |
 | `make model-records` | the model bench at tt, then the model for 1 s with the bridge balanced and the trim procedure on 500 draws of the capacitor mismatch | records/model_records.md, doc/model_spectrum.png |
 | `make trim` | the trim bench on the 8 locked seeds at tt | records/trim.md |
+| `make comparator-spread` | 200 seeds of the ground_comparator bench at tt and at ss_cold | records/ground_comparator_spread.md, records/ground_comparator_spread_cold.md |
+| `make slow-ramp-long` | the slow_ramp bench with a 100 ms supply ramp at every corner | records/slow_ramp_long.md |
+| `make excitation-recovery` | the bridge excitation switched on late, and off and on again, at tt and ss_cold | records/events.md |
 | `make datasheet-runs` | offset against clock duty cycle and edges, gain against arm resistance and trim code, input resistance, noise spectrum and start-up, at tt | records/datasheet_runs.md, doc/gain_code.png, doc/noise_spectrum.png, doc/startup.png |
 
 The split and noise-share benches read devices by name, which the extracted netlist
@@ -357,15 +379,15 @@ last line of SIGNOFF PASS is signed off. In the run above signoff/ota_stage1.tom
 SIGNOFF PASS, and so does signoff/magpie.toml: every row is met, apart from the noise
 stretch row, which is printed and gates nothing. signoff/pending, which CI prints after the
 verdicts, lists what is still open: the ripple-reduction loop and the wider gain range that
-the specification names for later, and three cases of the third design review (late bridge
-excitation, supply ripple, the integration views). signoff does not judge them, so the PASS
-does not cover them.
+the specification names for later, and the integration views of the third design review.
+signoff does not judge them, so the PASS does not cover them.
 
 The planted faults are patches in tests/faults/ that signoff applies to a copy. Besides the
-layout fault of ota_stage1 there are five circuit faults: CH3 wired straight (caught by
+layout fault of ota_stage1 there are six circuit faults: CH3 wired straight (caught by
 function_typical), the power-up tee left floating (vg_op_diff), one unit too many in the
 TRIM1 row of the capacitor network (trim_step_max), the VBPF capacitor of bias left out
-(bias_ring), and the static copy M10 of cmfb1 drawn as one reference unit (cmfb1_range).
+(bias_ring), the static copy M10 of cmfb1 drawn as one reference unit (cmfb1_range), and
+the ground comparator left unconnected from the timer (excitation_late).
 The third moves the model's gain at every code with bit 1 set, so the steps around it
 become 0.85% and 0%. Without CB1 the kick bench reads up to 942 mV of ringing (ff_hot) and
 misses at five of the six corners, and with M10 at 10 uA CMFB1 keeps only 4.6 to 14.4% of

@@ -114,16 +114,47 @@ whose arm resistance drifts with temperature moves the gain by the divider's slo
 Nothing but gigaohm pseudo-resistors sets the DC of the virtual grounds, so the macro has a
 power-up mode of its own. A charge pump on CLK and CLKB senses that the clock runs. At the
 first clock edges a window opens in which each virtual ground is tied to its reference VCMI
-through a few megohms. The window lasts 148 to 426 us over the corners (schematic,
-powerup_pulse), and longer while VCMI is still rising on a slow supply ramp. When the clock
-stops the switch opens and the timer clears, so a clock that starts late simply starts the
-window late.
+through a few megohms. The window lasts 145 to 413 us over the corners (schematic,
+powerup_pulse). When the clock stops the switch opens and the timer clears, so a clock that
+starts late simply starts the window late.
+
+A comparator watches the grounds against a filtered copy of VCMI, and whenever they are
+more than 9 to 14 mV apart once a window has run out, it opens another window. The window
+therefore ends on the state of the grounds, whatever the supply ramp does. After a 50 ms
+ramp from 0 the grounds sit within 11.3 mV of VCMI 2 ms after the ramp at every corner
+(schematic of input_bias, slow_ramp_50_vg_cm), and after a 100 ms ramp within 12.4 mV (`make
+slow-ramp-long`, records/slow_ramp_long.md). The comparator needs the clock: without one
+the grounds are left to the pseudo-resistors until the first edges.
 
 The system must therefore start the clock after, or together with, VDD and IREF, and should
 discard the output until the window has closed, about 0.5 ms after the first clock edge.
 With VDD ramped from 0 in 10 us, clocks running and +10 mV applied, the period-averaged
-output settles within 1% of its final value in 34 us or less at every corner (extracted,
+output settles within 1% of its final value in 36 us or less at every corner (extracted,
 startup row). The start-up curve below shows the tt case.
+
+## Events in operation
+
+Each event below was simulated on the schematic with the extracted ota_stage1.
+
+**Bridge excitation switched on late, or pulsed.** A transmitter may power its bridge from
+firmware after the clock runs, or pulse the bridge to save current. Each edge of the
+excitation steps the input common mode by 0.9 V, which reaches the virtual grounds through
+Cin. The comparator sees it at once and opens a window, so the grounds return to VCMI and
+the supply current stays at its steady figure: the highest 10 us mean from 100 us after
+either edge is at most 100.2% of it at every corner (supply_events), and with the
+excitation off the macro draws 257.2 uA at tt. The gain 1 ms after the last edge is within
+0.003% of a part whose bridge was on from the start at every corner (excitation_late). With
++4 mV applied, the output leaves a 0.25% band for at most one chopper period (10 us at tt,
+none at ss_cold), and the window closes 227 us after the edge at tt and 150 us at ss_cold
+(`make excitation-recovery`, records/events.md). Sample the output no earlier than the end
+of that window.
+
+**Slow supply ramp.** See the power-up section. A ramp of any length leaves the grounds
+within the comparator's trip of VCMI.
+
+**Supply ripple.** With 60 mV of ripple at 10 kHz on a 1.8 V supply, the window stays closed
+at every corner (supply_ripple). The comparator compares the grounds with a copy of VCMI
+filtered over 0.75 ms, so ripple inside the supply range does not reach it.
 
 ## Gain trim
 
@@ -322,12 +353,6 @@ project's pending list:
   wave of tens of mV at the outputs on most dies, and an ADC that samples once a period at
   a fixed phase reads half of it, over the gain, as offset. Average whole chopper periods.
 - The wider gain range is not built.
-- Once the power-up window has closed, nothing but the pseudo-resistors returns the virtual
-  grounds to VCMI, so bridge excitation switched on after the clock leaves the gain wrong
-  for minutes (33.2 instead of 50 at ss_cold in a run of the design review). Switch the excitation on before
-  the clock starts.
-- 60 mV of supply ripple at 10 kHz opens the power-up window every period, and its
-  megohms then add noise at the inputs.
 - No self-contained macro netlist, pin-only bench or model parameter file is delivered yet.
 - Only ota_stage1 is drawn. The other cells are schematics with estimated wire loads, so
   the area of the macro is an estimate.
