@@ -35,7 +35,7 @@ cload_p voutp 0 2p
 cload_n voutn 0 2p
 
 .control
-save voutp voutn vdd vdd#branch xdut.vgp xdut.vgn xdut.vcmi xdut.xinb.pup_l
+save voutp voutn vdd bvdd#branch xdut.vgp xdut.vgn xdut.vcmi xdut.xinb.pup_l
 
 * case 1: excitation from the start; case 2: on at 800 us, off at 1.6 ms, on at 2.1 ms
 compose level_start values 1.8 0
@@ -74,7 +74,7 @@ foreach case 1 2
   let gain_$case = (out_pos - out_neg)/8m
 
   if $case eq 2
-    let idd = -i(vdd)
+    let idd = -i(bvdd)
     meas tran idd_off avg idd from=1.7m to=2.1m
     let idd_off_ua = idd_off*1e6
     let closed = v(xdut.xinb.pup_l) gt v(vdd)/2

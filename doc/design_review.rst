@@ -355,8 +355,10 @@ others belong to later work, as the last column says.
      - Blocks noise in use
      - The rise detector is gone. The timer re-arms on power-on, on clock restart and on
        the ground comparator, which watches the grounds against the filtered VS, so supply
-       ripple no longer reaches it (fourth round, R39).
-     - the project's row supply_ripple at every corner
+       ripple no longer reaches it (fourth round, R39). A window that opens while ripple is
+       present still repeats until one ends near the ripple's mean, which is open
+       (ripple_rearm in signoff/pending).
+     - the project's row supply_ripple at every corner, and events_pins through the pins
    * - R27
      - The sinks after CH2 are not chopped, so their 1/f noise reaches the signal: a 1/f
        corner near 15 Hz and 146 nV rms from 0.1 to 10 Hz in the model's parameters.
@@ -543,4 +545,7 @@ pointed to.
   lagged a VCMI that was still rising, and the comparator held the window for about 2.5 ms
   (Design failures, "Power-up window held by a lagging VS"). With supply ripple during a
   window the grounds follow VCMI through the tee while a filtered VS would not, so the
-  comparator re-arms the timer only once a window has run out.
+  comparator re-arms the timer only once a window has run out. That keeps a window from
+  lasting for ever, but not from being followed by another: through the pins with 60 mV of
+  ripple, the tee was closed for 484 of 800 us after a pulsed bridge at tt (Design failures,
+  "Windows re-armed by supply ripple").

@@ -492,3 +492,40 @@ and the grounds cured the noise bench but not the loop bench (`signoff sim` of n
 and kick at ss_cold, schematic with the extracted ota_stage1). The direct path is gone, and
 the comparator acts only through the timer, which needs a clock. The held benches then
 converge as they did before the comparator.
+
+Comparator trips moved by series strings
+----------------------------------------
+
+To take the VS side of the ground comparator's pairs out of the mismatch budget, one
+version gave it four strings of two 1/5 units, the W/L of the ground side with four times
+its area. The stacked units do not behave as one device of twice the length at these
+currents: without mismatch the trips sat 2.6 mV off centre at tt and 3.6 mV at ss_hot, and
+over eight seeds the farther trip reached 18.9 mV at ss_hot against the 18 mV of
+ground_trip_max (`signoff sim` of ground_comparator, schematic of input_bias). The VS side is
+again two 1/5 units in parallel, matched device for device to the ground side, and the trips
+are centred within 0.4 mV.
+
+Comparator gates over the noise budget
+--------------------------------------
+
+The first ground comparator used 1/6 devices on the grounds, and the noise at ff_hot_lowv
+rose from 19.09 to 19.19 nV/rtHz, just over the 0.1 nV/rtHz that the plan allows it. With
+1/5 devices it reads 19.17 nV/rtHz, and the trips spread by about 1.3 mV σ at tt (`signoff
+sim` of noise and ground_comparator, schematic with the extracted ota_stage1). A 1/4 device
+gave 19.16 nV/rtHz but took the farther trip to 17.0 mV on eight seeds at ss_hot.
+
+Windows re-armed by supply ripple
+---------------------------------
+
+The supply_ripple bench starts with the window released and the grounds at VCMI, and the
+tee stays open there. The events_pins bench drives the pins alone, with 60 mV of 10 kHz
+ripple on the supply from the start, a clock from 100 us and a pulsed bridge. There the tee
+was closed for 1356 us of the first 2.6 ms and for 484 of the 800 us after it, at tt. While
+the tee is closed the grounds follow VCMI, which carries 0.6 of the supply ripple (about
+36 mV), and VS is tied to VCMI as well. When the window ends, VS settles to the mean over
+0.75 ms while the grounds keep the value of the moment, so the comparator sees up to 36 mV
+against a trip of about 11 mV and opens the next window. The gain was not disturbed (0.0012%
+from the steady part), but the tee's megohms raise the noise while it is closed. Not fixed:
+the tee would have to tie the grounds to a copy of VCMI filtered below 10 kHz that can
+also deliver their charge, or end its window at the ripple's mean. It is listed as
+ripple_rearm in signoff/pending.

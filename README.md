@@ -113,7 +113,10 @@ window after a window has run out, the comparator re-arms the timer, and the new
 ties the grounds to VCMI again until they agree to well under a millivolt. VS is tied to
 VCMI while the tee is closed, so it starts from VCMI at every release. Because VS filters
 the supply, ripple inside 1.71 to 1.89 V cannot trip the comparator, and the grounds do
-not follow VCMI while the tee is open. The comparator adds four small gates to each ground
+not follow VCMI while the tee is open. A window that opens while the supply carries ripple
+is another matter: the grounds follow VCMI's ripple through the closed tee, and windows
+repeat until one ends near the ripple's mean (ripple_rearm in signoff/pending, and Design
+failures, "Windows re-armed by supply ripple"). The comparator adds four small gates to each ground
 and 0.08 nV/rtHz to the noise at ff_hot_lowv.
 
 When stage 1 leaves its range anyway, for instance in the microseconds before the tee has
@@ -132,33 +135,33 @@ project's own, kept from the design review, and ch2_charge is the one row of the
 ota_stage1 alone.
 
 <!-- results: begin -->
-Typed by tools/results_table.py from the tables of the signoff runs of .ci/run on a clean clone of 5749fb4 (signoff 1.6c), 2026-12-25.
+Typed by tools/results_table.py from the tables of .ci/run on a clean clone of 80451ae (signoff 1.6c), 2026-12-26.
 
 | Row | Limit | Value | Corner | View | Status |
 |---|---|---|---|---|---|
 | function_typical | at least 49.2, at most 51.2 V/V | 50.123 V/V | tt | schematic, ota_stage1 extracted | met on the schematic |
-| function_corners | at least 47.7, at most 52.7 V/V | 50.095 V/V | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
-| gain_error_trimmed | at most 0.25 % | 0.2002 % | tt sample 4 | schematic, ota_stage1 extracted | met on the schematic |
-| gain_error_corners | at most 1.5 % | 0.1967 % | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
-| offset | at most 60 uV | 4.2649 uV | ff_hot sample 7 | schematic, ota_stage1 extracted | met on the schematic |
-| offset_stretch | at most 15 uV | 4.2649 uV | ff_hot sample 7 | schematic, ota_stage1 extracted | met on the schematic (stretch) |
-| noise | at most 20 nV/rtHz | 19.091 nV/rtHz | ff_hot_lowv | schematic, ota_stage1 extracted | met on the schematic |
-| noise_stretch | at most 12 nV/rtHz | 19.091 nV/rtHz | ff_hot_lowv | schematic, ota_stage1 extracted | missed on the schematic (stretch) |
-| supply_current | at most 270 uA | 256.07 uA | tt | schematic, ota_stage1 extracted | met on the schematic |
-| pm_signal | at least 50 deg | 85.417 deg | ff_hot_lowv | schematic, ota_stage1 extracted | met on the schematic |
-| pm_cmfb1 | at least 50 deg | 83.542 deg | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
-| pm_cmfb2 | at least 50 deg | 66.902 deg | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
-| bandwidth | at least 10 kHz | 79.901 kHz | ss_hot | schematic, ota_stage1 extracted | met on the schematic |
-| startup | at most 1000 us | 33.872 us | ss_hot | schematic, ota_stage1 extracted | met on the schematic |
+| function_corners | at least 47.7, at most 52.7 V/V | 50.096 V/V | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
+| gain_error_trimmed | at most 0.25 % | 0.2008 % | tt sample 4 | schematic, ota_stage1 extracted | met on the schematic |
+| gain_error_corners | at most 1.5 % | 0.1964 % | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
+| offset | at most 60 uV | 4.6222 uV | ff_cold sample 3 | schematic, ota_stage1 extracted | met on the schematic |
+| offset_stretch | at most 15 uV | 4.6222 uV | ff_cold sample 3 | schematic, ota_stage1 extracted | met on the schematic (stretch) |
+| noise | at most 20 nV/rtHz | 19.175 nV/rtHz | ff_hot_lowv | schematic, ota_stage1 extracted | met on the schematic |
+| noise_stretch | at most 12 nV/rtHz | 19.175 nV/rtHz | ff_hot_lowv | schematic, ota_stage1 extracted | missed on the schematic (stretch) |
+| supply_current | at most 270 uA | 257.13 uA | tt | schematic, ota_stage1 extracted | met on the schematic |
+| pm_signal | at least 50 deg | 85.439 deg | ff_hot_lowv | schematic, ota_stage1 extracted | met on the schematic |
+| pm_cmfb1 | at least 50 deg | 83.961 deg | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
+| pm_cmfb2 | at least 50 deg | 66.945 deg | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
+| bandwidth | at least 10 kHz | 79.635 kHz | ss_hot | schematic, ota_stage1 extracted | met on the schematic |
+| startup | at most 1000 us | 41.66 us | ff_cold | schematic, ota_stage1 extracted | met on the schematic |
 | model_gain | at most 0.3 % | 0.013 % | tt | model, against the transistors (schematic, ota_stage1 extracted) | met on the schematic |
-| offset_lowv | at most 60 uV | 4.3643 uV | ff_hot_lowv sample 7 | schematic, ota_stage1 extracted | met on the schematic |
-| offset_spread | at least -60, at most 60 uV | -7.1153 uV | tt, 3sigma of 30 samples | schematic, ota_stage1 extracted | met on the schematic |
-| output_swing | at least 250 mV | 568.44 mV | ff_hot_lowv sample 1 | schematic, ota_stage1 extracted | met on the schematic |
+| offset_lowv | at most 60 uV | 4.3298 uV | ff_hot_lowv sample 3 | schematic, ota_stage1 extracted | met on the schematic |
+| offset_spread | at least -60, at most 60 uV | -7.9666 uV | tt, 3sigma of 30 samples | schematic, ota_stage1 extracted | met on the schematic |
+| output_swing | at least 250 mV | 581.39 mV | ff_hot_lowv sample 6 | schematic, ota_stage1 extracted | met on the schematic |
 | ch1_resistance | at most 300 ohm | 148.66 ohm | ss_cold | schematic | met on the schematic |
 | chopper_settling | at most 0.2 % | 0.18474 % | ss_cold | schematic | met on the schematic |
 | ch1_phase | at least 1 flag | 1 flag | tt | schematic | met on the schematic |
 | ch3_phase | at least 1 flag | 1 flag | tt | schematic | met on the schematic |
-| powerup_pulse | at least 100, at most 600 us | 147.66 us | ff_cold | schematic | met on the schematic |
+| powerup_pulse | at least 100, at most 600 us | 141.68 us | ff_cold | schematic | met on the schematic |
 | powerup_release | at most 0.5 mV | 0.001 mV | ss_cold | schematic | met on the schematic |
 | folding_headroom | at least 350 mV | 515.58 mV | ff_cold | schematic, ota_stage1 extracted | met on the schematic |
 | cascode_headroom | at least 200 mV | 296.39 mV | ss_hot | schematic, ota_stage1 extracted | met on the schematic |
@@ -166,20 +169,27 @@ Typed by tools/results_table.py from the tables of the signoff runs of .ci/run o
 | tail_headroom | at least 150 mV | 347.34 mV | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
 | open_loop_gain | at least 90 dB | 95.471 dB | ss_hot | schematic, ota_stage1 extracted | met on the schematic |
 | cmfb1_range | at least 25 % | 38.676 % | ss_cold sample 1 | schematic, ota_stage1 extracted | met on the schematic |
-| supply_spread | at most 290 uA | 265.34 uA | tt, 3sigma of 30 samples | schematic, ota_stage1 extracted | met on the schematic |
-| pm_signal_seeds | at least 50 deg | 85.149 deg | ff_hot_lowv sample 5 | schematic, ota_stage1 extracted | met on the schematic |
-| pm_cmfb1_seeds | at least 50 deg | 81.663 deg | ss_cold sample 5 | schematic, ota_stage1 extracted | met on the schematic |
-| pm_cmfb2_seeds | at least 50 deg | 66.229 deg | ss_cold sample 8 | schematic, ota_stage1 extracted | met on the schematic |
-| bias_ring | at most 1 mV | 5.9678e-06 mV | ss_hot | schematic, ota_stage1 extracted | met on the schematic |
-| noise_lf | at most 80 nV | 71.759 nV | ff_hot_lowv | schematic, ota_stage1 extracted | met on the schematic |
-| slow_ramp_vg_cm | at most 20 mV | 0.215 mV | ff_hot_lowv sample 7 | schematic | met on the schematic |
-| slow_ramp_vg_diff | at most 0.5 mV | 0.047 mV | ff_hot_lowv sample 6 | schematic | met on the schematic |
-| late_clock_vg | at most 0.5 mV | 0.003518 mV | tt | schematic, ota_stage1 extracted | met on the schematic |
-| vg_op_diff | at most 0.2 mV | 0.00059041 mV | tt sample 6 | schematic, ota_stage1 extracted | met on the schematic |
-| vg_op_vcmi | at most 2 mV | 0.00039722 mV | tt sample 8 | schematic, ota_stage1 extracted | met on the schematic |
+| supply_spread | at most 290 uA | 269.48 uA | tt, 3sigma of 30 samples | schematic, ota_stage1 extracted | met on the schematic |
+| pm_signal_seeds | at least 50 deg | 84.919 deg | ff_hot_lowv sample 8 | schematic, ota_stage1 extracted | met on the schematic |
+| pm_cmfb1_seeds | at least 50 deg | 81.16 deg | ss_hot sample 6 | schematic, ota_stage1 extracted | met on the schematic |
+| pm_cmfb2_seeds | at least 50 deg | 66.189 deg | ss_cold sample 1 | schematic, ota_stage1 extracted | met on the schematic |
+| bias_ring | at most 1 mV | 5.9788e-06 mV | ss_hot | schematic, ota_stage1 extracted | met on the schematic |
+| noise_lf | at most 80 nV | 72.077 nV | ff_hot_lowv | schematic, ota_stage1 extracted | met on the schematic |
+| slow_ramp_vg_cm | at most 20 mV | 10.453 mV | ff_hot_lowv sample 5 | schematic | met on the schematic |
+| slow_ramp_vg_diff | at most 0.5 mV | 0.056 mV | ff_hot_lowv sample 8 | schematic | met on the schematic |
+| late_clock_vg | at most 0.5 mV | 0.0045205 mV | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
+| slow_ramp_50_vg_cm | at most 20 mV | 11.288 mV | ff_hot_lowv ramp=50m | schematic | met on the schematic |
+| excitation_late | at most 0.25 % | 0.0020449 % | tt | schematic, ota_stage1 extracted | met on the schematic |
+| supply_events | at most 115 % | 100.33 % | ff_hot | schematic, ota_stage1 extracted | met on the schematic |
+| supply_ripple | at most 0 us | 0 us | tt | schematic, ota_stage1 extracted | met on the schematic |
+| ground_trip_min | at least 4 mV | 6.376 mV | ff_cold sample 5 | schematic | met on the schematic |
+| ground_trip_max | at most 18 mV | 16.614 mV | ss_hot sample 1 | schematic | met on the schematic |
+| stage2_bound | at most 2.2 A/A | 1.991 A/A | ff_cold | schematic, ota_stage1 extracted | met on the schematic |
+| vg_op_diff | at most 0.2 mV | 0.00061313 mV | tt sample 3 | schematic, ota_stage1 extracted | met on the schematic |
+| vg_op_vcmi | at most 2 mV | 0.00040248 mV | tt sample 3 | schematic, ota_stage1 extracted | met on the schematic |
 | trim_step_max | at most 0.5 % | 0.4255 % | tt | model, against the transistors (schematic, ota_stage1 extracted) | met on the schematic |
 | trim_step_min | at least 0.2 % | 0.3774 % | tt | model, against the transistors (schematic, ota_stage1 extracted) | met on the schematic |
-| ch2_charge | at most 0.1 fC | 8.7895e-09 fC | ss_cold | extracted | met |
+| ch2_charge | at most 0.1 fC | 1.13e-08 fC | ss_cold | extracted | met |
 <!-- results: end -->
 
 The noise stretch row is missed. 12 nV/rtHz is probably out of reach with an nfet_01v8
@@ -200,9 +210,12 @@ code, 0.013% apart against the 0.3% of model_gain. The model's trim steps run fr
 The bias redesign aimed at 262 uA of supply current at tt, 60 degrees of pm_cmfb1 and
 19 nV/rtHz of noise at every corner. The supply current reads 256.1 uA and pm_cmfb1 at
 least 83.5 degrees (81.6 degrees over the eight seeds, 67.0 degrees at worst over the 200
-seeds of the loop spread below). The noise reads 19.09 nV/rtHz at
+seeds of the loop spread below). The noise read 19.09 nV/rtHz at
 ff_hot_lowv, 0.09 nV/rtHz above that aim and inside the 20 nV/rtHz row (Design failures,
-"Margins of the bias redesign").
+"Margins of the bias redesign"). The ground comparator's gates on the virtual grounds
+have since added 0.08 nV/rtHz, inside the 0.1 nV/rtHz that the plan gives them, so the
+noise now reads 19.17 nV/rtHz there, and the supply current 257.1 uA at tt with the
+stage-2 clamp's 1 uA replica.
 
 ### Offset spread
 
@@ -227,8 +240,11 @@ on 200 seeds at tt (records/loop_spread.md): the phase margins are at least 85.7
 the signal loop, 67.0 for CMFB1 (mean 90.1, σ 6.6) and 69.5 for CMFB2.
 
 input_bias sets the virtual-ground rows, so `make input-bias-spread` runs their benches on
-200 seeds at tt too (records/input_bias_spread.md, from before the bias redesign, which did
-not change input_bias). The worst of them reads 0.60 uV between
+200 seeds at tt too (records/input_bias_spread.md). That record is from before the ground
+comparator and has not been run again on it. On the eight locked seeds at every corner the
+comparator leaves the grounds within 10.5 mV of VCMI 2 ms after a 10 ms ramp, where the
+rise detector left them within 0.2 mV, because a window now ends once the grounds are
+inside the comparator's trip. The comparator's own trips are recorded on 200 seeds (below). The worst of them reads 0.60 uV between
 the grounds at the chopping operating point (limit 0.2 mV), and 0.18 mV of common-mode error
 and 0.05 mV of difference 2 ms after a 10 ms supply ramp (limits 20 mV and 0.5 mV).
 `make swing-spread` does the same for the fullscale bench (records/swing_spread.md): the
@@ -329,8 +345,13 @@ tests, runs `signoff run` on every configuration in signoff/ and prints signoff/
 ```
 
 It fails when a test fails or a verdict is SIGNOFF FAIL or SIGNOFF ERROR. The whole
-.ci/run of the table above, tests included, took 25.2 minutes on 8 cores (172 minutes of
-CPU), most of it in the chopping benches on the extracted first stage.
+.ci/run of the table above, tests included, took 58.8 minutes on 8 cores (361 minutes of
+CPU) on the machine of this run, against a target of 35 minutes. The spec check took 41
+minutes, the planted faults 15. Of the 327 minutes of CPU of the spec check, the benches
+added for the grounds in use (excitation_late, supply_ripple, ground_comparator,
+stage2_bound and the 50 ms slow_ramp runs) take about 55. The rest is the benches that
+were there before, which took 25.2 minutes in all on the machine of the previous run, so
+this machine is about 1.5 times slower. The target is missed here.
 
 These targets run outside CI and write committed records:
 
@@ -391,7 +412,9 @@ the ground comparator left unconnected from the timer (excitation_late).
 The third moves the model's gain at every code with bit 1 set, so the steps around it
 become 0.85% and 0%. Without CB1 the kick bench reads up to 942 mV of ringing (ff_hot) and
 misses at five of the six corners, and with M10 at 10 uA CMFB1 keeps only 4.6 to 14.4% of
-its range over the seeds (the faults check of the whole run).
+its range over the seeds. With the ground comparator left off the timer, the
+excitation_late figure reaches 92.6% at ss_cold and misses at three of the six corners
+(the faults check of the whole run).
 
 ## Layout of the repository
 

@@ -122,14 +122,14 @@ A comparator watches the grounds against a filtered copy of VCMI, and whenever t
 more than 9 to 14 mV apart once a window has run out, it opens another window. The window
 therefore ends on the state of the grounds, whatever the supply ramp does. After a 50 ms
 ramp from 0 the grounds sit within 11.3 mV of VCMI 2 ms after the ramp at every corner
-(schematic of input_bias, slow_ramp_50_vg_cm), and after a 100 ms ramp within 12.4 mV (`make
+(schematic of input_bias, slow_ramp_50_vg_cm), and after a 100 ms ramp within 9.1 mV (`make
 slow-ramp-long`, records/slow_ramp_long.md). The comparator needs the clock: without one
 the grounds are left to the pseudo-resistors until the first edges.
 
 The system must therefore start the clock after, or together with, VDD and IREF, and should
 discard the output until the window has closed, about 0.5 ms after the first clock edge.
 With VDD ramped from 0 in 10 us, clocks running and +10 mV applied, the period-averaged
-output settles within 1% of its final value in 36 us or less at every corner (extracted,
+output settles within 1% of its final value in 42 us or less at every corner (extracted,
 startup row). The start-up curve below shows the tt case.
 
 ## Events in operation
@@ -141,20 +141,30 @@ firmware after the clock runs, or pulse the bridge to save current. Each edge of
 excitation steps the input common mode by 0.9 V, which reaches the virtual grounds through
 Cin. The comparator sees it at once and opens a window, so the grounds return to VCMI and
 the supply current stays at its steady figure: the highest 10 us mean from 100 us after
-either edge is at most 100.2% of it at every corner (supply_events), and with the
+either edge is at most 100.4% of it at every corner (supply_events), and with the
 excitation off the macro draws 257.2 uA at tt. The gain 1 ms after the last edge is within
 0.003% of a part whose bridge was on from the start at every corner (excitation_late). With
 +4 mV applied, the output leaves a 0.25% band for at most one chopper period (10 us at tt,
 none at ss_cold), and the window closes 227 us after the edge at tt and 150 us at ss_cold
-(`make excitation-recovery`, records/events.md). Sample the output no earlier than the end
-of that window.
+(`make excitation-recovery`, records/events.md). The tee's megohms add noise while the
+window is open, so sample the output for noise-critical readings after it has closed.
 
 **Slow supply ramp.** See the power-up section. A ramp of any length leaves the grounds
 within the comparator's trip of VCMI.
 
-**Supply ripple.** With 60 mV of ripple at 10 kHz on a 1.8 V supply, the window stays closed
-at every corner (supply_ripple). The comparator compares the grounds with a copy of VCMI
-filtered over 0.75 ms, so ripple inside the supply range does not reach it.
+**Supply ripple.** With 60 mV of ripple at 10 kHz on a 1.8 V supply and the grounds at
+VCMI, the power-up window does not open again at any corner (supply_ripple). The
+comparator compares the grounds with a copy of VCMI filtered over 0.75 ms, so ripple inside
+the supply range does not reach it. A window that does open with ripple present is a
+different matter. While the tee is closed the grounds follow VCMI, which carries 0.6 of the
+supply ripple, so a window that ends away from the ripple's mean leaves the grounds off the
+filtered copy by up to that amount, and the comparator opens the next window. The windows
+repeat until one ends near the mean. Through the pins at tt, with the supply ripple above, a
+late clock and a pulsed bridge, the tee was still closed for 484 of the 800 us that followed
+500 us after the last edge, while the gain 1 ms after that edge was within 0.0012% of the
+steady part (events_pins, records/events.md). The megohms of the closed tee raise the noise,
+so with a supply that carries tens of mV of ripple, allow extra time after power-up and
+after each excitation edge. This is open in the project's pending list.
 
 ## Gain trim
 
@@ -186,34 +196,34 @@ gain within 0.197% of 50 (extracted, gain_error_corners). The model's trim stati
 ## Performance
 
 <!-- datasheet rows: begin -->
-Typed by tools/results_table.py from the tables of the signoff runs of .ci/run on a clean clone of 5749fb4 (signoff 1.6c), 2026-12-25. Min and max are over the corners
+Typed by tools/results_table.py from the tables of .ci/run on a clean clone of 80451ae (signoff 1.6c), 2026-12-26. Min and max are over the corners
 and seeds that each row runs. Typ is the figure at tt without mismatch, where the row runs there.
 
 | Row | What | Limit | Min | Typ | Max | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_typical | Full-scale gain at mid-code, chopping, 27 C typical | at least 49.2, at most 51.2 | 50.123 | 50.1231 | 50.123 | V/V | schematic, ota_stage1 extracted | met on the schematic |
-| function_corners | Full-scale gain at mid-code, chopping, every corner | at least 47.7, at most 52.7 | 50.095 | 50.1231 | 50.135 | V/V | schematic, ota_stage1 extracted | met on the schematic |
-| gain_error_trimmed | Gain error after trim, 27 C typical, each of 8 mismatch seeds | at most 0.25 | 0.1003 | - | 0.2002 | % | schematic, ota_stage1 extracted | met on the schematic |
-| gain_error_corners | Gain error at each corner with the code found at 27 C, 1.8 V | at most 1.5 | 0.0994 | 0.1521 | 0.1967 | % | schematic, ota_stage1 extracted | met on the schematic |
-| offset | Input offset over 50 chopper periods, 8 mismatch seeds at every corner | at most 60 | 0.29811 | - | 4.2649 | uV | schematic, ota_stage1 extracted | met on the schematic |
-| offset_stretch | Input offset, stretch | at most 15 | 0.29811 | - | 4.2649 | uV | schematic, ota_stage1 extracted | met on the schematic (stretch) |
-| noise | Input-referred noise at 100 kHz, choppers held (.noise estimate) | at most 20 | 14.295 | 16.3541 | 19.091 | nV/rtHz | schematic, ota_stage1 extracted | met on the schematic |
-| noise_stretch | Input-referred noise at 100 kHz, stretch | at most 12 | 14.295 | 16.3541 | 19.091 | nV/rtHz | schematic, ota_stage1 extracted | missed on the schematic (stretch) |
-| supply_current | Supply current, clocks running, 1.8 V, 27 C typical | at most 270 | 256.07 | 256.067 | 256.07 | uA | schematic, ota_stage1 extracted | met on the schematic |
-| pm_signal | Phase margin of the differential signal loop | at least 50 | 85.417 | 86.8433 | 88.925 | deg | schematic, ota_stage1 extracted | met on the schematic |
-| pm_cmfb1 | Phase margin of the first-stage CMFB loop | at least 50 | 83.542 | 91.1001 | 97.763 | deg | schematic, ota_stage1 extracted | met on the schematic |
-| pm_cmfb2 | Phase margin of the output CMFB loop | at least 50 | 66.902 | 70.83 | 76.026 | deg | schematic, ota_stage1 extracted | met on the schematic |
-| bandwidth | Closed-loop -3 dB bandwidth, choppers held | at least 10 | 79.901 | 98.3036 | 121 | kHz | schematic, ota_stage1 extracted | met on the schematic |
-| startup | Power-up to settled output, clocks running, full-scale input | at most 1000 | 28.364 | 31.2855 | 33.872 | us | schematic, ota_stage1 extracted | met on the schematic |
+| function_typical | Full-scale gain at mid-code, chopping, 27 C typical | at least 49.2, at most 51.2 | 50.123 | 50.1232 | 50.123 | V/V | schematic, ota_stage1 extracted | met on the schematic |
+| function_corners | Full-scale gain at mid-code, chopping, every corner | at least 47.7, at most 52.7 | 50.096 | 50.1232 | 50.135 | V/V | schematic, ota_stage1 extracted | met on the schematic |
+| gain_error_trimmed | Gain error after trim, 27 C typical, each of 8 mismatch seeds | at most 0.25 | 0.0989 | - | 0.2008 | % | schematic, ota_stage1 extracted | met on the schematic |
+| gain_error_corners | Gain error at each corner with the code found at 27 C, 1.8 V | at most 1.5 | 0.0987 | 0.152 | 0.1964 | % | schematic, ota_stage1 extracted | met on the schematic |
+| offset | Input offset over 50 chopper periods, 8 mismatch seeds at every corner | at most 60 | 0.030486 | - | 4.6222 | uV | schematic, ota_stage1 extracted | met on the schematic |
+| offset_stretch | Input offset, stretch | at most 15 | 0.030486 | - | 4.6222 | uV | schematic, ota_stage1 extracted | met on the schematic (stretch) |
+| noise | Input-referred noise at 100 kHz, choppers held (.noise estimate) | at most 20 | 14.353 | 16.4228 | 19.175 | nV/rtHz | schematic, ota_stage1 extracted | met on the schematic |
+| noise_stretch | Input-referred noise at 100 kHz, stretch | at most 12 | 14.353 | 16.4228 | 19.175 | nV/rtHz | schematic, ota_stage1 extracted | missed on the schematic (stretch) |
+| supply_current | Supply current, clocks running, 1.8 V, 27 C typical | at most 270 | 257.13 | 257.126 | 257.13 | uA | schematic, ota_stage1 extracted | met on the schematic |
+| pm_signal | Phase margin of the differential signal loop | at least 50 | 85.439 | 86.8558 | 88.929 | deg | schematic, ota_stage1 extracted | met on the schematic |
+| pm_cmfb1 | Phase margin of the first-stage CMFB loop | at least 50 | 83.961 | 90.2536 | 98.96 | deg | schematic, ota_stage1 extracted | met on the schematic |
+| pm_cmfb2 | Phase margin of the output CMFB loop | at least 50 | 66.945 | 70.7981 | 75.716 | deg | schematic, ota_stage1 extracted | met on the schematic |
+| bandwidth | Closed-loop -3 dB bandwidth, choppers held | at least 10 | 79.635 | 97.834 | 120.33 | kHz | schematic, ota_stage1 extracted | met on the schematic |
+| startup | Power-up to settled output, clocks running, full-scale input | at most 1000 | 29.474 | 31.2917 | 41.66 | us | schematic, ota_stage1 extracted | met on the schematic |
 | model_gain | Model trimmed gain against the transistors' trimmed gain | at most 0.3 | 0.013 | 0.013 | 0.013 | % | model, against the transistors (schematic, ota_stage1 extracted) | met on the schematic |
-| offset_lowv | Input offset over 50 chopper periods, 8 mismatch seeds at ff, 1.71 V, 85 C (review R13) | at most 60 | 0.57378 | - | 4.3643 | uV | schematic, ota_stage1 extracted | met on the schematic |
-| offset_spread | Signed input offset, mean and 3 sigma over 30 mismatch seeds at tt (review R11) | at least -60, at most 60 | -7.1153 | - | 6.6385 | uV | schematic, ota_stage1 extracted | met on the schematic |
-| output_swing | Least distance of either output from a rail with +10 mV applied, ripple included (review R14) | at least 250 | 568.44 | - | 689.81 | mV | schematic, ota_stage1 extracted | met on the schematic |
+| offset_lowv | Input offset over 50 chopper periods, 8 mismatch seeds at ff, 1.71 V, 85 C (review R13) | at most 60 | 0.33646 | - | 4.3298 | uV | schematic, ota_stage1 extracted | met on the schematic |
+| offset_spread | Signed input offset, mean and 3 sigma over 30 mismatch seeds at tt (review R11) | at least -60, at most 60 | -7.9666 | - | 7.5562 | uV | schematic, ota_stage1 extracted | met on the schematic |
+| output_swing | Least distance of either output from a rail with +10 mV applied, ripple included (review R14) | at least 250 | 581.39 | - | 690.32 | mV | schematic, ota_stage1 extracted | met on the schematic |
 | ch1_resistance | Input chopper transmission gate at 0.9 V (review R5) | at most 300 | 25.006 | 46.4878 | 148.66 | ohm | schematic | met on the schematic |
 | chopper_settling | Charge not delivered at the end of a half period, all chopped paths (review R5) | at most 0.2 | 0.10884 | 0.133312 | 0.18474 | % | schematic | met on the schematic |
 | ch1_phase | CH1 straight in phase A and crossed in phase B | at least 1 | 1 | 1.0 | 1 | flag | schematic | met on the schematic |
 | ch3_phase | CH3 crossed in phase A and straight in phase B (review R2) | at least 1 | 1 | 1.0 | 1 | flag | schematic | met on the schematic |
-| powerup_pulse | Power-up window of input_bias after a 10 us supply ramp, clocks running (review R3, R4) | at least 100, at most 600 | 147.66 | 234.171 | 425.87 | us | schematic | met on the schematic |
+| powerup_pulse | Power-up window of input_bias after a 10 us supply ramp, clocks running (review R3, R4) | at least 100, at most 600 | 141.68 | 225.789 | 412.23 | us | schematic | met on the schematic |
 | powerup_release | Virtual-ground difference after the power-up pulse releases (review R3, R8) | at most 0.5 | 0 | 0.0 | 0.001 | mV | schematic | met on the schematic |
 | folding_headroom | Folding-source Vsd, its Vdsat of about 0.3 V plus 50 mV (review R7) | at least 350 | 515.58 | 591.59 | 655.65 | mV | schematic, ota_stage1 extracted | met on the schematic |
 | cascode_headroom | Stage-1 cascode Vsd (review R7) | at least 200 | 296.39 | 452.493 | 613.34 | mV | schematic, ota_stage1 extracted | met on the schematic |
@@ -221,20 +231,27 @@ and seeds that each row runs. Typ is the figure at tt without mismatch, where th
 | tail_headroom | Input-pair tail Vds, its Vdsat of about 0.1 V plus 50 mV (review R7) | at least 150 | 347.34 | 455.806 | 555.65 | mV | schematic, ota_stage1 extracted | met on the schematic |
 | open_loop_gain | OTA open-loop gain with its bias, so that 1/(A0 beta) stays below 0.25% | at least 90 | 95.471 | 97.78961 | 100.34 | dB | schematic, ota_stage1 extracted | met on the schematic |
 | cmfb1_range | Share of the CMFB1 sense current left on its less loaded side, 8 seeds (review R24) | at least 25 | 38.676 | - | 49.99 | % | schematic, ota_stage1 extracted | met on the schematic |
-| supply_spread | Supply current, mean and 3 sigma over 30 mismatch seeds at tt (review R24) | at most 290 | 246.77 | - | 265.34 | uA | schematic, ota_stage1 extracted | met on the schematic |
-| pm_signal_seeds | Phase margin of the signal loop on 8 mismatch seeds (review R24) | at least 50 | 85.149 | - | 89.584 | deg | schematic, ota_stage1 extracted | met on the schematic |
-| pm_cmfb1_seeds | Phase margin of the CMFB1 loop on 8 mismatch seeds (review R24, R35) | at least 50 | 81.663 | - | 100.84 | deg | schematic, ota_stage1 extracted | met on the schematic |
-| pm_cmfb2_seeds | Phase margin of the CMFB2 loop on 8 mismatch seeds (review R24) | at least 50 | 66.229 | - | 76.741 | deg | schematic, ota_stage1 extracted | met on the schematic |
-| bias_ring | Largest swing of VBPF, VREF1, VFOLD, VBNS and both common modes 28 to 38 us after a 5% step of IREF, choppers held | at most 1 | 2.8459e-07 | 5.88799e-07 | 5.9678e-06 | mV | schematic, ota_stage1 extracted | met on the schematic |
-| noise_lf | Input-referred noise from 0.1 to 10 Hz, a .noise estimate: the chopped floor plus the 1/f noise of the devices after CH2, fitted over 10 Hz to 1 kHz (review R27, R35) | at most 80 | 54.372 | 61.727 | 71.759 | nV | schematic, ota_stage1 extracted | met on the schematic |
-| slow_ramp_vg_cm | Virtual-ground CM against VCMI 2 ms after a 10 ms supply ramp (case C1) | at most 20 | 0.054 | - | 0.215 | mV | schematic | met on the schematic |
-| slow_ramp_vg_diff | Virtual-ground difference 2 ms after a 10 ms supply ramp (case C1) | at most 0.5 | 0 | - | 0.047 | mV | schematic | met on the schematic |
-| late_clock_vg | Virtual-ground difference with the clocks starting 1 ms after the supply (case C2) | at most 0.5 | 0.00010611 | 0.00351798 | 0.003518 | mV | schematic, ota_stage1 extracted | met on the schematic |
-| vg_op_diff | Virtual-ground difference at the chopping operating point, power-up switch open, 8 seeds (review R12) | at most 0.2 | 5.3313e-10 | - | 0.00059041 | mV | schematic, ota_stage1 extracted | met on the schematic |
-| vg_op_vcmi | Worse virtual ground against VCMI at the chopping operating point, switch open, 8 seeds (review R12) | at most 2 | 5.1575e-06 | - | 0.00039722 | mV | schematic, ota_stage1 extracted | met on the schematic |
+| supply_spread | Supply current, mean and 3 sigma over 30 mismatch seeds at tt (review R24) | at most 290 | 244.04 | - | 269.48 | uA | schematic, ota_stage1 extracted | met on the schematic |
+| pm_signal_seeds | Phase margin of the signal loop on 8 mismatch seeds (review R24) | at least 50 | 84.919 | - | 89.435 | deg | schematic, ota_stage1 extracted | met on the schematic |
+| pm_cmfb1_seeds | Phase margin of the CMFB1 loop on 8 mismatch seeds (review R24, R35) | at least 50 | 81.16 | - | 102.36 | deg | schematic, ota_stage1 extracted | met on the schematic |
+| pm_cmfb2_seeds | Phase margin of the CMFB2 loop on 8 mismatch seeds (review R24) | at least 50 | 66.189 | - | 77.062 | deg | schematic, ota_stage1 extracted | met on the schematic |
+| bias_ring | Largest swing of VBPF, VREF1, VFOLD, VBNS and both common modes 28 to 38 us after a 5% step of IREF, choppers held | at most 1 | 2.3535e-07 | 5.89488e-07 | 5.9788e-06 | mV | schematic, ota_stage1 extracted | met on the schematic |
+| noise_lf | Input-referred noise from 0.1 to 10 Hz, a .noise estimate: the chopped floor plus the 1/f noise of the devices after CH2, fitted over 10 Hz to 1 kHz (review R27, R35) | at most 80 | 54.598 | 61.989 | 72.077 | nV | schematic, ota_stage1 extracted | met on the schematic |
+| slow_ramp_vg_cm | Virtual-ground CM against VCMI 2 ms after a 10 ms supply ramp (case C1) | at most 20 | 0.034 | - | 10.453 | mV | schematic | met on the schematic |
+| slow_ramp_vg_diff | Virtual-ground difference 2 ms after a 10 ms supply ramp (case C1) | at most 0.5 | 0.001 | - | 0.056 | mV | schematic | met on the schematic |
+| late_clock_vg | Virtual-ground difference with the clocks starting 1 ms after the supply (case C2) | at most 0.5 | 0.00031479 | 0.00073459 | 0.0045205 | mV | schematic, ota_stage1 extracted | met on the schematic |
+| slow_ramp_50_vg_cm | Virtual-ground CM against VCMI 2 ms after a 50 ms supply ramp (case C1) | at most 20 | 0.055 | - | 11.288 | mV | schematic | met on the schematic |
+| excitation_late | Largest gain change with the bridge excitation switched on 300 us late, or off at 300 us and on at 800 us, against excitation from the start, measured 1 ms after the last step (review R25) | at most 0.25 | 0.00034929 | 0.00204487 | 0.0020449 | % | schematic, ota_stage1 extracted | met on the schematic |
+| supply_events | Highest one-period mean of the supply current from 100 us after each excitation step, against the supply current with excitation from the start (review R25) | at most 115 | 100.07 | 100.189 | 100.33 | % | schematic, ota_stage1 extracted | met on the schematic |
+| supply_ripple | Time after 300 us that the power-up tee ties the virtual grounds to VCMI, with 60 mV of 10 kHz ripple on a 1.8 V supply (review R26) | at most 0 | 0 | 0.0 | 0 | us | schematic, ota_stage1 extracted | met on the schematic |
+| ground_trip_min | Nearer trip of the ground comparator from VS, so that the grounds at VS never hold the tee closed, 8 seeds | at least 4 | 6.376 | - | 15.255 | mV | schematic | met on the schematic |
+| ground_trip_max | Farther trip of the ground comparator from VS, which bounds the ground error that a slow supply ramp leaves, 8 seeds | at most 18 | 7.8776 | - | 16.614 | mV | schematic | met on the schematic |
+| stage2_bound | Stage-2 load current with the stage-1 outputs pulled to VDD, over its normal value, choppers held (review R40) | at most 2.2 | 1.5628 | 1.73749 | 1.991 | A/A | schematic, ota_stage1 extracted | met on the schematic |
+| vg_op_diff | Virtual-ground difference at the chopping operating point, power-up switch open, 8 seeds (review R12) | at most 0.2 | 2.4336e-10 | - | 0.00061313 | mV | schematic, ota_stage1 extracted | met on the schematic |
+| vg_op_vcmi | Worse virtual ground against VCMI at the chopping operating point, switch open, 8 seeds (review R12) | at most 2 | 5.8941e-06 | - | 0.00040248 | mV | schematic, ota_stage1 extracted | met on the schematic |
 | trim_step_max | Largest gain step between adjacent trim codes in the model. Above 0.5% a gain between two codes can lie more than 0.25% from both | at most 0.5 | 0.4255 | 0.4255 | 0.4255 | % | model, against the transistors (schematic, ota_stage1 extracted) | met on the schematic |
 | trim_step_min | Smallest gain step between adjacent trim codes in the model, at least half the nominal 0.4% so that no code is missing | at least 0.2 | 0.3774 | 0.3774 | 0.3774 | % | model, against the transistors (schematic, ota_stage1 extracted) | met on the schematic |
-| ch2_charge | Differential charge that one CH2 clock edge puts on VGP and VGN, loaded as in the macro (review R18) | at most 0.1 | 1.0714e-09 | 1.07142e-09 | 8.7895e-09 | fC | extracted | met |
+| ch2_charge | Differential charge that one CH2 clock edge puts on VGP and VGN, loaded as in the macro (review R18) | at most 0.1 | 2.1566e-09 | 5.60017e-09 | 1.13e-08 | fC | extracted | met |
 <!-- datasheet rows: end -->
 
 The first fifteen rows are the specification's, with its limits. The rest are the
@@ -284,7 +301,7 @@ The drawn ota_stage1 (layout/ota_stage1.tcl, `make layout`).
 ## Area
 
 <!-- area: begin -->
-Typed by tools/results_table.py. The ota_stage1 area is signoff's ota_stage1.area_um2 from the signoff runs of .ci/run on a clean clone of 5749fb4 (signoff 1.6c), 2026-12-25.
+Typed by tools/results_table.py. The ota_stage1 area is signoff's ota_stage1.area_um2 from .ci/run on a clean clone of 80451ae (signoff 1.6c), 2026-12-26.
 The other cells are not drawn: their area is an estimate, gate area times 4.4 (the ratio that
 the drawn ota_stage1 shows), MIM capacitors at their plate plus 1.2 um each way, and poly resistors
 at their body, with no capacitor placed over active circuits.
@@ -297,10 +314,10 @@ at their body, with no capacitor placed over active circuits.
 | chop_fb | 156 | estimate |
 | chop_in | 763 | estimate |
 | cmfb1 | 4,618 | estimate |
-| cmfb2 | 2,567 | estimate |
-| input_bias | 3,686 | estimate |
+| cmfb2 | 2,732 | estimate |
+| input_bias | 4,456 | estimate |
 | ota_stage2 | 39,154 | estimate |
-| magpie_ccia | 102,290 | estimate, before wiring between cells |
+| magpie_ccia | 103,224 | estimate, before wiring between cells |
 <!-- area: end -->
 
 ## Real-number model
@@ -357,5 +374,5 @@ project's pending list:
 - Only ota_stage1 is drawn. The other cells are schematics with estimated wire loads, so
   the area of the macro is an estimate.
 
-The noise at ff_hot_lowv (19.09 nV/rtHz) is 0.09 nV/rtHz above the 19 nV/rtHz that the
-design aims for, inside the 20 nV/rtHz row.
+The noise at ff_hot_lowv (19.17 nV/rtHz) is 0.17 nV/rtHz above the 19 nV/rtHz that the
+design aims for, inside the 20 nV/rtHz row. The ground comparator gave 0.08 of it.
