@@ -6,7 +6,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from figures import RecordError, tree  # noqa: E402
+from figures import describe, RecordError, rows_and_corners, tree  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("signoff/magpie.limits.toml", "signoff/magpie.toml", "records/crossings.toml")
@@ -18,19 +18,6 @@ def drawn_cells():
         cells += [cell["name"] for cell in tomllib.loads((ROOT / config).read_text()).get("cell", []) if cell.get("layout")]
     return cells
 
-
-def rows_and_corners():
-    rows, corners = {}, {}
-    for config in CONFIGS:
-        table = tomllib.loads((ROOT / config).read_text())
-        rows.update({row["name"]: row for row in table.get("spec", [])})
-        corners.update({corner["name"]: corner for corner in table.get("corner", [])})
-    return rows, corners
-
-
-def describe(corner):
-    passives = corner.get("res", "typical")
-    return f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, passives {passives}"
 
 
 def judge(row, value):
@@ -48,7 +35,7 @@ def worse(row, value, than):
 
 
 def main(folder, command, out, *names):
-    rows, corners = rows_and_corners()
+    rows, corners = rows_and_corners(CONFIGS)
     if unknown := [name for name in names if name not in corners]:
         raise RecordError(f"unknown corners {unknown}")
     table = {}

@@ -2,6 +2,7 @@
 import math
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -100,3 +101,19 @@ def mean_sigma(values):
         raise RecordError(f"{len(values)} values, at least 2 needed")
     mean = sum(values) / len(values)
     return mean, math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def rows_and_corners(configs):
+    """{row name: row} and {corner name: corner} of the configurations, paths from the project root."""
+    root = Path(__file__).resolve().parent.parent
+    rows, corners = {}, {}
+    for config in configs:
+        table = tomllib.loads((root / config).read_text())
+        rows.update({row["name"]: row for row in table.get("spec", [])})
+        corners.update({corner["name"]: corner for corner in table.get("corner", [])})
+    return rows, corners
+
+
+def describe(corner):
+    """'ss, 1.71 V, -40 C, passives high' for one corner."""
+    return f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, passives {corner.get('res', 'typical')}"

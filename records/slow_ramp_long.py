@@ -3,11 +3,10 @@
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from figures import RecordError, figures, source, tree  # noqa: E402
+from figures import describe, figures, RecordError, rows_and_corners, source, tree  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("signoff/magpie.limits.toml", "signoff/magpie.toml")
@@ -15,18 +14,6 @@ CONFIGS = ("signoff/magpie.limits.toml", "signoff/magpie.toml")
 # figure, the 10 ms row whose limit it is read against
 FIGURES = (("vg_cm_err_mv", "slow_ramp_vg_cm"), ("vg_diff_mv", "slow_ramp_vg_diff"))
 
-
-def rows_and_corners():
-    rows, corners = {}, {}
-    for config in CONFIGS:
-        table = tomllib.loads((ROOT / config).read_text())
-        rows.update({row["name"]: row for row in table.get("spec", [])})
-        corners.update({corner["name"]: corner for corner in table.get("corner", [])})
-    return rows, corners
-
-
-def describe(corner):
-    return f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, passives {corner.get('res', 'typical')}"
 
 
 def spoken(ramp):
@@ -47,7 +34,7 @@ def run_of(folder, corner):
 
 
 def main(folder, command, out, *names):
-    rows, corners = rows_and_corners()
+    rows, corners = rows_and_corners(CONFIGS)
     if unknown := [name for name in names if name not in corners]:
         raise RecordError(f"unknown corners {unknown}")
 

@@ -244,7 +244,13 @@ input_bias sets the virtual-ground rows, so `make input-bias-spread` runs their 
 comparator and has not been run again on it. On the eight locked seeds at every corner the
 comparator leaves the grounds within 10.5 mV of VCMI 2 ms after a 10 ms ramp, where the
 rise detector left them within 0.2 mV, because a window now ends once the grounds are
-inside the comparator's trip. The comparator's own trips are recorded on 200 seeds (below). The worst of them reads 0.60 uV between
+inside the comparator's trip. `make comparator-spread` runs the ground_comparator bench on
+200 seeds at tt and at ss_cold (records/ground_comparator_spread.md,
+records/ground_comparator_spread_cold.md). The comparator's offset, the shift of the centre
+of its window from VS, has σ = 1.39 mV and reads 3.9 mV at worst at both corners, against
+nominal trips of 11.1 to 11.5 mV at tt and 9.4 to 9.7 mV at ss_cold. The nearer trip is at
+least 6.6 mV at tt and 4.9 mV at ss_cold (row 4 mV), and the farther at most 17.0 mV
+(row 18 mV). The worst of them reads 0.60 uV between
 the grounds at the chopping operating point (limit 0.2 mV), and 0.18 mV of common-mode error
 and 0.05 mV of difference 2 ms after a 10 ms supply ramp (limits 20 mV and 0.5 mV).
 `make swing-spread` does the same for the fullscale bench (records/swing_spread.md): the

@@ -1,6 +1,6 @@
 # Virtual grounds after a 100 ms supply ramp
 
-Typed by records/slow_ramp_long.py from `make slow-ramp-long` on the commit 8edd649 with uncommitted changes. The slow_ramp bench ramps VDD from 0 over 100 ms with the clocks running from the start, and reads the virtual grounds of input_bias 2 ms after the ramp, without mismatch. The 10 ms rows allow 20 mV for vg_cm_err_mv (slow_ramp_vg_cm) and 0.5 mV for vg_diff_mv (slow_ramp_vg_diff).
+Typed by records/slow_ramp_long.py from `make slow-ramp-long` on the commit f778a65. The slow_ramp bench ramps VDD from 0 over 100 ms with the clocks running from the start, and reads the virtual grounds of input_bias 2 ms after the ramp, without mismatch. The 10 ms rows allow 20 mV for vg_cm_err_mv (slow_ramp_vg_cm) and 0.5 mV for vg_diff_mv (slow_ramp_vg_diff).
 
 | Corner | Process, supply, temperature, passives | vg_cm_err_mv | vg_diff_mv |
 |---|---|---|---|
