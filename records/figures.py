@@ -50,12 +50,16 @@ def sample_number(run):
 
 
 def tree():
-    """The commit that a run was made on, marked when the work tree had changes."""
+    """The commit that a run was made on, marked when the work tree had changes.
+
+    The records themselves (records/*.md) are left out: a target that writes two records
+    would otherwise mark its second as made on a changed tree, and no record enters a run."""
     root = Path(__file__).resolve().parent.parent
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
     if commit.returncode != 0:
         raise RecordError("not in a git work tree")
-    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no",
+                             "--", ".", ":(exclude)records/*.md"], cwd=root,
                             capture_output=True, text=True)
     changed = " with uncommitted changes" if status.stdout.strip() else ""
     return f"commit {commit.stdout.strip()}{changed}"
