@@ -1,6 +1,6 @@
 # Ground comparator trip points at ss_cold
 
-Typed by records/spread.py from `make comparator-spread` on the commit f778a65 with uncommitted changes. The ground_comparator bench simulates the input_bias schematic alone, with the clock held and both grounds swept together around VCMI.
+Typed by records/spread.py from `make comparator-spread` on the commit f9b0f34. The ground_comparator bench simulates the input_bias schematic alone, with the clock held and both grounds swept together around VCMI.
 
 | Row | Limit | Seeds | Mean | Sigma | Worst | Seeds outside the limit |
 |---|---|---|---|---|---|---|
