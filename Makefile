@@ -152,12 +152,25 @@ crossings: netlist layout
 # the whole sign-off: every configuration, then what is still open
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run at once, each into its own log, printed in turn when all have ended.
+# signoff gives each of the six planted faults of magpie a fixed share of -j for the whole
+# faults check (at least two), so the longest of them, excitation_late at six corners, runs
+# its corners CHECK_JOBS/6 at a time. With 9/4 of the cores (18 on 8) it runs them in two
+# rounds, where the cores alone take three; the spec check runs as fast either way.
+CHECK_JOBS ?= $(shell echo $$(($$(nproc) * 9 / 4)))
+
 check: test layout
+	@rm -rf build/check && mkdir -p build/check
 	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
-	@echo "== signoff/pending"; cat signoff/pending
+	  ( signoff run -j $(CHECK_JOBS) $$config >build/check/$$(basename $$config .toml).log 2>&1; \
+	    echo $$? >build/check/$$(basename $$config .toml).rc ) & \
+	done; wait
+	@failed=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/check/$$name.log; \
+	  [ "$$(cat build/check/$$name.rc)" = 0 ] || failed=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$failed
 
 clean:
 	rm -rf build

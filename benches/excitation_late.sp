@@ -47,8 +47,9 @@ foreach case 1 2 3
   reset
 
   * A 500 ns step limit reads the gains within 0.003% of a 100 ns limit at tt in 40% less
-  * time, and the rows allow 0.25%.
-  tran 100n $&stop 0 500n
+  * time, and 1 us within 0.001% of 500 ns (supply_events 100.19% with both) in 20% less
+  * again; the rows allow 0.25% and 115%.
+  tran 100n $&stop 0 1u
 
   * gain over ten whole chopper periods at each level
   let vd = v(voutp) - v(voutn)

@@ -6,7 +6,10 @@
 
 .control
 save voutp voutn xdut.vgp xdut.vgn vdd
-tran 100n 620u 0 100n
+* A 500 ns step limit, against 100 ns, reads the gain within 0.003% and swing_margin_mv within
+* 0.05 mV on the eight locked seeds at tt, in 80% of the time; the clock edges still set the
+* step around each edge.
+tran 100n 620u 0 500n
 wrdata fullscale.txt v(voutp) v(voutn)
 let vd = v(voutp) - v(voutn)
 let vc = (v(voutp) + v(voutn))/2

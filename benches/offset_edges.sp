@@ -6,7 +6,7 @@
 .control
 save voutp voutn xdut.vgp xdut.vgn
 
-* the fixture's clock timing, kept but for the edges
+* the fixture's clock timing, kept but for the edges; the step limit as in the offset bench
 let clock = @vck[pulse]
 let clockb = @vckb[pulse]
 let high = clock[0]
@@ -19,7 +19,7 @@ foreach edge 1n 2n 5n
   let width = low_time - rise
   alter @vck[pulse] = [ $&high 0 $&delay $&rise $&rise $&width $&period ]
   alter @vckb[pulse] = [ 0 $&high $&delay $&rise $&rise $&width $&period ]
-  tran 100n 620u 0 100n
+  tran 100n 620u 0 500n
   let vd = v(voutp) - v(voutn)
   meas tran out_mean avg vd from=120u to=620u
   let offset_uv = out_mean/50.2*1e6

@@ -33,7 +33,9 @@ cload_n voutn 0 2p
 
 .control
 save voutp voutn xdut.vgp xdut.vgn
-tran 100n 1600u 0 100n uic
+* A 500 ns step limit, against 100 ns: settle_us 31.51 against 31.29 us and gain_ref 50.123
+* at tt, in 66% of the time; the clock edges still set the step where the outputs move.
+tran 100n 1600u 0 500n uic
 wrdata startup.txt v(voutp) v(voutn) v(xdut.vgp) v(xdut.vgn)
 .endc
 .end

@@ -97,6 +97,11 @@ def setting(name):
     return os.environ[name]
 
 
+def at_trim_conditions(temperature, supply):
+    """True where a corner's own run would repeat the trim run at 27 C and 1.8 V."""
+    return abs(temperature - 27.0) < 1e-9 and abs(supply - 1.8) < 1e-9
+
+
 def trim_at_27c(folder, header, netlist):
     """(code, mid-code gain, trimmed gain) of the transistors trimmed at 27 C and 1.8 V."""
     # The code is chosen by a call out of the running ngspice, so the second
@@ -123,9 +128,14 @@ def main():
     (folder / "corner.txt").unlink(missing_ok=True)
     code, mid_gain, trimmed_gain = trim_at_27c(folder, header, netlist)
 
-    # Same code at the corner's own supply and temperature
-    simulate(folder, "corner", deck("corner", header, netlist, code), corner_temperature, 1)
-    corner_gain, ground = measure(folder / "corner.txt")
+    # Same code at the corner's own supply and temperature. At 27 C and 1.8 V that deck is
+    # the trimmed run over again (the same header, seed and code), so its record stands in.
+    if at_trim_conditions(corner_temperature, float(setting("SIGNOFF_VDD"))):
+        corner_record = folder / "trimmed.txt"
+    else:
+        simulate(folder, "corner", deck("corner", header, netlist, code), corner_temperature, 1)
+        corner_record = folder / "corner.txt"
+    corner_gain, ground = measure(corner_record)
 
     print(f"trim_code = {code}")
     print(f"gain_mid = {mid_gain:.6f}")

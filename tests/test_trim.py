@@ -97,3 +97,10 @@ def test_log_at_the_asked_temperature_passes():
 def test_log_rejects(name, temperature, analyses, message):
     with pytest.raises(trim.BenchError, match=message):
         trim.check_log(CASES / name, temperature, analyses)
+
+
+def test_corner_run_is_skipped_only_at_the_trim_conditions():
+    assert trim.at_trim_conditions(27.0, 1.8)
+    assert not trim.at_trim_conditions(-40.0, 1.8)
+    assert not trim.at_trim_conditions(27.0, 1.71)
+    assert not trim.at_trim_conditions(85.0, 1.89)
