@@ -153,11 +153,10 @@ crossings: netlist layout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The configurations run at once, each into its own log, printed in turn when all have ended.
-# signoff gives each of the six planted faults of magpie a fixed share of -j for the whole
-# faults check (at least two), so the longest of them, excitation_late at six corners, runs
-# its corners CHECK_JOBS/6 at a time. With 9/4 of the cores (18 on 8) it runs them in two
-# rounds, where the cores alone take three; the spec check runs as fast either way.
-CHECK_JOBS ?= $(shell echo $$(($$(nproc) * 9 / 4)))
+# More jobs than cores would let the longest planted fault run more corners at once, but the
+# runs then share the caches and memory: with 18 jobs on 8 cores the same runs did their work
+# 1.5 to 2 times slower in all, so -j stays at the cores.
+CHECK_JOBS ?= $(shell nproc)
 
 check: test layout
 	@rm -rf build/check && mkdir -p build/check
