@@ -135,16 +135,16 @@ project's own, kept from the design review, and ch2_charge is the one row of the
 ota_stage1 alone.
 
 <!-- results: begin -->
-Typed by tools/results_table.py from the tables of .ci/run on a clean clone of 80451ae (signoff 1.6c), 2026-12-26.
+Typed by tools/results_table.py from the tables of .ci/run on a clean clone of e27cc7f (signoff 1.6c), 2026-12-26.
 
 | Row | Limit | Value | Corner | View | Status |
 |---|---|---|---|---|---|
-| function_typical | at least 49.2, at most 51.2 V/V | 50.123 V/V | tt | schematic, ota_stage1 extracted | met on the schematic |
+| function_typical | at least 49.2, at most 51.2 V/V | 50.124 V/V | tt | schematic, ota_stage1 extracted | met on the schematic |
 | function_corners | at least 47.7, at most 52.7 V/V | 50.096 V/V | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
 | gain_error_trimmed | at most 0.25 % | 0.2008 % | tt sample 4 | schematic, ota_stage1 extracted | met on the schematic |
 | gain_error_corners | at most 1.5 % | 0.1964 % | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
-| offset | at most 60 uV | 4.6222 uV | ff_cold sample 3 | schematic, ota_stage1 extracted | met on the schematic |
-| offset_stretch | at most 15 uV | 4.6222 uV | ff_cold sample 3 | schematic, ota_stage1 extracted | met on the schematic (stretch) |
+| offset | at most 60 uV | 4.6218 uV | ff_cold sample 3 | schematic, ota_stage1 extracted | met on the schematic |
+| offset_stretch | at most 15 uV | 4.6218 uV | ff_cold sample 3 | schematic, ota_stage1 extracted | met on the schematic (stretch) |
 | noise | at most 20 nV/rtHz | 19.175 nV/rtHz | ff_hot_lowv | schematic, ota_stage1 extracted | met on the schematic |
 | noise_stretch | at most 12 nV/rtHz | 19.175 nV/rtHz | ff_hot_lowv | schematic, ota_stage1 extracted | missed on the schematic (stretch) |
 | supply_current | at most 270 uA | 257.13 uA | tt | schematic, ota_stage1 extracted | met on the schematic |
@@ -152,11 +152,11 @@ Typed by tools/results_table.py from the tables of .ci/run on a clean clone of 8
 | pm_cmfb1 | at least 50 deg | 83.961 deg | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
 | pm_cmfb2 | at least 50 deg | 66.945 deg | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
 | bandwidth | at least 10 kHz | 79.635 kHz | ss_hot | schematic, ota_stage1 extracted | met on the schematic |
-| startup | at most 1000 us | 41.66 us | ff_cold | schematic, ota_stage1 extracted | met on the schematic |
+| startup | at most 1000 us | 41.891 us | ff_cold | schematic, ota_stage1 extracted | met on the schematic |
 | model_gain | at most 0.3 % | 0.013 % | tt | model, against the transistors (schematic, ota_stage1 extracted) | met on the schematic |
-| offset_lowv | at most 60 uV | 4.3298 uV | ff_hot_lowv sample 3 | schematic, ota_stage1 extracted | met on the schematic |
-| offset_spread | at least -60, at most 60 uV | -7.9666 uV | tt, 3sigma of 30 samples | schematic, ota_stage1 extracted | met on the schematic |
-| output_swing | at least 250 mV | 581.39 mV | ff_hot_lowv sample 6 | schematic, ota_stage1 extracted | met on the schematic |
+| offset_lowv | at most 60 uV | 4.3288 uV | ff_hot_lowv sample 3 | schematic, ota_stage1 extracted | met on the schematic |
+| offset_spread | at least -60, at most 60 uV | -7.9673 uV | tt, 3sigma of 30 samples | schematic, ota_stage1 extracted | met on the schematic |
+| output_swing | at least 250 mV | 581.36 mV | ff_hot_lowv sample 6 | schematic, ota_stage1 extracted | met on the schematic |
 | ch1_resistance | at most 300 ohm | 148.66 ohm | ss_cold | schematic | met on the schematic |
 | chopper_settling | at most 0.2 % | 0.18474 % | ss_cold | schematic | met on the schematic |
 | ch1_phase | at least 1 flag | 1 flag | tt | schematic | met on the schematic |
@@ -177,9 +177,9 @@ Typed by tools/results_table.py from the tables of .ci/run on a clean clone of 8
 | noise_lf | at most 80 nV | 72.077 nV | ff_hot_lowv | schematic, ota_stage1 extracted | met on the schematic |
 | slow_ramp_vg_cm | at most 20 mV | 10.453 mV | ff_hot_lowv sample 5 | schematic | met on the schematic |
 | slow_ramp_vg_diff | at most 0.5 mV | 0.056 mV | ff_hot_lowv sample 8 | schematic | met on the schematic |
-| late_clock_vg | at most 0.5 mV | 0.0045205 mV | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
+| late_clock_vg | at most 0.5 mV | 0.017347 mV | ff_hot | schematic, ota_stage1 extracted | met on the schematic |
 | slow_ramp_50_vg_cm | at most 20 mV | 11.288 mV | ff_hot_lowv ramp=50m | schematic | met on the schematic |
-| excitation_late | at most 0.25 % | 0.0020449 % | tt | schematic, ota_stage1 extracted | met on the schematic |
+| excitation_late | at most 0.25 % | 0.0030174 % | tt | schematic, ota_stage1 extracted | met on the schematic |
 | supply_events | at most 115 % | 100.33 % | ff_hot | schematic, ota_stage1 extracted | met on the schematic |
 | supply_ripple | at most 0 us | 0 us | tt | schematic, ota_stage1 extracted | met on the schematic |
 | ground_trip_min | at least 4 mV | 6.376 mV | ff_cold sample 5 | schematic | met on the schematic |
@@ -350,14 +350,28 @@ tests, runs `signoff run` on every configuration in signoff/ and prints signoff/
 .ci/run
 ```
 
-It fails when a test fails or a verdict is SIGNOFF FAIL or SIGNOFF ERROR. The whole
-.ci/run of the table above, tests included, took 58.8 minutes on 8 cores (361 minutes of
-CPU) on the machine of this run, against a target of 35 minutes. The spec check took 41
-minutes, the planted faults 15. Of the 327 minutes of CPU of the spec check, the benches
-added for the grounds in use (excitation_late, supply_ripple, ground_comparator,
-stage2_bound and the 50 ms slow_ramp runs) take about 55. The rest is the benches that
-were there before, which took 25.2 minutes in all on the machine of the previous run, so
-this machine is about 1.5 times slower. The target is missed here.
+It fails when a test fails or a verdict is SIGNOFF FAIL or SIGNOFF ERROR. The two
+configurations run at once, each with as many jobs as cores, and their logs are printed in
+turn. The whole .ci/run of the table above, tests included, took 44.7 minutes on 8 cores
+(285 minutes of CPU), against the 35 minutes that the grounds issue names; the miss stands
+in signoff/pending as ci_time. The spec check of magpie took 32.9 minutes and its planted
+faults 11.5. The faults check gives each of the six faults a fixed share of the jobs, two
+runs at a time, so it lasts as long as ground_comparator_open, whose excitation_late runs
+take 2 to 4 minutes a corner; the other five end within 2.5 minutes.
+
+The run on 80451ae, on the same machine, took 49.3 minutes (296 minutes of CPU; spec
+33.2, faults 13.1, then ota_stage1 on its own). Since then the trim bench reuses its 27 C
+run at the corners at 27 C and 1.8 V, and offset, fullscale, startup and late_clock run with
+a 500 ns step limit and excitation_late with 1 us, each with its agreement against the finer
+limit written beside it in the deck. At tt alone these took 20% (offset, fullscale,
+excitation_late) to 58% (late_clock) off a run, but the spec check ended only 0.3 minutes
+sooner: the unchanged runs of slow_ramp, supply and loop took 15%, 24% and 29% longer than
+in the first run, so run times on this machine moved by that much between runs. Of the spec
+check's CPU, slow_ramp takes the most (67 minutes: 48 runs of 12 ms on seeds and six of
+52 ms), then trim with model (36), offset (34), fullscale (30), loop (26), excitation_late
+(15) and supply (12). Running 18 jobs on the 8 cores, so that the longest fault would run
+its corners three at a time, made the same runs 1.5 to 2 times slower in all, and was
+dropped.
 
 These targets run outside CI and write committed records:
 
