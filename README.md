@@ -196,7 +196,7 @@ The noise stretch row is missed. 12 nV/rtHz is probably out of reach with an nfe
 pair, whose 1/f noise alone is 12.9 nV/rtHz at tt after the noise gain (pair_1f_nv of
 `make noise-share`, on the schematic). The offset stretch row is met on the eight locked
 seeds at every corner, and at tt by all 200 seeds of the offset spread below, the worst at
-9.65 uV. Over seeds at the other corners it was not run. The offset that is left comes from
+9.01 uV. Over seeds at the other corners it was not run. The offset that is left comes from
 the sinks and pfet cascodes after CH2, which are not chopped.
 
 The model row comes from the model bench. It takes every parameter of the model from block simulations of the same run (the
@@ -221,8 +221,12 @@ stage-2 clamp's 1 uA replica.
 
 The eight locked seeds are a small sample, so `make offset-spread` runs 200 seeds of the
 offset bench at tt, on the schematic with the extracted ota_stage1. The last record
-(records/offset_spread.md) reads a mean of -0.09 uV and σ = 2.83 uV, with a worst seed of
-9.65 uV, so no seed reaches the 15 uV stretch row and 60 uV lies 21 σ from the mean. The
+(records/offset_spread.md), run with the ground comparator and the CMFB2 clamp and the
+offset bench's 500 ns step limit, reads a mean of 0.14 uV and σ = 3.15 uV, with a worst seed
+of 9.01 uV, so no seed reaches the 15 uV stretch row and 60 uV lies 19 σ from the mean. The
+run before the comparator read σ = 2.83 uV. The devices added to input_bias change what
+each seed draws (the split below moved on every seed), so the two records are different
+samples, and 200 seeds give σ to about 5%. The
 static sinks of 20/80 at 5 uA took the σ down from 6.78 uV, and before the pair cascodes and
 the series sinks the same bench read σ = 31 uV with 10 of 200 seeds above 60 uV. The record
 also holds the split of the eight locked seeds into the static unchopped offset and the
@@ -234,10 +238,11 @@ The bias sets cmfb1_range and the supply current, so `make ota-spread` runs the 
 on 200 seeds at tt and 200 at ss_cold (records/ota_spread.md, records/ota_spread_cold.md).
 Every seed keeps at least 40.4% of the CMFB1 range at tt and 38.7% at ss_cold (row 25%),
 the open-loop gain is at least 97.5 dB, and the OTA current has σ = 3.6 uA, 1.4% of its
-mean, at tt (4.1 uA at ss_cold). Before the redesign one seed in 200 at ss_cold left the
+mean, at tt (4.2 uA at ss_cold). Before the redesign one seed in 200 at ss_cold left the
 range with 20 dB of gain, and the σ at tt was 26 uA. `make loop-spread` runs the loop bench
-on 200 seeds at tt (records/loop_spread.md): the phase margins are at least 85.7 degrees for
-the signal loop, 67.0 for CMFB1 (mean 90.1, σ 6.6) and 69.5 for CMFB2.
+on 200 seeds at tt (records/loop_spread.md), rerun with the CMFB2 clamp: the phase margins
+are at least 86.0 degrees for the signal loop, 70.5 for CMFB1 (mean 89.8, σ 6.8) and 69.0
+for CMFB2 (mean 70.8, σ 0.59).
 
 input_bias sets the virtual-ground rows, so `make input-bias-spread` runs their benches on
 200 seeds at tt too (records/input_bias_spread.md). That record is from before the ground
@@ -254,7 +259,7 @@ least 6.6 mV at tt and 4.9 mV at ss_cold (row 4 mV), and the farther at most 17.
 the grounds at the chopping operating point (limit 0.2 mV), and 0.18 mV of common-mode error
 and 0.05 mV of difference 2 ms after a 10 ms supply ramp (limits 20 mV and 0.5 mV).
 `make swing-spread` does the same for the fullscale bench (records/swing_spread.md): the
-outputs stay at least 612 mV from either rail on every seed (limit 250 mV), and the gain
+outputs stay at least 615 mV from either rail on every seed (limit 250 mV), and the gain
 has σ = 0.022 V/V about 50.12. The trim bench was not run on 200 seeds: at about 2 minutes
 of CPU a seed it needs some 50 minutes on 8 cores. Its trimmed error is set by the code
 step of 0.4% and by the gain spread, and the stage-1 change moves only the second, which

@@ -143,7 +143,7 @@ Cin. The comparator sees it at once and opens a window, so the grounds return to
 the supply current stays at its steady figure: the highest 10 us mean from 100 us after
 either edge is at most 100.4% of it at every corner (supply_events), and with the
 excitation off the macro draws 257.2 uA at tt. The gain 1 ms after the last edge is within
-0.003% of a part whose bridge was on from the start at every corner (excitation_late). With
+0.0031% of a part whose bridge was on from the start at every corner (excitation_late). With
 +4 mV applied, the output leaves a 0.25% band for at most one chopper period (10 us at tt,
 none at ss_cold), and the window closes 227 us after the edge at tt and 150 us at ss_cold
 (`make excitation-recovery`, records/events.md). The tee's megohms add noise while the
