@@ -245,19 +245,22 @@ are at least 86.0 degrees for the signal loop, 70.5 for CMFB1 (mean 89.8, σ 6.8
 for CMFB2 (mean 70.8, σ 0.59).
 
 input_bias sets the virtual-ground rows, so `make input-bias-spread` runs their benches on
-200 seeds at tt too (records/input_bias_spread.md). That record is from before the ground
-comparator and has not been run again on it. On the eight locked seeds at every corner the
-comparator leaves the grounds within 10.5 mV of VCMI 2 ms after a 10 ms ramp, where the
-rise detector left them within 0.2 mV, because a window now ends once the grounds are
-inside the comparator's trip. `make comparator-spread` runs the ground_comparator bench on
-200 seeds at tt and at ss_cold (records/ground_comparator_spread.md,
-records/ground_comparator_spread_cold.md). The comparator's offset, the shift of the centre
-of its window from VS, has σ = 1.39 mV and reads 3.9 mV at worst at both corners, against
-nominal trips of 11.1 to 11.5 mV at tt and 9.4 to 9.7 mV at ss_cold. The nearer trip is at
-least 6.6 mV at tt and 4.9 mV at ss_cold (row 4 mV), and the farther at most 17.0 mV
-(row 18 mV). The worst of them reads 0.60 uV between
-the grounds at the chopping operating point (limit 0.2 mV), and 0.18 mV of common-mode error
-and 0.05 mV of difference 2 ms after a 10 ms supply ramp (limits 20 mV and 0.5 mV).
+200 seeds at tt too (records/input_bias_spread.md, rerun with the ground comparator). The
+grounds sit at most 0.61 uV apart at the chopping operating point (limit 0.2 mV), and 2 ms
+after a 10 ms supply ramp they are at most 0.05 mV apart (limit 0.5 mV) and at most 11.8 mV
+from VCMI (limit 20 mV). That last figure falls in two groups: on 165 of the 200 seeds the
+grounds end within 0.3 mV of VCMI, and on 32 they end 1 to 11.8 mV away, because a window
+ends once the grounds are inside the comparator's trip, wherever in it they are; the rise
+detector before it left them within 0.18 mV on every seed. Which group a seed falls in moves
+with the solver's tolerance: sample 5 at ff_hot_lowv read 10.45 mV with the bench's reltol
+of 1e-5 and 0.07 mV with 1e-4 (a scratch run, not committed), so the bound on the figure is
+the comparator's farther trip, not any one seed. `make comparator-spread` runs the
+ground_comparator bench on 200 seeds at tt and at ss_cold
+(records/ground_comparator_spread.md, records/ground_comparator_spread_cold.md). The
+comparator's offset, the shift of the centre of its window from VS, has σ = 1.39 mV and
+reads 3.9 mV at worst at both corners, against nominal trips of 11.1 to 11.5 mV at tt and
+9.4 to 9.7 mV at ss_cold. The nearer trip is at least 6.6 mV at tt and 4.9 mV at ss_cold
+(row 4 mV), and the farther at most 17.0 mV (row 18 mV).
 `make swing-spread` does the same for the fullscale bench (records/swing_spread.md): the
 outputs stay at least 615 mV from either rail on every seed (limit 250 mV), and the gain
 has σ = 0.022 V/V about 50.12. The trim bench was not run on 200 seeds: at about 2 minutes
