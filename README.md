@@ -366,6 +366,9 @@ in signoff/pending as ci_time. The spec check of magpie took 32.9 minutes and it
 faults 11.5. The faults check gives each of the six faults a fixed share of the jobs, two
 runs at a time, so it lasts as long as ground_comparator_open, whose excitation_late runs
 take 2 to 4 minutes a corner; the other five end within 2.5 minutes.
+A second whole run, on a clean clone of 09b8119, whose commits after e27cc7f change only
+records and documents, took 38.8 minutes (243 minutes of CPU; spec 27.8, faults 10.5), also
+against 35.
 
 The run on 80451ae, on the same machine, took 49.3 minutes (296 minutes of CPU; spec
 33.2, faults 13.1, then ota_stage1 on its own). Since then the trim bench reuses its 27 C
