@@ -46,7 +46,7 @@ foreach case 1 2 3
   alterparam t2=$&t2
   reset
 
-  * A 500 ns step limit reads the gains within 0.003% of a 100 ns limit at tt in 40% less
+  * On the schematic with ota_stage1 extracted, a 500 ns step limit reads the gains within 0.003% of a 100 ns limit at tt in 40% less
   * time, and 1 us within 0.001% of 500 ns (supply_events 100.19% with both) in 20% less
   * again; the rows allow 0.25% and 115%.
   tran 100n $&stop 0 1u

@@ -6,7 +6,7 @@
 
 .control
 save voutp voutn xdut.vgp xdut.vgn vdd
-* A 500 ns step limit, against 100 ns, reads the gain within 0.003% and swing_margin_mv within
+* On the schematic with ota_stage1 extracted (signoff sim), a 500 ns step limit, against 100 ns, reads the gain within 0.003% and swing_margin_mv within
 * 0.05 mV on the eight locked seeds at tt, in 80% of the time; the clock edges still set the
 * step around each edge.
 tran 100n 620u 0 500n

@@ -33,7 +33,7 @@ cload_n voutn 0 2p
 
 .control
 save voutp voutn xdut.vgp xdut.vgn
-* A 500 ns step limit, against 100 ns: vg_dc_mv 0.0035 against 0.0007 mV and gain_end 50.125
+* On the schematic with ota_stage1 extracted (signoff sim), a 500 ns step limit, against 100 ns: vg_dc_mv 0.0035 against 0.0007 mV and gain_end 50.125
 * against 50.123 at tt, in 42% of the time; the first millisecond has no clock edge to resolve.
 tran 100n 2400u 0 500n uic
 let vd = v(voutp) - v(voutn)

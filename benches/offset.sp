@@ -5,7 +5,7 @@
 
 .control
 save voutp voutn xdut.vgp xdut.vgn
-* A 500 ns step limit, against 100 ns, reads offset_uv within 0.015 uV on the eight locked
+* On the schematic with ota_stage1 extracted (signoff sim), a 500 ns step limit, against 100 ns, reads offset_uv within 0.015 uV on the eight locked
 * seeds at tt, in 80% of the time; the clock edges still set the step around each edge.
 tran 100n 620u 0 500n
 let vd = v(voutp) - v(voutn)

@@ -33,7 +33,7 @@ cload_n voutn 0 2p
 
 .control
 save voutp voutn xdut.vgp xdut.vgn
-* A 500 ns step limit, against 100 ns: settle_us 31.51 against 31.29 us and gain_ref 50.123
+* On the schematic with ota_stage1 extracted (signoff sim), a 500 ns step limit, against 100 ns: settle_us 31.51 against 31.29 us and gain_ref 50.123
 * at tt, in 66% of the time; the clock edges still set the step where the outputs move.
 tran 100n 1600u 0 500n uic
 wrdata startup.txt v(voutp) v(voutn) v(xdut.vgp) v(xdut.vgn)

@@ -253,7 +253,7 @@ grounds end within 0.3 mV of VCMI, and on 32 they end 1 to 11.8 mV away, because
 ends once the grounds are inside the comparator's trip, wherever in it they are; the rise
 detector before it left them within 0.18 mV on every seed. Which group a seed falls in moves
 with the solver's tolerance: sample 5 at ff_hot_lowv read 10.45 mV with the bench's reltol
-of 1e-5 and 0.07 mV with 1e-4 (a scratch run, not committed), so the bound on the figure is
+of 1e-5 and 0.07 mV with 1e-4 (a scratch run of the input_bias schematic, not committed), so the bound on the figure is
 the comparator's farther trip, not any one seed. `make comparator-spread` runs the
 ground_comparator bench on 200 seeds at tt and at ss_cold
 (records/ground_comparator_spread.md, records/ground_comparator_spread_cold.md). The
