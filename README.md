@@ -368,7 +368,8 @@ runs at a time, so it lasts as long as ground_comparator_open, whose excitation_
 take 2 to 4 minutes a corner; the other five end within 2.5 minutes.
 A second whole run, on a clean clone of 09b8119, whose commits after e27cc7f change only
 records and documents, took 38.8 minutes (243 minutes of CPU; spec 27.8, faults 10.5), also
-against 35.
+against 35, and the last, on a clean clone of 963238e, 38.7 minutes (230 minutes of CPU;
+spec 25.9, faults 12.3).
 
 The run on 80451ae, on the same machine, took 49.3 minutes (296 minutes of CPU; spec
 33.2, faults 13.1, then ota_stage1 on its own). Since then the trim bench reuses its 27 C
