@@ -153,10 +153,13 @@ crossings: netlist layout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The configurations run at once, each into its own log, printed in turn when all have ended.
-# More jobs than cores would let the longest planted fault run more corners at once, but the
-# runs then share the caches and memory: with 18 jobs on 8 cores the same runs did their work
-# 1.5 to 2 times slower in all, so -j stays at the cores.
-CHECK_JOBS ?= $(shell nproc)
+# The faults check of magpie runs its six planted faults at once, each with a sixth of the jobs
+# (at least one), and one fault's corners run one after another in its share: at 8 jobs the
+# six excitation_late runs of ground_comparator_open took 11 to 12 minutes one at a time, and
+# at 12 jobs they ran two at a time in 7. More jobs than cores cost CPU: offset and fullscale
+# at every corner and seed took 12% longer at 12 jobs on 8 cores than at 8, and with 18 jobs the
+# same runs did their work 1.5 to 2 times slower in all. So the jobs are one and a half times the cores.
+CHECK_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
 check: test layout
 	@rm -rf build/check && mkdir -p build/check

@@ -16,8 +16,12 @@ cgp vgp 0 8p
 cgn vgn 0 8p
 .ic v(vgp)=0 v(vgn)=20m
 
-* the released virtual grounds float on teraohms, so the default reltol leaves mV of error
-.option reltol=1e-5 gmin=1e-15
+* The released virtual grounds float on teraohms, so the default reltol leaves mV of error. On the
+* schematic of input_bias (signoff sim), 1e-4 against 1e-5 reads vg_diff_mv within 0.036 mV on the
+* eight locked seeds at all six corners, in 36% less time. At either reltol vg_cm_err_mv is within
+* 0.3 mV on most seeds and some mV on a few, and which seeds those are moves with reltol: worst 5.03 mV
+* at 1e-4 and 10.45 mV at 1e-5, against a row of 20 mV that the comparator's far trip bounds.
+.option reltol=1e-4 gmin=1e-15
 
 .control
 save vgp vgn vcmi xdut.pup_l xdut.far xdut.flag xdut.vt xdut.vs vdd

@@ -17,7 +17,11 @@ from magpie.gain import (AVERAGE_PERIODS, FIRST_STEP, LEVELS, MID_CODE, PERIOD, 
 
 NODES = ("voutp", "voutn", "xdut.vgp", "xdut.vgn")
 VECTORS = " ".join(f"v({node})" for node in NODES)
-TRAN = f"tran 20n {STOP:g} 0 100n"
+# On the schematic with ota_stage1 extracted (signoff sim), a 500 ns step limit, against 100 ns,
+# picks the same code on all fourteen runs (six corners and the eight locked seeds at tt) and
+# reads every gain within 0.003%, in half the time (ss_hot: 68 s against 132 s). A code step
+# is 0.4% and the residual row allows 0.25%; the clock edges still set the step around each edge.
+TRAN = f"tran 20n {STOP:g} 0 500n"
 SOURCES = ("spice/ota.spice", "spice/magpie_ccia.spice", "benches/bridge.spi")
 
 ERRORS = re.compile(r"^[ \t]*(error|fatal)\b|error:|^trim: |command '\S+' failed|interrupted due to error|simulation\(s\) aborted|"
