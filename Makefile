@@ -153,20 +153,25 @@ crossings: netlist layout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The configurations run at once, each into its own log, printed in turn when all have ended.
-# The faults check of magpie runs its six planted faults at once, each with a sixth of the jobs
-# (at least one), and one fault's corners run one after another in its share: at 8 jobs the
-# six excitation_late runs of ground_comparator_open took 11 to 12 minutes one at a time, and
-# at 12 jobs they ran two at a time in 7. More jobs than cores cost CPU: offset and fullscale
-# at every corner and seed took 12% longer at 12 jobs on 8 cores than at 8, and with 18 jobs the
-# same runs did their work 1.5 to 2 times slower in all. So the jobs are one and a half times the cores.
-CHECK_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+# magpie takes as many jobs as cores and the two small configurations two jobs each. The faults
+# check shares the jobs among the planted faults, at least one each, and runs the corners of one
+# fault one after another in its share: with six faults on 8 jobs the six excitation_late runs of
+# ground_comparator_open, about 2 minutes each, held the end of the run for 11 to 12 minutes on
+# one core. So excitation_late and that fault are judged in magpie_excitation, beside the magpie
+# check. More jobs than cores cost more CPU than they save: at 12 jobs on 8 cores each fault had
+# two lanes, but the macro's benches took about twice as long a run and the whole run on 13924d2
+# took 35.1 minutes (spec 28.3, faults 6.4); with 18 jobs the same runs did their work 1.5 to 2
+# times slower in all.
+CHECK_JOBS ?= $(shell nproc)
+SIDE_JOBS ?= 2
+jobs_of = $(if $(filter magpie,$(1)),$(CHECK_JOBS),$(SIDE_JOBS))
 
 check: test layout
 	@rm -rf build/check && mkdir -p build/check
-	@for config in $(CONFIGS); do \
-	  ( signoff run -j $(CHECK_JOBS) $$config >build/check/$$(basename $$config .toml).log 2>&1; \
-	    echo $$? >build/check/$$(basename $$config .toml).rc ) & \
-	done; wait
+	@$(foreach config,$(CONFIGS),\
+	  ( signoff run -j $(call jobs_of,$(basename $(notdir $(config)))) $(config) \
+	      >build/check/$(basename $(notdir $(config))).log 2>&1; \
+	    echo $$? >build/check/$(basename $(notdir $(config))).rc ) & ) wait
 	@failed=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; cat build/check/$$name.log; \

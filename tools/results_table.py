@@ -8,7 +8,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = ("magpie", "ota_stage1")
+CONFIGS = ("magpie", "magpie_excitation", "ota_stage1")
 BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
 SHEET_BEGIN = "<!-- datasheet rows: begin -->"
