@@ -131,29 +131,30 @@ Each row is judged by `signoff` at the corners of the locked limits (tt, ss_cold
 ff_cold, ff_hot) and at the project's own corner ff_hot_lowv (ff, 1.71 V, 85 C, passives
 low), with 8 fixed mismatch seeds where the row says so (30 for offset_spread and
 supply_spread). The value is the worst over those runs. Rows after `model_gain` are the
-project's own, kept from the design review, and ch2_charge is the one row of the drawn
+project's own, kept from the design review; excitation_late and supply_events are judged in
+signoff/magpie_excitation.toml beside the rest, and ch2_charge is the one row of the drawn
 ota_stage1 alone.
 
 <!-- results: begin -->
-Typed by tools/results_table.py from the tables of .ci/run on a clean clone of e27cc7f (signoff 1.6c), 2026-12-26.
+Typed by tools/results_table.py from the tables of .ci/run on a clean clone of 30c3791 (signoff 1.6c), 2026-12-26.
 
 | Row | Limit | Value | Corner | View | Status |
 |---|---|---|---|---|---|
 | function_typical | at least 49.2, at most 51.2 V/V | 50.124 V/V | tt | schematic, ota_stage1 extracted | met on the schematic |
 | function_corners | at least 47.7, at most 52.7 V/V | 50.096 V/V | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
-| gain_error_trimmed | at most 0.25 % | 0.2008 % | tt sample 4 | schematic, ota_stage1 extracted | met on the schematic |
-| gain_error_corners | at most 1.5 % | 0.1964 % | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
+| gain_error_trimmed | at most 0.25 % | 0.1995 % | tt sample 7 | schematic, ota_stage1 extracted | met on the schematic |
+| gain_error_corners | at most 1.5 % | 0.1954 % | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
 | offset | at most 60 uV | 4.6218 uV | ff_cold sample 3 | schematic, ota_stage1 extracted | met on the schematic |
 | offset_stretch | at most 15 uV | 4.6218 uV | ff_cold sample 3 | schematic, ota_stage1 extracted | met on the schematic (stretch) |
 | noise | at most 20 nV/rtHz | 19.175 nV/rtHz | ff_hot_lowv | schematic, ota_stage1 extracted | met on the schematic |
 | noise_stretch | at most 12 nV/rtHz | 19.175 nV/rtHz | ff_hot_lowv | schematic, ota_stage1 extracted | missed on the schematic (stretch) |
-| supply_current | at most 270 uA | 257.13 uA | tt | schematic, ota_stage1 extracted | met on the schematic |
+| supply_current | at most 270 uA | 257.12 uA | tt | schematic, ota_stage1 extracted | met on the schematic |
 | pm_signal | at least 50 deg | 85.439 deg | ff_hot_lowv | schematic, ota_stage1 extracted | met on the schematic |
 | pm_cmfb1 | at least 50 deg | 83.961 deg | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
 | pm_cmfb2 | at least 50 deg | 66.945 deg | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
 | bandwidth | at least 10 kHz | 79.635 kHz | ss_hot | schematic, ota_stage1 extracted | met on the schematic |
 | startup | at most 1000 us | 41.891 us | ff_cold | schematic, ota_stage1 extracted | met on the schematic |
-| model_gain | at most 0.3 % | 0.013 % | tt | model, against the transistors (schematic, ota_stage1 extracted) | met on the schematic |
+| model_gain | at most 0.3 % | 0.0114 % | tt | model, against the transistors (schematic, ota_stage1 extracted) | met on the schematic |
 | offset_lowv | at most 60 uV | 4.3288 uV | ff_hot_lowv sample 3 | schematic, ota_stage1 extracted | met on the schematic |
 | offset_spread | at least -60, at most 60 uV | -7.9673 uV | tt, 3sigma of 30 samples | schematic, ota_stage1 extracted | met on the schematic |
 | output_swing | at least 250 mV | 581.36 mV | ff_hot_lowv sample 6 | schematic, ota_stage1 extracted | met on the schematic |
@@ -175,12 +176,10 @@ Typed by tools/results_table.py from the tables of .ci/run on a clean clone of e
 | pm_cmfb2_seeds | at least 50 deg | 66.189 deg | ss_cold sample 1 | schematic, ota_stage1 extracted | met on the schematic |
 | bias_ring | at most 1 mV | 5.9788e-06 mV | ss_hot | schematic, ota_stage1 extracted | met on the schematic |
 | noise_lf | at most 80 nV | 72.077 nV | ff_hot_lowv | schematic, ota_stage1 extracted | met on the schematic |
-| slow_ramp_vg_cm | at most 20 mV | 10.453 mV | ff_hot_lowv sample 5 | schematic | met on the schematic |
+| slow_ramp_vg_cm | at most 20 mV | 5.0315 mV | ff_hot sample 4 | schematic | met on the schematic |
 | slow_ramp_vg_diff | at most 0.5 mV | 0.056 mV | ff_hot_lowv sample 8 | schematic | met on the schematic |
 | late_clock_vg | at most 0.5 mV | 0.017347 mV | ff_hot | schematic, ota_stage1 extracted | met on the schematic |
-| slow_ramp_50_vg_cm | at most 20 mV | 11.288 mV | ff_hot_lowv ramp=50m | schematic | met on the schematic |
-| excitation_late | at most 0.25 % | 0.0030174 % | tt | schematic, ota_stage1 extracted | met on the schematic |
-| supply_events | at most 115 % | 100.33 % | ff_hot | schematic, ota_stage1 extracted | met on the schematic |
+| slow_ramp_50_vg_cm | at most 20 mV | 12.812 mV | ff_hot_lowv ramp=50m | schematic | met on the schematic |
 | supply_ripple | at most 0 us | 0 us | tt | schematic, ota_stage1 extracted | met on the schematic |
 | ground_trip_min | at least 4 mV | 6.376 mV | ff_cold sample 5 | schematic | met on the schematic |
 | ground_trip_max | at most 18 mV | 16.614 mV | ss_hot sample 1 | schematic | met on the schematic |
@@ -189,6 +188,8 @@ Typed by tools/results_table.py from the tables of .ci/run on a clean clone of e
 | vg_op_vcmi | at most 2 mV | 0.00040248 mV | tt sample 3 | schematic, ota_stage1 extracted | met on the schematic |
 | trim_step_max | at most 0.5 % | 0.4255 % | tt | model, against the transistors (schematic, ota_stage1 extracted) | met on the schematic |
 | trim_step_min | at least 0.2 % | 0.3774 % | tt | model, against the transistors (schematic, ota_stage1 extracted) | met on the schematic |
+| excitation_late | at most 0.25 % | 0.0030174 % | tt | schematic, ota_stage1 extracted | met on the schematic |
+| supply_events | at most 115 % | 100.33 % | ff_hot | schematic, ota_stage1 extracted | met on the schematic |
 | ch2_charge | at most 0.1 fC | 1.13e-08 fC | ss_cold | extracted | met |
 <!-- results: end -->
 
@@ -358,32 +359,31 @@ tests, runs `signoff run` on every configuration in signoff/ and prints signoff/
 .ci/run
 ```
 
-It fails when a test fails or a verdict is SIGNOFF FAIL or SIGNOFF ERROR. The two
-configurations run at once, each with as many jobs as cores, and their logs are printed in
-turn. The whole .ci/run of the table above, tests included, took 44.7 minutes on 8 cores
-(285 minutes of CPU), against the 35 minutes that the grounds issue names; the miss stands
-in signoff/pending as ci_time. The spec check of magpie took 32.9 minutes and its planted
-faults 11.5. The faults check gives each of the six faults a fixed share of the jobs, two
-runs at a time, so it lasts as long as ground_comparator_open, whose excitation_late runs
-take 2 to 4 minutes a corner; the other five end within 2.5 minutes.
-A second whole run, on a clean clone of 09b8119, whose commits after e27cc7f change only
-records and documents, took 38.8 minutes (243 minutes of CPU; spec 27.8, faults 10.5), also
-against 35, and the last, on a clean clone of 963238e, 38.7 minutes (230 minutes of CPU;
-spec 25.9, faults 12.3).
+It fails when a test fails or a verdict is SIGNOFF FAIL or SIGNOFF ERROR. The three
+configurations run at once, magpie with as many jobs as cores and magpie_excitation and
+ota_stage1 with two each, and their logs are printed in turn. magpie_excitation holds the
+excitation_late bench, its two rows and the planted fault ground_comparator_open. The faults
+check shares the jobs among the planted faults and runs the corners of one fault one after
+another in its share, so while they were in magpie those six runs of about 2 minutes each
+held the end of the whole run for 11 to 12 minutes on one core; beside magpie they run while
+its spec check does.
 
-The run on 80451ae, on the same machine, took 49.3 minutes (296 minutes of CPU; spec
-33.2, faults 13.1, then ota_stage1 on its own). Since then the trim bench reuses its 27 C
-run at the corners at 27 C and 1.8 V, and offset, fullscale, startup and late_clock run with
-a 500 ns step limit and excitation_late with 1 us, each with its agreement against the finer
-limit written beside it in the deck. At tt alone these took 20% (offset, fullscale,
-excitation_late) to 58% (late_clock) off a run, but the spec check ended only 0.3 minutes
-sooner: the unchanged runs of slow_ramp, supply and loop took 15%, 24% and 29% longer than
-in the first run, so run times on this machine moved by that much between runs. Of the spec
-check's CPU, slow_ramp takes the most (67 minutes: 48 runs of 12 ms on seeds and six of
-52 ms), then trim with model (36), offset (34), fullscale (30), loop (26), excitation_late
-(15) and supply (12). Running 18 jobs on the 8 cores, so that the longest fault would run
-its corners three at a time, made the same runs 1.5 to 2 times slower in all, and was
-dropped.
+The whole .ci/run of the table above, tests included, took 28.5 minutes on 8 cores, within
+the 35 minutes that the grounds issue names. magpie's spec check took 24.7 minutes and its
+planted faults 3.4; magpie_excitation ended 16.5 minutes in (spec 8.7, faults 7.5) and
+ota_stage1 5 minutes in. All three ended in SIGNOFF PASS.
+
+The runs before it, each on a clean clone of main: e27cc7f took 44.7 minutes (spec 32.9,
+faults 11.5), 09b8119 38.8 (spec 27.8, faults 10.5) and 963238e 38.7 (spec 25.9, faults
+12.3), with magpie and ota_stage1 at as many jobs as cores. Since then trim and supply run
+with a 500 ns step limit and slow_ramp with reltol 1e-4, each with its agreement against
+the finer setting written beside it in the bench: a trim run at ss_hot takes 68 s against
+132 s, and the slow_ramp runs 36% less time. Earlier, the trim bench came to reuse its 27 C run at the
+corners at 27 C and 1.8 V, and offset, fullscale, startup and late_clock to run with a
+500 ns step limit and excitation_late with 1 us. More jobs than cores did not help: on
+13924d2, 12 jobs gave each planted fault two lanes and the faults check ended in 6.4
+minutes, but the macro's benches took about twice as long a run and the spec check 28.3
+minutes, 35.1 in all; 18 jobs made the same runs 1.5 to 2 times slower in all.
 
 These targets run outside CI and write committed records:
 
@@ -429,7 +429,7 @@ the 500 draws about 8.
 
 The project needs `signoff`, the sign-off command of this machine (`signoff help`). Only a
 last line of SIGNOFF PASS is signed off. In the run above signoff/ota_stage1.toml ends in
-SIGNOFF PASS, and so does signoff/magpie.toml: every row is met, apart from the noise
+SIGNOFF PASS, and so do signoff/magpie.toml and signoff/magpie_excitation.toml: every row is met, apart from the noise
 stretch row, which is printed and gates nothing. signoff/pending, which CI prints after the
 verdicts, lists what is still open: the ripple-reduction loop and the wider gain range that
 the specification names for later, and the integration views of the third design review.
@@ -460,6 +460,6 @@ excitation_late figure reaches 92.6% at ss_cold and misses at three of the six c
 | records/ | Runs outside CI: their configurations, generators and records |
 | tests/ | pytest tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | tools/ | Generators: the capacitor network schematic and the table above |
-| signoff/ | Locked limits, the two configurations and the pending list |
+| signoff/ | Locked limits, the three configurations and the pending list |
 | model/ | Real-number SystemVerilog model of the macro and its testbench |
 | doc/ | Datasheet with its figures (doc/plots.py), design review and design failures |

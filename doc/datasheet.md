@@ -121,7 +121,7 @@ starts late simply starts the window late.
 A comparator watches the grounds against a filtered copy of VCMI, and whenever they are
 more than 9 to 14 mV apart once a window has run out, it opens another window. The window
 therefore ends on the state of the grounds, whatever the supply ramp does. After a 50 ms
-ramp from 0 the grounds sit within 11.3 mV of VCMI 2 ms after the ramp at every corner
+ramp from 0 the grounds sit within 12.8 mV of VCMI 2 ms after the ramp at every corner
 (schematic of input_bias, slow_ramp_50_vg_cm), and after a 100 ms ramp within 9.1 mV (`make
 slow-ramp-long`, records/slow_ramp_long.md). The comparator needs the clock: without one
 the grounds are left to the pseudo-resistors until the first edges.
@@ -196,26 +196,26 @@ gain within 0.197% of 50 (extracted, gain_error_corners). The model's trim stati
 ## Performance
 
 <!-- datasheet rows: begin -->
-Typed by tools/results_table.py from the tables of .ci/run on a clean clone of e27cc7f (signoff 1.6c), 2026-12-26. Min and max are over the corners
+Typed by tools/results_table.py from the tables of .ci/run on a clean clone of 30c3791 (signoff 1.6c), 2026-12-26. Min and max are over the corners
 and seeds that each row runs. Typ is the figure at tt without mismatch, where the row runs there.
 
 | Row | What | Limit | Min | Typ | Max | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | function_typical | Full-scale gain at mid-code, chopping, 27 C typical | at least 49.2, at most 51.2 | 50.124 | 50.1238 | 50.124 | V/V | schematic, ota_stage1 extracted | met on the schematic |
 | function_corners | Full-scale gain at mid-code, chopping, every corner | at least 47.7, at most 52.7 | 50.096 | 50.1238 | 50.135 | V/V | schematic, ota_stage1 extracted | met on the schematic |
-| gain_error_trimmed | Gain error after trim, 27 C typical, each of 8 mismatch seeds | at most 0.25 | 0.0989 | - | 0.2008 | % | schematic, ota_stage1 extracted | met on the schematic |
-| gain_error_corners | Gain error at each corner with the code found at 27 C, 1.8 V | at most 1.5 | 0.0987 | 0.152 | 0.1964 | % | schematic, ota_stage1 extracted | met on the schematic |
+| gain_error_trimmed | Gain error after trim, 27 C typical, each of 8 mismatch seeds | at most 0.25 | 0.0983 | - | 0.1995 | % | schematic, ota_stage1 extracted | met on the schematic |
+| gain_error_corners | Gain error at each corner with the code found at 27 C, 1.8 V | at most 1.5 | 0.0986 | 0.1505 | 0.1954 | % | schematic, ota_stage1 extracted | met on the schematic |
 | offset | Input offset over 50 chopper periods, 8 mismatch seeds at every corner | at most 60 | 0.014692 | - | 4.6218 | uV | schematic, ota_stage1 extracted | met on the schematic |
 | offset_stretch | Input offset, stretch | at most 15 | 0.014692 | - | 4.6218 | uV | schematic, ota_stage1 extracted | met on the schematic (stretch) |
 | noise | Input-referred noise at 100 kHz, choppers held (.noise estimate) | at most 20 | 14.353 | 16.4228 | 19.175 | nV/rtHz | schematic, ota_stage1 extracted | met on the schematic |
 | noise_stretch | Input-referred noise at 100 kHz, stretch | at most 12 | 14.353 | 16.4228 | 19.175 | nV/rtHz | schematic, ota_stage1 extracted | missed on the schematic (stretch) |
-| supply_current | Supply current, clocks running, 1.8 V, 27 C typical | at most 270 | 257.13 | 257.126 | 257.13 | uA | schematic, ota_stage1 extracted | met on the schematic |
+| supply_current | Supply current, clocks running, 1.8 V, 27 C typical | at most 270 | 257.12 | 257.121 | 257.12 | uA | schematic, ota_stage1 extracted | met on the schematic |
 | pm_signal | Phase margin of the differential signal loop | at least 50 | 85.439 | 86.8558 | 88.929 | deg | schematic, ota_stage1 extracted | met on the schematic |
 | pm_cmfb1 | Phase margin of the first-stage CMFB loop | at least 50 | 83.961 | 90.2536 | 98.96 | deg | schematic, ota_stage1 extracted | met on the schematic |
 | pm_cmfb2 | Phase margin of the output CMFB loop | at least 50 | 66.945 | 70.7981 | 75.716 | deg | schematic, ota_stage1 extracted | met on the schematic |
 | bandwidth | Closed-loop -3 dB bandwidth, choppers held | at least 10 | 79.635 | 97.834 | 120.33 | kHz | schematic, ota_stage1 extracted | met on the schematic |
 | startup | Power-up to settled output, clocks running, full-scale input | at most 1000 | 29.537 | 31.5069 | 41.891 | us | schematic, ota_stage1 extracted | met on the schematic |
-| model_gain | Model trimmed gain against the transistors' trimmed gain | at most 0.3 | 0.013 | 0.013 | 0.013 | % | model, against the transistors (schematic, ota_stage1 extracted) | met on the schematic |
+| model_gain | Model trimmed gain against the transistors' trimmed gain | at most 0.3 | 0.0114 | 0.0114 | 0.0114 | % | model, against the transistors (schematic, ota_stage1 extracted) | met on the schematic |
 | offset_lowv | Input offset over 50 chopper periods, 8 mismatch seeds at ff, 1.71 V, 85 C (review R13) | at most 60 | 0.34884 | - | 4.3288 | uV | schematic, ota_stage1 extracted | met on the schematic |
 | offset_spread | Signed input offset, mean and 3 sigma over 30 mismatch seeds at tt (review R11) | at least -60, at most 60 | -7.9673 | - | 7.5555 | uV | schematic, ota_stage1 extracted | met on the schematic |
 | output_swing | Least distance of either output from a rail with +10 mV applied, ripple included (review R14) | at least 250 | 581.36 | - | 690.46 | mV | schematic, ota_stage1 extracted | met on the schematic |
@@ -231,18 +231,16 @@ and seeds that each row runs. Typ is the figure at tt without mismatch, where th
 | tail_headroom | Input-pair tail Vds, its Vdsat of about 0.1 V plus 50 mV (review R7) | at least 150 | 347.34 | 455.806 | 555.65 | mV | schematic, ota_stage1 extracted | met on the schematic |
 | open_loop_gain | OTA open-loop gain with its bias, so that 1/(A0 beta) stays below 0.25% | at least 90 | 95.471 | 97.78961 | 100.34 | dB | schematic, ota_stage1 extracted | met on the schematic |
 | cmfb1_range | Share of the CMFB1 sense current left on its less loaded side, 8 seeds (review R24) | at least 25 | 38.676 | - | 49.99 | % | schematic, ota_stage1 extracted | met on the schematic |
-| supply_spread | Supply current, mean and 3 sigma over 30 mismatch seeds at tt (review R24) | at most 290 | 244.04 | - | 269.48 | uA | schematic, ota_stage1 extracted | met on the schematic |
+| supply_spread | Supply current, mean and 3 sigma over 30 mismatch seeds at tt (review R24) | at most 290 | 244.03 | - | 269.48 | uA | schematic, ota_stage1 extracted | met on the schematic |
 | pm_signal_seeds | Phase margin of the signal loop on 8 mismatch seeds (review R24) | at least 50 | 84.919 | - | 89.435 | deg | schematic, ota_stage1 extracted | met on the schematic |
 | pm_cmfb1_seeds | Phase margin of the CMFB1 loop on 8 mismatch seeds (review R24, R35) | at least 50 | 81.16 | - | 102.36 | deg | schematic, ota_stage1 extracted | met on the schematic |
 | pm_cmfb2_seeds | Phase margin of the CMFB2 loop on 8 mismatch seeds (review R24) | at least 50 | 66.189 | - | 77.062 | deg | schematic, ota_stage1 extracted | met on the schematic |
 | bias_ring | Largest swing of VBPF, VREF1, VFOLD, VBNS and both common modes 28 to 38 us after a 5% step of IREF, choppers held | at most 1 | 2.3535e-07 | 5.89488e-07 | 5.9788e-06 | mV | schematic, ota_stage1 extracted | met on the schematic |
 | noise_lf | Input-referred noise from 0.1 to 10 Hz, a .noise estimate: the chopped floor plus the 1/f noise of the devices after CH2, fitted over 10 Hz to 1 kHz (review R27, R35) | at most 80 | 54.598 | 61.989 | 72.077 | nV | schematic, ota_stage1 extracted | met on the schematic |
-| slow_ramp_vg_cm | Virtual-ground CM against VCMI 2 ms after a 10 ms supply ramp (case C1) | at most 20 | 0.034 | - | 10.453 | mV | schematic | met on the schematic |
-| slow_ramp_vg_diff | Virtual-ground difference 2 ms after a 10 ms supply ramp (case C1) | at most 0.5 | 0.001 | - | 0.056 | mV | schematic | met on the schematic |
+| slow_ramp_vg_cm | Virtual-ground CM against VCMI 2 ms after a 10 ms supply ramp (case C1) | at most 20 | 0.001 | - | 5.0315 | mV | schematic | met on the schematic |
+| slow_ramp_vg_diff | Virtual-ground difference 2 ms after a 10 ms supply ramp (case C1) | at most 0.5 | 0 | - | 0.056 | mV | schematic | met on the schematic |
 | late_clock_vg | Virtual-ground difference with the clocks starting 1 ms after the supply (case C2) | at most 0.5 | 6.7394e-05 | 0.00350928 | 0.017347 | mV | schematic, ota_stage1 extracted | met on the schematic |
-| slow_ramp_50_vg_cm | Virtual-ground CM against VCMI 2 ms after a 50 ms supply ramp (case C1) | at most 20 | 0.055 | - | 11.288 | mV | schematic | met on the schematic |
-| excitation_late | Largest gain change with the bridge excitation switched on 300 us late, or off at 300 us and on at 800 us, against excitation from the start, measured 1 ms after the last step (review R25) | at most 0.25 | 0.0010967 | 0.00301739 | 0.0030174 | % | schematic, ota_stage1 extracted | met on the schematic |
-| supply_events | Highest one-period mean of the supply current from 100 us after each excitation step, against the supply current with excitation from the start (review R25) | at most 115 | 100.08 | 100.19 | 100.33 | % | schematic, ota_stage1 extracted | met on the schematic |
+| slow_ramp_50_vg_cm | Virtual-ground CM against VCMI 2 ms after a 50 ms supply ramp (case C1) | at most 20 | 0.052 | - | 12.812 | mV | schematic | met on the schematic |
 | supply_ripple | Time after 300 us that the power-up tee ties the virtual grounds to VCMI, with 60 mV of 10 kHz ripple on a 1.8 V supply (review R26) | at most 0 | 0 | 0.0 | 0 | us | schematic, ota_stage1 extracted | met on the schematic |
 | ground_trip_min | Nearer trip of the ground comparator from VS, so that the grounds at VS never hold the tee closed, 8 seeds | at least 4 | 6.376 | - | 15.255 | mV | schematic | met on the schematic |
 | ground_trip_max | Farther trip of the ground comparator from VS, which bounds the ground error that a slow supply ramp leaves, 8 seeds | at most 18 | 7.8776 | - | 16.614 | mV | schematic | met on the schematic |
@@ -251,6 +249,8 @@ and seeds that each row runs. Typ is the figure at tt without mismatch, where th
 | vg_op_vcmi | Worse virtual ground against VCMI at the chopping operating point, switch open, 8 seeds (review R12) | at most 2 | 5.8941e-06 | - | 0.00040248 | mV | schematic, ota_stage1 extracted | met on the schematic |
 | trim_step_max | Largest gain step between adjacent trim codes in the model. Above 0.5% a gain between two codes can lie more than 0.25% from both | at most 0.5 | 0.4255 | 0.4255 | 0.4255 | % | model, against the transistors (schematic, ota_stage1 extracted) | met on the schematic |
 | trim_step_min | Smallest gain step between adjacent trim codes in the model, at least half the nominal 0.4% so that no code is missing | at least 0.2 | 0.3774 | 0.3774 | 0.3774 | % | model, against the transistors (schematic, ota_stage1 extracted) | met on the schematic |
+| excitation_late | Largest gain change with the bridge excitation switched on 300 us late, or off at 300 us and on at 800 us, against excitation from the start, measured 1 ms after the last step (review R25) | at most 0.25 | 0.0010967 | 0.00301739 | 0.0030174 | % | schematic, ota_stage1 extracted | met on the schematic |
+| supply_events | Highest one-period mean of the supply current from 100 us after each excitation step, against the supply current with excitation from the start (review R25) | at most 115 | 100.08 | 100.19 | 100.33 | % | schematic, ota_stage1 extracted | met on the schematic |
 | ch2_charge | Differential charge that one CH2 clock edge puts on VGP and VGN, loaded as in the macro (review R18) | at most 0.1 | 2.1566e-09 | 5.60017e-09 | 1.13e-08 | fC | extracted | met |
 <!-- datasheet rows: end -->
 
@@ -301,7 +301,7 @@ The drawn ota_stage1 (layout/ota_stage1.tcl, `make layout`).
 ## Area
 
 <!-- area: begin -->
-Typed by tools/results_table.py. The ota_stage1 area is signoff's ota_stage1.area_um2 from .ci/run on a clean clone of e27cc7f (signoff 1.6c), 2026-12-26.
+Typed by tools/results_table.py. The ota_stage1 area is signoff's ota_stage1.area_um2 from .ci/run on a clean clone of 30c3791 (signoff 1.6c), 2026-12-26.
 The other cells are not drawn: their area is an estimate, gate area times 4.4 (the ratio that
 the drawn ota_stage1 shows), MIM capacitors at their plate plus 1.2 um each way, and poly resistors
 at their body, with no capacitor placed over active circuits.
