@@ -52,14 +52,15 @@ def sample_number(run):
 def tree():
     """The commit that a run was made on, marked when the work tree had changes.
 
-    The records themselves (records/*.md) are left out: a target that writes two records
-    would otherwise mark its second as made on a changed tree, and no record enters a run."""
+    The records themselves (records/*.md) and the pictures of doc/ are left out: a target
+    that writes a picture and then a record, or two records, would otherwise mark the later
+    one as made on a changed tree, and no record or picture enters a run."""
     root = Path(__file__).resolve().parent.parent
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
     if commit.returncode != 0:
         raise RecordError("not in a git work tree")
     status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no",
-                             "--", ".", ":(exclude)records/*.md"], cwd=root,
+                             "--", ".", ":(exclude)records/*.md", ":(exclude)doc/*.png"], cwd=root,
                             capture_output=True, text=True)
     changed = " with uncommitted changes" if status.stdout.strip() else ""
     return f"commit {commit.stdout.strip()}{changed}"

@@ -6,19 +6,19 @@ again with that code. The residual is the trimmed gain's error against 50.
 
 | Seed | Code | Mid-code gain (V/V) | Trimmed gain (V/V) | Residual (%) |
 |---|---|---|---|---|
-| 1 | 15 | 50.1119 | 49.9111 | -0.1778 |
-| 2 | 15 | 50.1126 | 49.9116 | -0.1769 |
-| 3 | 15 | 50.1233 | 49.9235 | -0.1530 |
-| 4 | 15 | 50.1001 | 49.8999 | -0.2002 |
-| 5 | 15 | 50.1493 | 49.9498 | -0.1003 |
-| 6 | 15 | 50.1063 | 49.9088 | -0.1825 |
-| 7 | 16 | 50.0986 | 50.0986 | +0.1972 |
-| 8 | 15 | 50.1016 | 49.9040 | -0.1920 |
+| 1 | 15 | 50.1112 | 49.9108 | -0.1785 |
+| 2 | 15 | 50.1148 | 49.9146 | -0.1708 |
+| 3 | 15 | 50.1247 | 49.9240 | -0.1519 |
+| 4 | 15 | 50.1005 | 49.9003 | -0.1994 |
+| 5 | 15 | 50.1509 | 49.9508 | -0.0983 |
+| 6 | 15 | 50.1100 | 49.9096 | -0.1808 |
+| 7 | 16 | 50.0998 | 50.0998 | +0.1995 |
+| 8 | 15 | 50.1054 | 49.9067 | -0.1867 |
 
-Worst residual: -0.2002 % on seed 4.
+Worst residual: +0.1995 % on seed 7.
 
 Misses against 0.25 %: none.
 
 Source: ota_stage1 extracted, the rest schematic, simulated.
 
-Run: `make trim`, typed by records/trim_record.py on Fri Dec 25 17:35:24 UTC 2026 from the commit cad8cb6 with uncommitted changes.
+Run: `make trim`, typed by records/trim_record.py on Sat Dec 26 12:23:47 UTC 2026 from the commit 77aaa9c.
