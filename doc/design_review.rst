@@ -99,7 +99,7 @@ Findings
      - The model is evaluated at the code the transistors found in the same run.
      - model bench (benches/model.py): it trims the transistors at 27 C and 1.8 V with the
        trim bench's own function, then runs the model's trim measurement at that code
-       only. model_gain reads 0.013% at tt (`signoff sim signoff/magpie.toml model
+       only. model_gain reads 0.011% at tt (`signoff sim signoff/magpie.toml model
        --corner tt`, transistors on the schematic with the extracted ota_stage1). The
        model's gain at every code is judged separately by trim_step_max and trim_step_min
    * - R10

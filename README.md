@@ -204,8 +204,8 @@ The model row comes from the model bench. It takes every parameter of the model 
 MIM units counted in the netlist, the OTA's gain and input capacitance, the held-phase
 bandwidth and noise, a chopping run for offset and ripple, the settling of the switches
 bench), trims the transistors at 27 C and runs the model at their code. At tt the
-transistors trim to code 15 with a gain of 49.924, and the model reads 49.930 at that
-code, 0.013% apart against the 0.3% of model_gain. The model's trim steps run from
+transistors trim to code 15 with a gain of 49.925, and the model reads 49.930 at that
+code, 0.011% apart against the 0.3% of model_gain. The model's trim steps run from
 0.377% to 0.426%, which trim_step_max and trim_step_min hold.
 
 The bias redesign aimed at 262 uA of supply current at tt, 60 degrees of pm_cmfb1 and
@@ -246,15 +246,16 @@ are at least 86.0 degrees for the signal loop, 70.5 for CMFB1 (mean 89.8, σ 6.8
 for CMFB2 (mean 70.8, σ 0.59).
 
 input_bias sets the virtual-ground rows, so `make input-bias-spread` runs their benches on
-200 seeds at tt too (records/input_bias_spread.md, rerun with the ground comparator). The
-grounds sit at most 0.61 uV apart at the chopping operating point (limit 0.2 mV), and 2 ms
-after a 10 ms supply ramp they are at most 0.05 mV apart (limit 0.5 mV) and at most 11.8 mV
-from VCMI (limit 20 mV). That last figure falls in two groups: on 165 of the 200 seeds the
-grounds end within 0.3 mV of VCMI, and on 32 they end 1 to 11.8 mV away, because a window
-ends once the grounds are inside the comparator's trip, wherever in it they are; the rise
-detector before it left them within 0.18 mV on every seed. Which group a seed falls in moves
-with the solver's tolerance: sample 5 at ff_hot_lowv read 10.45 mV with the bench's reltol
-of 1e-5 and 0.07 mV with 1e-4 (a scratch run of the input_bias schematic, not committed), so the bound on the figure is
+200 seeds at tt too (records/input_bias_spread.md, rerun with the ground comparator and
+again with slow_ramp at reltol 1e-4). The grounds sit at most 0.61 uV apart at the chopping
+operating point (limit 0.2 mV), and 2 ms after a 10 ms supply ramp they are at most 0.06 mV
+apart (limit 0.5 mV) and at most 13.8 mV from VCMI (limit 20 mV). That last figure falls in
+two groups: on 158 of the 200 seeds the grounds end within 0.3 mV of VCMI, on 37 they end
+1.6 to 13.8 mV away and on 5 in between, because a window ends once the grounds are inside
+the comparator's trip, wherever in it they are; the rise detector before it left them within
+0.18 mV on every seed. Which group a seed falls in moves with the solver's tolerance: with
+the bench's earlier reltol of 1e-5 the same 200 seeds gave 165 within 0.3 mV and 32 at 1 to
+11.8 mV (the record on e27cc7f), so the bound on the figure is
 the comparator's farther trip, not any one seed. `make comparator-spread` runs the
 ground_comparator bench on 200 seeds at tt and at ss_cold
 (records/ground_comparator_spread.md, records/ground_comparator_spread_cold.md). The
@@ -264,8 +265,8 @@ reads 3.9 mV at worst at both corners, against nominal trips of 11.1 to 11.5 mV 
 (row 4 mV), and the farther at most 17.0 mV (row 18 mV).
 `make swing-spread` does the same for the fullscale bench (records/swing_spread.md): the
 outputs stay at least 615 mV from either rail on every seed (limit 250 mV), and the gain
-has σ = 0.022 V/V about 50.12. The trim bench was not run on 200 seeds: at about 2 minutes
-of CPU a seed it needs some 50 minutes on 8 cores. Its trimmed error is set by the code
+has σ = 0.022 V/V about 50.12. The trim bench was not run on 200 seeds: at about a minute
+of CPU a seed it needs some 25 minutes on 8 cores. Its trimmed error is set by the code
 step of 0.4% and by the gain spread, and the stage-1 change moves only the second, which
 the fullscale record shows at 0.04% σ.
 
@@ -418,12 +419,12 @@ timing. `make model-records` takes the parameters that the model bench writes at
 noise from 10 Hz to 1 kHz, then runs the trim procedure on 500 draws in which every MIM unit
 has its own value, with the unit's sigma from a block simulation of 300 units under the
 kit's mismatch. Every figure in its record is a model figure. The last record
-(records/model_records.md) reads 0.518 uV rms at the input from 10 Hz to 1 kHz, and a unit
+(records/model_records.md) reads 0.52 uV rms at the input from 10 Hz to 1 kHz, and a unit
 sigma of 0.152%. The trim chose code 15 on 453 draws and 16 on 47, and left a residual of
 -0.101% mean and 0.097% σ, the worst at -0.200% against the specification's 0.25%. Without
 mismatch the model trims to code 15 at 0.14% below 50, so the residual is set by the code
 step far more than by the capacitor spread. The 1 s record takes about 2 minutes of CPU and
-the 500 draws about 8.
+the 500 draws about 7.
 
 ## Sign-off
 

@@ -81,13 +81,13 @@ at tt, on the schematic with the extracted ota_stage1.
 
 **Clock duty cycle.** The chopped offset of the OTA leaves a square wave on the outputs,
 and a duty cycle away from 50% leaves part of it in the mean. Over the eight mismatch seeds
-the offset moves by 8.4 uV per % of duty (rms), and by 16.0 uV per % on the worst seed,
-whose ripple is 74 mV peak to peak. A clock within 50 ± 0.5% keeps this term to about 4 uV rms over
-the seeds and 8 uV on the worst one, against the 60 uV offset limit. CLKB must be the complement of CLK,
+the offset moves by 5.4 uV per % of duty (rms), and by 8.8 uV per % on the worst seed,
+whose ripple is 42 mV peak to peak. A clock within 50 ± 0.5% keeps this term to about 2.7 uV rms over
+the seeds and 4.4 uV on the worst one, against the 60 uV offset limit. CLKB must be the complement of CLK,
 because each chopper takes its own phase from both.
 
 **Clock edges.** The offset does not depend on the edge time between 1 ns and 5 ns: the
-slope is 0.007 uV per ns (rms over the seeds), at the resolution of the runs.
+slope is 0.006 uV per ns (rms over the seeds), at the resolution of the runs.
 
 **Input impedance.** The chopped input capacitors draw a mean current proportional to the
 input. The differential input resistance is 903 kohm at code 16, which corresponds to
@@ -101,9 +101,9 @@ depends on the arm resistance R (the differential source resistance is R). The d
 | Arm resistance | Gain at code 16 (V/V) | Change from 1 kohm |
 |---|---|---|
 | 350 ohm | 50.157 | +0.07% |
-| 1 kohm | 50.123 | |
-| 3 kohm | 50.012 | -0.22% |
-| 10 kohm | 49.632 | -0.98% |
+| 1 kohm | 50.124 | |
+| 3 kohm | 50.015 | -0.22% |
+| 10 kohm | 49.633 | -0.98% |
 
 Trim at the bridge of the application, because the trim then absorbs the divider. A bridge
 whose arm resistance drifts with temperature moves the gain by the divider's slope, about
@@ -122,7 +122,7 @@ A comparator watches the grounds against a filtered copy of VCMI, and whenever t
 more than 9 to 14 mV apart once a window has run out, it opens another window. The window
 therefore ends on the state of the grounds, whatever the supply ramp does. After a 50 ms
 ramp from 0 the grounds sit within 12.8 mV of VCMI 2 ms after the ramp at every corner
-(schematic of input_bias, slow_ramp_50_vg_cm), and after a 100 ms ramp within 9.1 mV (`make
+(schematic of input_bias, slow_ramp_50_vg_cm), and after a 100 ms ramp within 6.0 mV (`make
 slow-ramp-long`, records/slow_ramp_long.md). The comparator needs the clock: without one
 the grounds are left to the pseudo-resistors until the first edges.
 
@@ -189,8 +189,8 @@ partial period does not cancel.
 
 `make trim` runs exactly this procedure on the transistors (benches/trim.py) for the eight
 fixed mismatch seeds at tt (extracted). Its record (records/trim.md) gives codes 15 and 16, a worst
-residual of 0.200% and no seed outside 0.25%. The same code held at every corner keeps the
-gain within 0.197% of 50 (extracted, gain_error_corners). The model's trim statistics over
+residual of 0.1995% and no seed outside 0.25%. The same code held at every corner keeps the
+gain within 0.195% of 50 (extracted, gain_error_corners). The model's trim statistics over
 500 draws of the capacitor mismatch are in the model section.
 
 ## Performance
@@ -263,7 +263,7 @@ because ngspice has no periodic noise analysis and its devices are silent in tra
 
 Gain against trim code at tt without mismatch, the transistors (trim measurement at each
 code, `make datasheet-runs`) and the model at the same codes (parameters of `make
-model-records`). The two agree within 0.022% at every code.
+model-records`). The two agree within 0.020% at every code.
 
 ![Gain against trim code](gain_code.png)
 
@@ -276,15 +276,15 @@ devices after CH2, which the model carries.
 ![Input noise spectrum, held phase](noise_spectrum.png)
 
 Output spectrum of the model at tt with the bridge balanced, 1 s record (`make
-model-records`). At tt without mismatch the chopper ripple is only 4.4 uV at 100 kHz. On a
-mismatch seed it is tens of mV peak to peak, at 100 kHz and its odd harmonics: 21 to 63 mV
+model-records`). At tt without mismatch the chopper ripple is only 4.9 uV at 100 kHz. On a
+mismatch seed it is up to tens of mV peak to peak, at 100 kHz and its odd harmonics: 0.7 to 42 mV
 over the eight seeds of the offset bench at tt (records/datasheet_runs.md).
 
 ![Model output spectrum](model_spectrum.png)
 
 Start-up with VDD ramped from 0 in 10 us, clocks and +10 mV running, then -10 mV from
 1300 us (schematic with the extracted ota_stage1, tt, `make datasheet-runs`). The outputs
-settle within 1% in 31.3 us.
+settle within 1% in 31.5 us.
 
 ![Start-up](startup.png)
 
@@ -337,7 +337,7 @@ netlist, takes A0 and the input capacitance from an OTA run, the bandwidth and t
 from held-phase runs, the offset and the ripple's nine harmonics from a chopping run, and the
 settling loss from the switches bench. It then trims the transistors at 27 C and 1.8 V with
 the trim bench's own code and measures the model at the code the transistors chose. At tt
-the transistors trim to code 15 with a gain of 49.924 and the model reads 49.930, 0.013%
+the transistors trim to code 15 with a gain of 49.925 and the model reads 49.930, 0.011%
 apart against the 0.3% of model_gain (`signoff sim signoff/magpie.toml model --corner tt`).
 
 `make model-records` runs the model for 1 s and over 500 draws of the capacitor mismatch.
@@ -345,7 +345,7 @@ Its record (records/model_records.md) gives, as model figures:
 
 | Figure | Value |
 |---|---|
-| Input-referred noise, 10 Hz to 1 kHz | 0.518 uV rms |
+| Input-referred noise, 10 Hz to 1 kHz | 0.52 uV rms |
 | MIM unit sigma, from 300 units under the kit's mismatch | 0.152% |
 | Trim codes over 500 draws | 15 on 453 draws, 16 on 47 |
 | Trim residual, mean and sigma | -0.101%, 0.097% |

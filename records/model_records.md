@@ -1,19 +1,19 @@
 # Model records at tt
 
-Typed by records/model_records.py from `make model-records` on the commit cad8cb6 with uncommitted changes, with the parameters that the model bench wrote in build/model_run/spec/model/tt/model_params.txt. Every figure here is a model figure: the real-number model in Icarus run with those parameters.
+Typed by records/model_records.py from `make model-records` on the commit 6a7d4e5, with the parameters that the model bench wrote in build/model_run/spec/model/tt/model_params.txt. Every figure here is a model figure: the real-number model in Icarus run with those parameters.
 
 ## Parameters
 
 | Parameter | Value |
 |---|---|
 | Network, each side | 235 + 1 + 2 + 4 + 8 + 16 units in, 5 back, unit 19.84 fF |
-| cp | 2.925 pF |
+| cp | 2.961 pF |
 | a0 | 123.2 dB |
 | settle | 0.1333 % |
-| bw | 98.3 kHz |
-| vos | 0.003525 uV |
-| en_floor | 16.35 nV/rtHz |
-| en_flicker at 100 Hz | 2.304 nV/rtHz |
+| bw | 97.83 kHz |
+| vos | 0.003469 uV |
+| en_floor | 16.42 nV/rtHz |
+| en_flicker at 100 Hz | 2.314 nV/rtHz |
 | Gain at code 16 | 50.13 |
 
 ## Output spectrum
@@ -22,22 +22,22 @@ The model runs 1 s at code 16 with the bridge balanced, a step of 0.5 us and noi
 
 | Figure | Value |
 |---|---|
-| Input-referred noise, 10 Hz to 1000 Hz | 0.518 uV rms |
-| Mean output over whole periods, referred to the input | 0.00343 uV |
+| Input-referred noise, 10 Hz to 1000 Hz | 0.52 uV rms |
+| Mean output over whole periods, referred to the input | 0.00338 uV |
 
 The amplitude of a harmonic in the record also holds the noise in a band of 1.01 Hz about it, which the last column gives from the density beside the line. A line below its noise reads mostly noise.
 
 | Clock harmonic | Amplitude in the parameters | Amplitude in the record | Noise in that band |
 |---|---|---|---|
-| 1 | 9.16 uV | 9.11 uV | 0.824 uV |
-| 2 | 0.169 uV | 0.607 uV | 0.523 uV |
-| 3 | 1.36 uV | 1.6 uV | 0.379 uV |
-| 4 | 0.075 uV | 0.289 uV | 0.299 uV |
-| 5 | 0.504 uV | 0.765 uV | 0.251 uV |
-| 6 | 0.0432 uV | 0.108 uV | 0.221 uV |
-| 7 | 0.26 uV | 0.559 uV | 0.201 uV |
-| 8 | 0.0298 uV | 0.241 uV | 0.188 uV |
-| 9 | 0.159 uV | 0.17 uV | 0.181 uV |
+| 1 | 4.96 uV | 4.91 uV | 0.826 uV |
+| 2 | 0.168 uV | 0.606 uV | 0.523 uV |
+| 3 | 0.742 uV | 0.991 uV | 0.379 uV |
+| 4 | 0.075 uV | 0.289 uV | 0.298 uV |
+| 5 | 0.282 uV | 0.54 uV | 0.251 uV |
+| 6 | 0.0431 uV | 0.108 uV | 0.221 uV |
+| 7 | 0.151 uV | 0.446 uV | 0.201 uV |
+| 8 | 0.0296 uV | 0.241 uV | 0.188 uV |
+| 9 | 0.0967 uV | 0.181 uV | 0.181 uV |
 
 ## Trim over 500 draws of the capacitor mismatch
 
@@ -57,6 +57,6 @@ A block simulation of 300 units of cap_mim_m3_1 (W = 3, L = 3, the netlist's uni
 
 No draw is beyond 0.25 %.
 
-Draws 1 to 5 were run again without noise, at 100 ns and at the bench's step of 10 ns. Every run chose the same code as the draw. The step moves their residuals by at most 1.2e-09 % and the noise by at most 0.021 %.
+Draws 1 to 5 were run again without noise, at 100 ns and at the bench's step of 10 ns. Every run chose the same code as the draw. The step moves their residuals by at most 1.4e-09 % and the noise by at most 0.022 %.
 
-The 1 s record took 130 s of CPU and the draws 490 s, on 8 jobs.
+The 1 s record took 133 s of CPU and the draws 417 s, on 8 jobs.
