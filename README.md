@@ -433,7 +433,8 @@ last line of SIGNOFF PASS is signed off. In the run above signoff/ota_stage1.tom
 SIGNOFF PASS, and so do signoff/magpie.toml and signoff/magpie_excitation.toml: every row is met, apart from the noise
 stretch row, which is printed and gates nothing. signoff/pending, which CI prints after the
 verdicts, lists what is still open: the ripple-reduction loop and the wider gain range that
-the specification names for later, and the integration views of the third design review.
+the specification names for later, the integration views of the third design review, and
+the re-armed windows under supply ripple after a pulsed bridge (ripple_rearm).
 signoff does not judge them, so the PASS does not cover them.
 
 The planted faults are patches in tests/faults/ that signoff applies to a copy. Besides the

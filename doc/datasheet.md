@@ -276,7 +276,7 @@ devices after CH2, which the model carries.
 ![Input noise spectrum, held phase](noise_spectrum.png)
 
 Output spectrum of the model at tt with the bridge balanced, 1 s record (`make
-model-records`). At tt without mismatch the chopper ripple is only 4.9 uV at 100 kHz. On a
+model-records`). At tt without mismatch the first harmonic of the chopper ripple is only 4.9 uV at the output. On a
 mismatch seed it is up to tens of mV peak to peak, at 100 kHz and its odd harmonics: 0.7 to 42 mV
 over the eight seeds of the offset bench at tt (records/datasheet_runs.md).
 
