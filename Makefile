@@ -8,7 +8,7 @@ XSCHEM_HOME := build/xschem-home
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist layout demo test check clean offset-spread input-bias-spread swing-spread ota-spread loop-spread crossings noise-share model-records trim datasheet-runs gain-code-model slow-ramp-long comparator-spread excitation-recovery
+.PHONY: all netlist layout views demo test check clean offset-spread input-bias-spread swing-spread ota-spread loop-spread crossings noise-share model-records trim datasheet-runs gain-code-model slow-ramp-long comparator-spread excitation-recovery
 
 all: netlist layout
 
@@ -37,10 +37,38 @@ build/layout/ota_stage1.gds: layout/ota_stage1.tcl
 layout/ota_stage1.png: build/layout/ota_stage1.gds layout/picture.py
 	klayout -zz -rd gds=$< -rd png=$@ -r layout/picture.py
 
-# the macro at tt, +10 mV then -10 mV through the bench bridge, and its outputs in doc/demo.png
-demo: netlist layout
-	signoff sim signoff/magpie.toml fullscale --corner tt -j $(JOBS) --out build/demo
-	$(PYTHON) doc/plots.py demo build/demo/spec/fullscale/tt "make demo" doc/demo.png
+# ota_stage1 from its GDS, flat, wire capacitance only. Magic warns once for each of the
+# 30 dummies, whose every terminal is on a supply (build/extract/extract_feedback.txt).
+build/extract/ota_stage1.spice: build/layout/ota_stage1.gds layout/extract.tcl build/netlist/ota_stage1.spice
+	rm -rf build/extract && mkdir -p build/extract
+	cd build/extract && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl >magic.log 2>&1
+	@grep '^port indices:\|^extract warnings:' build/extract/magic.log
+	@test -s $@ || { echo "no $@, see build/extract/magic.log"; exit 1; }
+	$(PYTHON) tools/views.py ports build/netlist/ota_stage1.spice $@ || { rm -f $@; exit 1; }
+
+# one-file macro netlists, the corner include files and the .spiceinit of the run folder
+VIEW_CONFIGS := signoff/magpie.limits.toml signoff/magpie.toml
+
+views: netlist build/extract/ota_stage1.spice
+	rm -rf build/views
+	$(PYTHON) tools/views.py build --netlists build/netlist --extracted build/extract/ota_stage1.spice \
+	  --pdk $(PDK_ROOT)/$(PDK) --out build/views $(VIEW_CONFIGS)
+	cp doc/example.sp build/views/example.sp
+
+# the example deck on the extracted view at tt, timed, and its outputs in build/demo/demo.png
+demo: views
+	rm -rf build/demo && mkdir -p build/demo
+	@start=$$(date +%s); \
+	( cd build/views && ngspice -b example.sp ) >build/demo/example.log 2>&1 \
+	  || { cat build/demo/example.log; echo "demo: ngspice failed"; exit 1; }; \
+	echo "demo: example deck at tt in $$(( $$(date +%s) - start )) s, log in build/demo/example.log"
+	@grep -E '^gain = [0-9.eE+-]+$$' build/demo/example.log || { echo "demo: no gain in build/demo/example.log"; exit 1; }
+	@if $(PYTHON) -c 'import matplotlib' 2>/dev/null; then \
+	  $(PYTHON) doc/plots.py example build/views "make demo" build/demo/demo.png build/views/magpie_ccia_extracted.spice \
+	    && echo "demo: outputs in build/demo/demo.png"; \
+	else \
+	  echo "demo: matplotlib is not installed, so build/demo/demo.png is not drawn (python3 -m pip install matplotlib)"; \
+	fi
 
 test: netlist
 	$(PYTHON) -m pytest -q tests
@@ -109,7 +137,8 @@ trim: netlist layout
 	$(PYTHON) records/trim_record.py build/trim "make trim" records/trim.md
 
 # the datasheet's runs at tt, outside CI: offset against the clock duty cycle and edges, gain
-# against the bridge arms and the trim code, input resistance, noise spectrum and start-up
+# against the bridge arms and the trim code, input resistance, noise spectrum and start-up,
+# and the outputs of the 1 kohm bridge run in doc/demo.png
 # MODEL_GAINS=FILE.csv (code,gain) adds the model's curve to doc/gain_code.png
 datasheet-runs: netlist layout
 	signoff sim signoff/magpie.toml offset --corner tt --samples 8 --at duty=0.49,0.5,0.51 -j $(JOBS) --out build/datasheet/duty
@@ -121,6 +150,7 @@ datasheet-runs: netlist layout
 	  $(if $(MODEL_GAINS),--model $(MODEL_GAINS))
 	$(PYTHON) doc/plots.py noise build/datasheet/single/spec/noise_spectrum/tt "make datasheet-runs" doc/noise_spectrum.png
 	$(PYTHON) doc/plots.py startup build/datasheet/single/spec/startup/tt "make datasheet-runs" doc/startup.png
+	$(PYTHON) doc/plots.py demo build/datasheet/rarm/spec/fullscale/tt_rarm_1k "make datasheet-runs" doc/demo.png
 
 # the model's curve on doc/gain_code.png, after make model-records and make datasheet-runs
 gain-code-model:

@@ -124,17 +124,29 @@ def demo(args):
     save(figure, args.out)
 
 
+def example(args):
+    time, waves = read_wrdata(Path(args.run) / "example.txt", ["voutp", "voutn"])
+    figure, axes = plt.subplots(figsize=SIZE)
+    outputs_with_means(axes, time, waves)
+    title = f"{source(args.netlist)}, {args.command}, {tree()}"
+    axes.set_title("Example deck, power-up, +10 mV from the start and -10 mV from 800 us, tt\n" + title, fontsize=9)
+    save(figure, args.out)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="figure", required=True)
-    for name, draw in (("gain_code", gain_code), ("noise", noise), ("startup", startup), ("demo", demo)):
+    for name, draw in (("gain_code", gain_code), ("noise", noise), ("startup", startup), ("demo", demo),
+                       ("example", example)):
         command = commands.add_parser(name)
-        command.add_argument("run", help="run folder that holds cells.spice")
+        command.add_argument("run", help="run folder that holds cells.spice, or example.txt for example")
         command.add_argument("command", help="the make target or command of the run")
         command.add_argument("out", help="PNG to write")
         if name == "gain_code":
             command.add_argument("csv", help="code,gain of the transistors")
             command.add_argument("--model", help="code,gain of the model")
+        if name == "example":
+            command.add_argument("netlist", help="the view that the example deck included")
         command.set_defaults(draw=draw)
     args = parser.parse_args()
     args.draw(args)

@@ -337,19 +337,25 @@ area of 35,088 um2 (187.5 by 187.1 um). The second sink row made it 30.6 um tall
 ## Running it
 
 Two commands do all the set-up on a fresh machine of this kind (ngspice, xschem, Magic and
-signoff are part of it). The first builds the netlists and the layout and runs the macro at
-tt with +10 mV and then -10 mV through the bench bridge, and prints the gain
-(`gain = 50.1231`, the function_typical figure of the run above):
+signoff are part of it). The first builds the netlists, the layout and the integration views
+(see "How to simulate" below), then runs the example deck on the extracted view at tt with
+plain ngspice, without signoff. The macro powers up with +10 mV across the bench bridge and
+the input flips to -10 mV at 800 us. The deck prints the gain and the target prints how long
+the run took (`gain = 50.1234`, 38 s on one core):
 
 ```
 make demo
 ```
 
-It also draws both outputs of that run, each with its mean over every chopper period, in
-doc/demo.png, with matplotlib (`python3 -m pip install matplotlib`, which the plots of the
-record targets below need too; CI does not). With +10 mV applied the outputs sit about 0.25 V either side of VDD/2 with
-the chopper spikes on top, and at 320 us, where the input flips to -10 mV, the period
-means of VOUTP and VOUTN swap sides.
+With matplotlib installed (`python3 -m pip install matplotlib`, which the plots of the
+record targets below need too; CI does not) it also draws both outputs, each with its mean
+over every chopper period, in build/demo/demo.png. Without matplotlib the picture is skipped
+with a message and the target still succeeds.
+
+The picture below is the same bench bridge in the fullscale bench, from the 1 kohm run of
+`make datasheet-runs`. With +10 mV applied the outputs sit about 0.25 V either side of
+VDD/2 with the chopper spikes on top, and at 320 us, where the input flips to -10 mV, the
+period means of VOUTP and VOUTN swap sides.
 
 ![Outputs of the fullscale bench at tt](doc/demo.png)
 
@@ -402,7 +408,7 @@ These targets run outside CI and write committed records:
 | `make comparator-spread` | 200 seeds of the ground_comparator bench at tt and at ss_cold | records/ground_comparator_spread.md, records/ground_comparator_spread_cold.md |
 | `make slow-ramp-long` | the slow_ramp bench with a 100 ms supply ramp at every corner | records/slow_ramp_long.md |
 | `make excitation-recovery` | the bridge excitation switched on late, and off and on again, at tt and ss_cold | records/events.md |
-| `make datasheet-runs` | offset against clock duty cycle and edges, gain against arm resistance and trim code, input resistance, noise spectrum and start-up, at tt | records/datasheet_runs.md, doc/gain_code.png, doc/noise_spectrum.png, doc/startup.png |
+| `make datasheet-runs` | offset against clock duty cycle and edges, gain against arm resistance and trim code, input resistance, noise spectrum and start-up, at tt | records/datasheet_runs.md, doc/gain_code.png, doc/noise_spectrum.png, doc/startup.png, doc/demo.png |
 
 The split and noise-share benches read devices by name, which the extracted netlist
 renumbers, so they run on the schematic from records/diagnostics.toml.
@@ -425,6 +431,86 @@ sigma of 0.152%. The trim chose code 15 on 453 draws and 16 on 47, and left a re
 mismatch the model trims to code 15 at 0.14% below 50, so the residual is set by the code
 step far more than by the capacitor spread. The 1 s record takes about 2 minutes of CPU and
 the 500 draws about 7.
+
+## How to simulate
+
+The macro can be simulated with ngspice and the kit alone, from the files that `make views`
+writes into build/views. It builds the netlists and the layout first, extracts ota_stage1
+and needs no signoff run.
+
+| File in build/views | Contents |
+|---|---|
+| magpie_ccia_schematic.spice | magpie_ccia and every cell under it, from the schematics |
+| magpie_ccia_extracted.spice | the same with ota_stage1 extracted from its layout |
+| corners/CORNER.spice | the kit's model files for one corner, its `.temp` and `.param vdd=` |
+| .spiceinit | the ngspice settings of the run folder |
+| example.sp | a copy of the example deck, doc/example.sp |
+
+Each netlist is one file that needs only the kit's models, and its first line says that
+tools/views.py generated it. The macro is
+`.subckt magpie_ccia VINP VINN VOUTP VOUTN CLK CLKB IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS`,
+with the pins of the datasheet. The extraction (layout/extract.tcl in Magic) flattens the GDS
+of `make layout` and keeps the wire capacitance with no threshold and no resistance. Magic
+warns once for each of the 30 dummies, whose every terminal is on a supply. The target fails
+when the extracted ota_stage1 does not take its pins in the order of the schematic's
+`.subckt ota_stage1` line, because every instance of it would then be miswired.
+
+The corners are those of the sign-off. The kit's combined library is
+$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, and only tt is exactly one of its
+sections. Its ss and ff sections have nominal resistors and capacitors, so the other corners
+include the section's files with the passives swapped.
+
+| Corner | Section | Resistors and capacitors | VDD (V) | Temperature (C) |
+|---|---|---|---|---|
+| tt | tt | nominal | 1.8 | 27 |
+| ss_cold | ss | high | 1.71 | -40 |
+| ss_hot | ss | high | 1.71 | 85 |
+| ff_cold | ff | low | 1.89 | -40 |
+| ff_hot | ff | low | 1.89 | 85 |
+| ff_hot_lowv | ff | low | 1.71 | 85 |
+
+A corner file includes, from the combined folder, continuous/parameters_fet_X,
+parameters_res_P and parameters_cap_P, the six continuous/models_* files, corners/X.spice,
+corners/X/specialized_cells.spice, rescap/res_P__cap_P.spice and
+rescap/res_P__cap_P__lin.spice, with X the process and P the passives (nom and typical when
+nominal). After its first line, corners/ss_cold.spice, for example, begins:
+
+```
+.param MC_MM_SWITCH=0 MC_PR_SWITCH=0
+.param corner_factor=1 process_mc_factor=1 mismatch_factor=1
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
+```
+
+and ends with `.temp -40` and `.param vdd=1.71`. Every run folder needs a .spiceinit with
+`set ngbehavior=hsa`, or the kit's libraries stop with errors while they load. The one in
+build/views also sets `num_threads=1`, one thread a run, and the other settings of the
+sign-off runs. The views run without mismatch. A mismatch run outside signoff need not draw
+the sample that signoff draws for the same seed, so its figures cannot be compared with the
+locked seeds.
+
+The example deck drives the macro through its pins only: VDD ramped from 0 in 10 us, IREF
+10 uA, CLK and CLKB at 100 kHz, a bridge of four 1 kohm arms on VDD with +10 mV and then
+-10 mV, trim code 16 and 2 pF on each output. It reads the gain once the power-up window is
+over. From the top of the work tree:
+
+```
+make views
+cd build/views
+ngspice -b example.sp
+```
+
+The run prints `gain = 50.1234` after 38 s. With `.include magpie_ccia_schematic.spice` in
+place of the extracted view it prints `gain = 50.1231` after 17 s. The deck begins:
+
+```
+* magpie_ccia example: 1 kohm bridge, +10 mV then -10 mV, trim code 16, tt
+* Runs in build/views after make views, with the .spiceinit there: ngspice -b example.sp
+
+.include corners/tt.spice
+.include magpie_ccia_extracted.spice
+```
 
 ## Sign-off
 
@@ -455,13 +541,13 @@ excitation_late figure reaches 92.6% at ss_cold and misses at three of the six c
 | Path | Contents |
 |---|---|
 | cells/ | Leaf cells, xschem schematics and symbols |
-| layout/ | Magic script of the ota_stage1 layout, and its picture |
+| layout/ | Magic scripts of the ota_stage1 layout and its extraction, and its picture |
 | spice/ | `ota` and `magpie_ccia`, hand-written SPICE |
 | benches/ | ngspice decks, the bench fixtures, and the Python trim, start-up, loop and bandwidth measurements |
 | magpie/ | Measurement code: records, period averages, gain fit, code choice, settling, loop figures, and the model's driver |
 | records/ | Runs outside CI: their configurations, generators and records |
 | tests/ | pytest tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
-| tools/ | Generators: the capacitor network schematic and the table above |
+| tools/ | Generators: the capacitor network schematic, the table above and the integration views |
 | signoff/ | Locked limits, the three configurations and the pending list |
 | model/ | Real-number SystemVerilog model of the macro and its testbench |
-| doc/ | Datasheet with its figures (doc/plots.py), design review and design failures |
+| doc/ | Datasheet with its figures (doc/plots.py), the example deck, design review and design failures |

@@ -289,7 +289,8 @@ settle within 1% in 31.5 us.
 ![Start-up](startup.png)
 
 The outputs of the fullscale bench, +10 mV and then -10 mV, with their averages over each
-chopper period (schematic with the extracted ota_stage1, tt, `make demo`). The spikes are the chopper edges, which the ADC should sample
+chopper period (schematic with the extracted ota_stage1, tt, the 1 kohm bridge run of `make
+datasheet-runs`). The spikes are the chopper edges, which the ADC should sample
 away from, or average over whole periods.
 
 ![Outputs at full scale](demo.png)
