@@ -341,7 +341,7 @@ signoff are part of it). The first builds the netlists, the layout and the integ
 (see "How to simulate" below), then runs the example deck on the extracted view at tt with
 plain ngspice, without signoff. The macro powers up with +10 mV across the bench bridge and
 the input flips to -10 mV at 800 us. The deck prints the gain and the target prints how long
-the run took (`gain = 50.1234`, 38 s on one core):
+the run took (`gain = 50.1234`, about 45 s on one core):
 
 ```
 make demo
@@ -501,8 +501,8 @@ cd build/views
 ngspice -b example.sp
 ```
 
-The run prints `gain = 50.1234` after 38 s. With `.include magpie_ccia_schematic.spice` in
-place of the extracted view it prints `gain = 50.1231` after 17 s. The deck begins:
+The run prints `gain = 50.1234` after about 45 s. With `.include magpie_ccia_schematic.spice` in
+place of the extracted view it prints `gain = 50.1231` after about 20 s. The deck begins:
 
 ```
 * magpie_ccia example: 1 kohm bridge, +10 mV then -10 mV, trim code 16, tt
