@@ -165,7 +165,7 @@ def macro(sources, what, top=TOP):
 
 
 def extracted_text(path):
-    """Magic's netlist with its end-of-line markers (**FLOATING) taken off, which ngspice would read as words."""
+    """Magic's netlist without its end-of-line markers (**FLOATING), which are no SPICE cards."""
     return "\n".join(re.sub(r"\s+\*\*.*$", "", line) if not line.startswith("*") else line
                      for line in Path(path).read_text().splitlines()) + "\n"
 
