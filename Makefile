@@ -8,7 +8,7 @@ XSCHEM_HOME := build/xschem-home
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist layout views demo test check clean offset-spread input-bias-spread swing-spread ota-spread loop-spread crossings noise-share model-records trim datasheet-runs gain-code-model slow-ramp-long comparator-spread excitation-recovery
+.PHONY: all netlist layout views demo test check clean offset-spread input-bias-spread swing-spread ota-spread loop-spread crossings noise-share model-records trim datasheet-runs gain-code-model slow-ramp-long comparator-spread excitation-recovery integration-runs
 
 all: netlist layout
 
@@ -151,6 +151,21 @@ datasheet-runs: netlist layout
 	$(PYTHON) doc/plots.py noise build/datasheet/single/spec/noise_spectrum/tt "make datasheet-runs" doc/noise_spectrum.png
 	$(PYTHON) doc/plots.py startup build/datasheet/single/spec/startup/tt "make datasheet-runs" doc/startup.png
 	$(PYTHON) doc/plots.py demo build/datasheet/rarm/spec/fullscale/tt_rarm_1k "make datasheet-runs" doc/demo.png
+
+# What an integrator needs, outside CI: the pins bench on 8 seeds at every corner, the rows of
+# the short benches with IREF 10% either side of 10 uA, the bridge on the ends of the supply
+# range (common mode 0.855 and 0.945 V) and a TRIM change and input overloads in operation
+INTEGRATION_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,ff_hot_lowv
+
+integration-runs: netlist layout
+	signoff sim signoff/magpie_excitation.toml pins --corner $(INTEGRATION_CORNERS) --samples 8 -j $(JOBS) --out build/integration/pins
+	signoff sim signoff/magpie.toml fullscale offset supply noise ac loop ota --corner $(INTEGRATION_CORNERS) --samples 0 \
+	  --at iref=9u,11u -j $(JOBS) --out build/integration/iref
+	signoff sim signoff/magpie.toml fullscale --corner $(INTEGRATION_CORNERS) --samples 0 --at exc0=1.71,1.89 -j $(JOBS) \
+	  --out build/integration/common_mode
+	signoff sim signoff/magpie.toml offset --corner tt --samples 8 --at exc0=1.71,1.8,1.89 -j $(JOBS) --out build/integration/common_mode_offset
+	signoff sim records/diagnostics.toml in_use --corner tt,ss_cold --samples 0 -j $(JOBS) --out build/integration/in_use
+	$(PYTHON) records/integration_runs.py build/integration "make integration-runs" records/integration_runs.md
 
 # the model's curve on doc/gain_code.png, after make model-records and make datasheet-runs
 gain-code-model:

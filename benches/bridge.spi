@@ -2,6 +2,8 @@
 .param code=16 v1=0 v2=0 t1=20u t2=1
 * clock duty cycle (CLK high) and bridge arm resistance
 .param duty=0.5 rarm=1k
+* IREF, which make integration-runs steps by 10% each way
+.param iref=10u
 * excitation: exc0 from the start, exc1 from texc1 and exc2 from texc2, each step a 1 us edge
 .param exc0=1.8 exc1=1.8 exc2=1.8 texc1=1 texc2=2
 
@@ -25,7 +27,7 @@ rckb ckb clkb 50
 * supply, bias from its own source, trim code
 vdd vdd 0 {vdd}
 vbias bsup 0 {vdd}
-iref bsup iref 10u
+iref bsup iref {iref}
 vt4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vt3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vt2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}

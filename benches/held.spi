@@ -1,5 +1,5 @@
 * held-phase fixture: CLK high, bridge balanced, bench-only DC loop
-.param code=16
+.param code=16 iref=10u
 
 * bridge with a differential AC input, referred to its open-circuit voltage
 vexc exc 0 1.8
@@ -18,7 +18,7 @@ rckb ckb clkb 50
 
 vdd vdd 0 {vdd}
 vbias bsup 0 {vdd}
-iref bsup iref 10u
+iref bsup iref {iref}
 vt4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vt3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vt2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}

@@ -1,6 +1,6 @@
 * loop: phase margin of the signal loop and of both CMFB loops, choppers held in phase A
 .include $ROOT/spice/ota.spice
-.param code=16
+.param code=16 iref=10u
 
 * The macro and its OTA again, with every loop opened onto a probe port. The wiring must stay
 * that of magpie_ccia and ota. All three probes sit in one copy, so the operating point is the
@@ -34,7 +34,7 @@ rck ck clk 50
 rckb ckb clkb 50
 vdd vdd 0 {vdd}
 vbias bsup 0 {vdd}
-iref bsup iref 10u
+iref bsup iref {iref}
 vt4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vt3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vt2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}

@@ -3,7 +3,8 @@
 
 vdd vdd 0 {vdd}
 vbias bsup 0 {vdd}
-iref bsup iref 10u
+.param iref=10u
+iref bsup iref {iref}
 vck clk 0 {vdd}
 vckb clkb 0 0
 xbias iref vbpf vbpc vbnc vref1 vcm vcmi vdd 0 bias
