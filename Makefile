@@ -98,10 +98,13 @@ loop-spread: netlist layout
 	signoff sim signoff/magpie.toml loop --corner tt --samples 200 -j $(JOBS) --out build/loop_spread
 	$(PYTHON) records/spread.py loop build/loop_spread "make loop-spread" records/loop_spread.md
 
-# the model at tt from the model bench's parameters: a 1 s spectrum and 500 trim draws, outside CI
+# the model's parameter file from the model bench at three corners, then a 1 s spectrum and 500
+# trim draws at tt, outside CI
 model-records: netlist layout
-	signoff sim signoff/magpie.toml model --corner tt -j 1 --out build/model_run
-	$(PYTHON) records/model_records.py build/model_run "make model-records" records/model_records.md doc/model_spectrum.png $(JOBS)
+	rm -rf build/model_run
+	signoff sim signoff/magpie.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/model_run
+	$(PYTHON) records/model_records.py build/model_run "make model-records" records/model_records.md doc/model_spectrum.png \
+	  model/magpie_ccia_params.svh $(JOBS)
 
 # the trim bench on the eight locked seeds at tt, outside CI
 trim: netlist layout

@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -16,11 +17,17 @@ SOURCES = (ROOT / "model" / "magpie_ccia.sv", ROOT / "model" / "tb_magpie_ccia.s
 TOP = "tb_magpie_ccia"
 BITS = 5
 HARMONICS = 9
+PARAMETER_FILE = "magpie_ccia_params.svh"
+COMMITTED = ROOT / "model" / PARAMETER_FILE
+CORNER_NAME = re.compile(r"[a-z][a-z0-9_]*")
+FIGURE_LINE = re.compile(r"  parameter (real|integer) ([A-Z][A-Z0-9_]*) = (.+),")
+CHOICE = re.compile(r'CORNER == "([a-z][a-z0-9_]*)" \? (\S+)')
+KNOWN_LINE = re.compile(r"  localparam bit KNOWN_CORNER = (.+)")
 
 
 @dataclasses.dataclass
 class Parameters:
-    """Every plusarg of the model, in SI units. Side p is VGP, side n is VGN."""
+    """Every figure of the model, in SI units, named as its parameter in lower case. Side p is VGP, side n is VGN."""
 
     cfix_p: float
     cfix_n: float
@@ -109,9 +116,6 @@ class Parameters:
             raise MeasurementError(f"{path}: no {', '.join(missing)}")
         return cls(**values)
 
-    def plusargs(self):
-        return [f"+{name}={getattr(self, name)!r}" for name in self.names()]
-
     def side_gain(self, side, code):
         """The model's gain of one side ('p' or 'n') at `code`, as magpie_ccia.sv computes it."""
         bits = [getattr(self, f"cbit{bit}_{side}") for bit in range(BITS)]
@@ -124,24 +128,125 @@ class Parameters:
         return (self.side_gain("p", code) + self.side_gain("n", code)) / 2
 
 
-def compile_model(folder):
-    """folder/model.vvp, compiled again only when a source is newer."""
+# Parameter files
+
+def _value(name, value):
+    return str(int(value)) if name == "seed" else repr(float(value))
+
+
+def parameter_text(corners, generator):
+    """The SystemVerilog parameter file of {corner: Parameters}, first corner as the default.
+
+    `generator` is the first line's text, which says what wrote the file."""
+    if not corners or any(not CORNER_NAME.fullmatch(corner) for corner in corners):
+        raise MeasurementError(f"corner names {list(corners)}: need one or more, in lower case")
+    if "\n" in generator:
+        raise MeasurementError("the generator line must be a single line")
+    default, *others = corners
+    lines = [f"// {generator}"]
+    for name in Parameters.names():
+        values = {corner: _value(name, getattr(figures, name)) for corner, figures in corners.items()}
+        choices = [f'CORNER == "{corner}" ? {values[corner]} : ' for corner in others]
+        text = values[default] if len(set(values.values())) == 1 else "".join(choices) + values[default]
+        kind = "integer" if name == "seed" else "real"
+        lines.append(f"  parameter {kind} {name.upper()} = {text},")
+    lines.append("  localparam bit KNOWN_CORNER = " + " || ".join(f'CORNER == "{corner}"' for corner in corners))
+    return "\n".join(lines) + "\n"
+
+
+def write_parameter_file(path, corners, generator):
+    Path(path).write_text(parameter_text(corners, generator))
+
+
+def read_parameter_file(path):
+    """(generator line, {corner: Parameters}) of a parameter file; any other line fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or not lines[0].startswith("// ") or len(lines[0]) < 4:
+        raise MeasurementError(f"{path}:1: the first line must be a comment naming the generator")
+    known = KNOWN_LINE.fullmatch(lines[-1]) if len(lines) > 1 else None
+    corners = re.findall(r'CORNER == "([a-z][a-z0-9_]*)"', known[1]) if known else []
+    if not known or known[1] != " || ".join(f'CORNER == "{corner}"' for corner in corners) or not corners:
+        raise MeasurementError(f"{path}:{len(lines)}: the last line must be the KNOWN_CORNER list")
+    if len(set(corners)) != len(corners):
+        raise MeasurementError(f"{path}:{len(lines)}: a corner is named twice")
+
+    values = {corner: {} for corner in corners}
+    for number, line in enumerate(lines[1:-1], 2):
+        match = FIGURE_LINE.fullmatch(line)
+        name = match[2].lower() if match else None
+        if not match or name not in Parameters.names() or match[1] != ("integer" if name == "seed" else "real"):
+            raise MeasurementError(f"{path}:{number}: not a figure of the model: '{line.strip()}'")
+        if name in values[corners[0]]:
+            raise MeasurementError(f"{path}:{number}: {match[2]} given twice")
+        *choices, default = match[3].split(" : ")
+        chosen = dict(CHOICE.fullmatch(choice).groups() if CHOICE.fullmatch(choice) else (None, choice)
+                      for choice in choices)
+        rest = [corner for corner in corners if corner not in chosen]
+        if None in chosen or len(chosen) != len(choices) or len(rest) != (len(corners) if not choices else 1):
+            raise MeasurementError(f"{path}:{number}: {match[2]} does not give one value for each of {', '.join(corners)}")
+        for corner in corners:
+            text = chosen.get(corner, default)
+            try:
+                values[corner][name] = int(text) if name == "seed" else float(text)
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: {match[2]} = '{text}' is not a number") from None
+    if missing := [name.upper() for name in Parameters.names() if name not in values[corners[0]]]:
+        raise MeasurementError(f"{path}: no {', '.join(missing)}")
+    return lines[0][3:], {corner: Parameters(**figures) for corner, figures in values.items()}
+
+
+# Compiling and running
+
+@dataclasses.dataclass(frozen=True)
+class Model:
+    """A compiled testbench and model, and the figures it was compiled with."""
+
+    vvp: Path
+    parameters: Parameters
+    corner: str
+
+
+def compile_model(folder, parameters, corner="tt", quiet=False, generator="Generated by magpie/model.py for runs of the model"):
+    """The testbench and model in folder/model.vvp, with `parameters` at `corner`.
+
+    The figures go to folder/magpie_ccia_params.svh, a file of one corner that is found ahead
+    of the committed one. `quiet` turns the noise off by overriding its two figures. The vvp is
+    compiled again only when the figures or a source changed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    header = folder / PARAMETER_FILE
+    text = parameter_text({corner: parameters}, generator)
     vvp = folder / "model.vvp"
-    if vvp.is_file() and vvp.stat().st_mtime >= max(source.stat().st_mtime for source in SOURCES):
-        return vvp
+    options = ["-DQUIET"] if quiet else []
+    command_file = folder / "model.cmd"
+    command_text = " ".join(options) + "\n"
+    newest = max(source.stat().st_mtime for source in SOURCES)
+    model = Model(vvp, quiet_parameters(parameters) if quiet else parameters, corner)
+    if (vvp.is_file() and header.is_file() and header.read_text() == text and command_file.is_file()
+            and command_file.read_text() == command_text and vvp.stat().st_mtime >= max(newest, header.stat().st_mtime)):
+        return model
     vvp.unlink(missing_ok=True)
     iverilog = shutil.which("iverilog")
     if iverilog is None:
         raise MeasurementError("iverilog is not on PATH")
-    done = subprocess.run([iverilog, "-g2012", "-s", TOP, "-o", str(vvp), *map(str, SOURCES)],
-                          capture_output=True, text=True)
+    header.write_text(text)
+    command_file.write_text(command_text)
+    # Icarus looks for an include in the working folder first, so it runs in the run's own.
+    done = subprocess.run([iverilog, "-g2012", "-s", TOP, f'-P{TOP}.CORNER="{corner}"', *options,
+                           "-I", str(folder.resolve()), "-I", str(ROOT / "model"), "-o", str(vvp.resolve()),
+                           *map(str, SOURCES)], capture_output=True, text=True, cwd=folder)
     if done.returncode or not vvp.is_file():
         vvp.unlink(missing_ok=True)
         message = (done.stderr or done.stdout).strip().splitlines()
         raise MeasurementError(f"iverilog failed: {message[0] if message else f'exit {done.returncode}'}")
-    return vvp
+    return model
+
+
+def quiet_parameters(parameters):
+    return dataclasses.replace(parameters, en_floor=0.0, en_flicker=0.0)
 
 
 def _runtime(vvp):
@@ -156,7 +261,7 @@ def _runtime(vvp):
     return runtime
 
 
-def run_model(vvp, parameters, code, stimulus, stop, folder, name, write_every=1, options=()):
+def run_model(model, code, stimulus, stop, folder, name, write_every=1, options=()):
     """(time, voutp, voutn) of one run from 0 to `stop`.
 
     `stimulus` is a list of (time, vdiff) steps, each held until the next. `options`
@@ -176,7 +281,7 @@ def run_model(vvp, parameters, code, stimulus, stop, folder, name, write_every=1
     source.write_text("".join(f"{float(at)!r} {float(vdiff)!r}\n" for at, vdiff in stimulus))
     out = folder / f"{name}.txt"
     out.unlink(missing_ok=True)
-    command = [_runtime(vvp), "-n", str(vvp), *parameters.plusargs(), f"+code={int(code)}", f"+stimulus={source}",
+    command = [_runtime(model.vvp), "-n", str(model.vvp), f"+code={int(code)}", f"+stimulus={source}",
                f"+stop={float(stop)!r}", f"+out={out}", f"+write_every={int(write_every)}", *options]
     log = folder / f"{name}.log"
     with log.open("w") as stream:
@@ -189,7 +294,7 @@ def run_model(vvp, parameters, code, stimulus, stop, folder, name, write_every=1
     if not out.is_file():
         raise MeasurementError(f"{out}: the model wrote no record")
     values = np.fromfile(out, sep=" ")
-    expected = int(round(stop / parameters.step)) // int(write_every) + 1
+    expected = int(round(stop / model.parameters.step)) // int(write_every) + 1
     if len(values) != 3 * expected:
         raise MeasurementError(f"{out}: {len(values)} numbers, expected {expected} lines of three")
     table = values.reshape(-1, 3)
@@ -198,26 +303,26 @@ def run_model(vvp, parameters, code, stimulus, stop, folder, name, write_every=1
     return table[:, 0], table[:, 1], table[:, 2]
 
 
-def _level_gain(vvp, parameters, code, folder, name, steps, ends):
+def _level_gain(model, code, folder, name, steps, ends):
     """Gain fitted to the output means over the last AVERAGE_PERIODS before each of `ends`."""
     stimulus = [(0.0, 0.0), *zip(steps, LEVELS)]
-    time, voutp, voutn = run_model(vvp, parameters, code, stimulus, ends[-1], folder, name)
+    time, voutp, voutn = run_model(model, code, stimulus, ends[-1], folder, name)
     means = [period_mean(time, voutp - voutn, PERIOD, AVERAGE_PERIODS, end=end) for end in ends]
     return fit_gain(LEVELS, means)
 
 
-def trim_gain(vvp, parameters, code, folder):
+def trim_gain(model, code, folder):
     """The trim procedure's gain measurement at `code`, with the trim bench's own timing."""
-    return _level_gain(vvp, parameters, code, folder, f"trim_code{code}", STEPS, WINDOW_ENDS)
+    return _level_gain(model, code, folder, f"trim_code{code}", STEPS, WINDOW_ENDS)
 
 
-def gain_by_code(vvp, parameters, folder):
+def gain_by_code(model, folder):
     """Settled gain at every code: each level is held for 20 time constants, then averaged."""
-    settle_periods = math.ceil(20 / (2 * math.pi * parameters.bw) / PERIOD)
+    settle_periods = math.ceil(20 / (2 * math.pi * model.parameters.bw) / PERIOD)
     span = (settle_periods + AVERAGE_PERIODS) * PERIOD
     steps = [FIRST_STEP + index * span for index in range(len(LEVELS))]
     ends = [step + span for step in steps]
-    return [_level_gain(vvp, parameters, code, folder, f"code{code}", steps, ends) for code in range(CODES)]
+    return [_level_gain(model, code, folder, f"code{code}", steps, ends) for code in range(CODES)]
 
 
 def noise_density(time, values, segment):

@@ -1,14 +1,20 @@
 `timescale 1s / 1fs
 
-// Real-number model of magpie_ccia. The output difference follows the capacitor-ratio gain of
-// the trim code through one real pole at the closed-loop bandwidth, with the chopper ripple
-// locked to CLK added on top and the offset and noise added at the input. Every figure of the
-// circuit comes in by plusarg, and a missing one stops the run.
-module magpie_ccia (
-  input  real        vinp, vinn,
-  output real        voutp, voutn,
-  input  logic       clk, clkb,
-  input  logic [4:0] trim
+// Real-number model of magpie_ccia with the macro's ports. The output difference follows the
+// capacitor-ratio gain of the trim code through one real pole at the closed-loop bandwidth,
+// with the chopper ripple locked to CLK added on top and the offset and noise added at the
+// input. The figures of each corner come from magpie_ccia_params.svh, and any can be overridden.
+module magpie_ccia #(
+  // Untyped, because Icarus 13 fails on comparing string parameters of different lengths
+  parameter CORNER = "tt",
+`include "magpie_ccia_params.svh"
+) (
+  input  real  VINP, VINN,
+  output real  VOUTP, VOUTN,
+  input  logic CLK, CLKB,
+  input  real  IREF,
+  input  logic TRIM4, TRIM3, TRIM2, TRIM1, TRIM0,
+  input  real  VDD, VSS
 );
   localparam int BITS = 5;
   localparam int HARMONICS = 9;
@@ -16,23 +22,21 @@ module magpie_ccia (
   localparam real PI = 3.14159265358979323846;
 
   // side 0 is P, side 1 is N
-  real cfix [2], cbit [2][BITS], cfb [2];
-  real cp, a0, settle, bw, vos, vcm;
-  real ripple_a [1:HARMONICS], ripple_p [1:HARMONICS];
-  real en_floor, en_flicker, step;
-  integer seed;
+  real cfix [2] = '{CFIX_P, CFIX_N};
+  real cbit [2][BITS] = '{'{CBIT0_P, CBIT1_P, CBIT2_P, CBIT3_P, CBIT4_P}, '{CBIT0_N, CBIT1_N, CBIT2_N, CBIT3_N, CBIT4_N}};
+  real cfb [2] = '{CFB_P, CFB_N};
+  real ripple_a [1:HARMONICS] = '{RIPPLE_A1, RIPPLE_A2, RIPPLE_A3, RIPPLE_A4, RIPPLE_A5, RIPPLE_A6, RIPPLE_A7, RIPPLE_A8, RIPPLE_A9};
+  real ripple_p [1:HARMONICS] = '{RIPPLE_P1, RIPPLE_P2, RIPPLE_P3, RIPPLE_P4, RIPPLE_P5, RIPPLE_P6, RIPPLE_P7, RIPPLE_P8, RIPPLE_P9};
+  integer seed = SEED;
 
   real follow, white_sigma;
   real weight [SECTIONS], pole [SECTIONS], section [SECTIONS];
   real gain, vd = 0.0, vd_in, vout, last_rise = 0.0, period = 0.0;
   bit  rose = 0, quiet;
-  logic [4:0] gain_code = 'x;
+  logic [4:0] trim, gain_code = 'x;
   event stepped;
 
-  task automatic need(input string name, output real value);
-    if (!$value$plusargs({name, "=%f"}, value))
-      $fatal(1, "magpie_ccia: no +%s", name);
-  endtask
+  assign trim = {TRIM4, TRIM3, TRIM2, TRIM1, TRIM0};
 
   // One side's closed-loop gain at the present code. Off bits are switched to VSS, so every
   // bit loads the virtual ground whatever the code.
@@ -44,8 +48,8 @@ module magpie_ccia (
       cnet += cbit[side][b];
       if (trim[b]) cin += cbit[side][b];
     end
-    beta = cfb[side] / (cnet + cfb[side] + cp);
-    return cin / cfb[side] * (1 - 1 / (a0 * beta) - settle);
+    beta = cfb[side] / (cnet + cfb[side] + CP);
+    return cin / cfb[side] * (1 - 1 / (A0 * beta) - SETTLE);
   endfunction
 
   // Static functions, because automatic ones cost twice the CPU time in Icarus.
@@ -62,7 +66,7 @@ module magpie_ccia (
       section[k] += (weight[k] * white() - section[k]) * pole[k];
       flicker += section[k];
     end
-    return en_floor * white() + flicker;
+    return EN_FLOOR * white() + flicker;
   endfunction
 
   // harmonics of CLK, phase from its last rising edge
@@ -75,48 +79,27 @@ module magpie_ccia (
     return sum;
   endfunction
 
-  always @(posedge clk) begin
+  always @(posedge CLK) begin
     if (rose) period = $realtime - last_rise;
     last_rise = $realtime;
     rose = 1;
   end
 
   initial begin
-    need("cfix_p", cfix[0]);
-    need("cfix_n", cfix[1]);
-    for (int b = 0; b < BITS; b++) begin
-      need($sformatf("cbit%0d_p", b), cbit[0][b]);
-      need($sformatf("cbit%0d_n", b), cbit[1][b]);
-    end
-    need("cfb_p", cfb[0]);
-    need("cfb_n", cfb[1]);
-    need("cp", cp);
-    need("a0", a0);
-    need("settle", settle);
-    need("bw", bw);
-    need("vos", vos);
-    need("vcm", vcm);
-    for (int h = 1; h <= HARMONICS; h++) begin
-      need($sformatf("ripple_a%0d", h), ripple_a[h]);
-      need($sformatf("ripple_p%0d", h), ripple_p[h]);
-    end
-    need("en_floor", en_floor);
-    need("en_flicker", en_flicker);
-    need("step", step);
-    if (!$value$plusargs("seed=%d", seed)) $fatal(1, "magpie_ccia: no +seed");
-    if (!(step > 0 && bw > 0 && a0 > 0 && cfb[0] > 0 && cfb[1] > 0))
-      $fatal(1, "magpie_ccia: step, bw, a0 and cfb must be positive");
+    if (!KNOWN_CORNER) $fatal(1, "magpie_ccia: magpie_ccia_params.svh has no corner %0s", CORNER);
+    if (!(STEP > 0 && BW > 0 && A0 > 0 && CFB_P > 0 && CFB_N > 0))
+      $fatal(1, "magpie_ccia: STEP, BW, A0, CFB_P and CFB_N must be positive");
 
-    follow = 1 - $exp(-2 * PI * bw * step);
-    white_sigma = $sqrt(1 / (2 * step));
-    quiet = en_floor == 0 && en_flicker == 0;
+    follow = 1 - $exp(-2 * PI * BW * STEP);
+    white_sigma = $sqrt(1 / (2 * STEP));
+    quiet = EN_FLOOR == 0 && EN_FLICKER == 0;
 
     // The 1/f sections sit two a decade from 1 Hz to 1 MHz. Each passes white noise of
-    // density weight[k] through its pole, and the weights give en_flicker at 100 Hz. Each
+    // density weight[k] through its pole, and the weights give EN_FLICKER at 100 Hz. Each
     // starts from its own steady spread, so that a record needs no warm-up of seconds.
     for (int k = 0; k < SECTIONS; k++) begin
-      pole[k] = 1 - $exp(-2 * PI * $pow(10, k / 2.0) * step);
-      weight[k] = en_flicker * $sqrt(100 * $ln(10) / (PI * $pow(10, k / 2.0)));
+      pole[k] = 1 - $exp(-2 * PI * $pow(10, k / 2.0) * STEP);
+      weight[k] = EN_FLICKER * $sqrt(100 * $ln(10) / (PI * $pow(10, k / 2.0)));
       section[k] = quiet ? 0.0 : weight[k] * white() * $sqrt(pole[k] / (2 - pole[k]));
     end
 
@@ -124,18 +107,18 @@ module magpie_ccia (
     // held for the step, so the output at a step still shows the inputs before it.
     forever begin
       #0;
-      if (rose && clkb !== ~clk) $fatal(1, "magpie_ccia: CLKB is not the complement of CLK");
+      if (rose && CLKB !== ~CLK) $fatal(1, "magpie_ccia: CLKB is not the complement of CLK");
       if (trim !== gain_code) begin
         gain = (side_gain(0) + side_gain(1)) / 2;
         gain_code = trim;
       end
       vout = vd + ripple();
-      voutp = vcm + vout / 2;
-      voutn = vcm - vout / 2;
+      VOUTP = VCM + vout / 2;
+      VOUTN = VCM - vout / 2;
       -> stepped;
-      vd_in = (vinp - vinn) + vos + (quiet ? 0.0 : noise());
+      vd_in = (VINP - VINN) + VOS + (quiet ? 0.0 : noise());
       vd += (gain * vd_in - vd) * follow;
-      #(step);
+      #(STEP);
     end
   end
 endmodule

@@ -1,20 +1,26 @@
 `timescale 1s / 1fs
 
 // Testbench of the magpie_ccia model: 100 kHz clock, static trim code, stepped input from a file
-module tb_magpie_ccia;
+module tb_magpie_ccia #(parameter CORNER = "tt");
   localparam real PERIOD = 10e-6;
 
   real vinp = 0.0, vinn = 0.0, voutp, voutn;
+  real iref = 10e-6, vdd = 1.8, vss = 0.0;
   logic clk, clkb;
   logic [4:0] trim;
 
   string stimulus_name, out_name;
-  real step, stop, at, vdiff;
+  real stop, at, vdiff;
   integer code, write_every, stimulus, out, fields, count = 0;
 
-  magpie_ccia dut (
-    .vinp(vinp), .vinn(vinn), .voutp(voutp), .voutn(voutn),
-    .clk(clk), .clkb(clkb), .trim(trim)
+  // QUIET turns the noise off, as the transistors' transient has none
+`ifdef QUIET
+  magpie_ccia #(.CORNER(CORNER), .EN_FLOOR(0.0), .EN_FLICKER(0.0)) dut (
+`else
+  magpie_ccia #(.CORNER(CORNER)) dut (
+`endif
+    .VINP(vinp), .VINN(vinn), .VOUTP(voutp), .VOUTN(voutn), .CLK(clk), .CLKB(clkb), .IREF(iref),
+    .TRIM4(trim[4]), .TRIM3(trim[3]), .TRIM2(trim[2]), .TRIM1(trim[1]), .TRIM0(trim[0]), .VDD(vdd), .VSS(vss)
   );
 
   task automatic missing(input string name);
@@ -27,7 +33,6 @@ module tb_magpie_ccia;
     if (!$value$plusargs("stop=%f", stop)) missing("stop");
     if (!$value$plusargs("out=%s", out_name)) missing("out");
     if (!$value$plusargs("write_every=%d", write_every)) missing("write_every");
-    if (!$value$plusargs("step=%f", step)) missing("step");
     if (code < 0 || code > 31 || write_every < 1) $fatal(1, "tb_magpie_ccia: code or write_every out of range");
     trim = code[4:0];
 
@@ -68,7 +73,7 @@ module tb_magpie_ccia;
   // plusargs, which another initial block reads at time 0.
   initial begin
     #0;
-    #(stop + step / 2);
+    #(stop + dut.STEP / 2);
     $fclose(out);
     $finish;
   end

@@ -2,7 +2,6 @@
 """The model's gain at the codes of the transistors' gain-code run, for doc/gain_code.png."""
 import csv
 import sys
-from dataclasses import replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,15 +21,14 @@ def main(model_run, transistors, out):
         raise MeasurementError(f"{transistors}: no codes")
 
     # The noise is off, as in the model bench, because the transistors' transient is noiseless.
-    parameters = replace(Parameters.read(run_folder(Path(model_run)) / "model_params.txt"), en_floor=0.0, en_flicker=0.0)
+    parameters = Parameters.read(run_folder(Path(model_run)) / "model_params.txt")
     folder = Path(out).parent / "model_gain_code"
-    folder.mkdir(parents=True, exist_ok=True)
-    vvp = compile_model(folder)
+    model = compile_model(folder, parameters, quiet=True)
     with open(out, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["code", "gain"])
         for code in codes:
-            writer.writerow([code, f"{trim_gain(vvp, parameters, code, folder):.6f}"])
+            writer.writerow([code, f"{trim_gain(model, code, folder):.6f}"])
 
 
 if __name__ == "__main__":
