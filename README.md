@@ -397,7 +397,7 @@ These targets run outside CI and write committed records:
 | `make loop-spread` | 200 seeds of the loop bench at tt | records/loop_spread.md |
 | `make crossings` | the shortest bench of each block at the crossings of the supply, temperature and passive ranges | records/crossings.md |
 | `make noise-share` | the noise bench with the input pair's share, on the schematic | printed only |
-| `make model-records` | the model bench at tt, then the model for 1 s with the bridge balanced and the trim procedure on 500 draws of the capacitor mismatch | records/model_records.md, doc/model_spectrum.png |
+| `make model-records` | the model bench at tt, ss_cold and ff_hot, then the model at tt for 1 s with the bridge balanced and the trim procedure on 500 draws of the capacitor mismatch | model/magpie_ccia_params.svh, records/model_records.md, doc/model_spectrum.png |
 | `make trim` | the trim bench on the 8 locked seeds at tt | records/trim.md |
 | `make comparator-spread` | 200 seeds of the ground_comparator bench at tt and at ss_cold | records/ground_comparator_spread.md, records/ground_comparator_spread_cold.md |
 | `make slow-ramp-long` | the slow_ramp bench with a 100 ms supply ramp at every corner | records/slow_ramp_long.md |
@@ -407,24 +407,50 @@ These targets run outside CI and write committed records:
 The split and noise-share benches read devices by name, which the extracted netlist
 renumbers, so they run on the schematic from records/diagnostics.toml.
 
-The real-number model, model/magpie_ccia.sv, runs in Icarus 13 (`iverilog -g2012`). Its
-output difference is the capacitor-ratio gain of the trim code, (Cin of the code)/Cfb times
-(1 - 1/(A0·β) - settle) and averaged over the two sides, through one pole at the closed-loop
-bandwidth. The offset and the noise (the chopped white floor and the 1/f noise of the devices
-after CH2) are added at its input, and the chopper ripple, nine harmonics locked to the last
-rising edge of CLK, at its output. Every figure comes in by plusarg, and a missing one stops
-the run. magpie/model.py compiles and runs it and measures its gain with the trim bench's own
-timing. `make model-records` takes the parameters that the model bench writes at tt
-(model_params.txt). It runs the model for 1 s for the output spectrum and the input-referred
-noise from 10 Hz to 1 kHz, then runs the trim procedure on 500 draws in which every MIM unit
-has its own value, with the unit's sigma from a block simulation of 300 units under the
-kit's mismatch. Every figure in its record is a model figure. The last record
-(records/model_records.md) reads 0.52 uV rms at the input from 10 Hz to 1 kHz, and a unit
-sigma of 0.152%. The trim chose code 15 on 453 draws and 16 on 47, and left a residual of
--0.101% mean and 0.097% σ, the worst at -0.200% against the specification's 0.25%. Without
-mismatch the model trims to code 15 at 0.14% below 50, so the residual is set by the code
-step far more than by the capacitor spread. The 1 s record takes about 2 minutes of CPU and
-the 500 draws about 7.
+The real-number model, model/magpie_ccia.sv, runs in Icarus 13 (`iverilog -g2012`) and has
+the macro's ports, with VINP, VINN, VOUTP, VOUTN, IREF, VDD and VSS as reals and CLK, CLKB
+and TRIM4 to TRIM0 as logic. It never reads IREF, VDD or VSS. Its output difference is the
+capacitor-ratio gain of the trim code, (Cin of the code)/Cfb times (1 - 1/(A0·β) - settle)
+and averaged over the two sides, through one pole at the closed-loop bandwidth. The offset
+and the noise (the chopped white floor and the 1/f noise of the devices after CH2) are added
+at its input, and the chopper ripple, nine harmonics locked to the last rising edge of CLK,
+at its output.
+
+Every figure is a module parameter, and the generated parameter file
+model/magpie_ccia_params.svh holds them for tt, ss_cold and ff_hot. The parameter CORNER
+picks one (tt by default), an unknown corner stops the run, and any figure can be
+overridden, for example EN_FLOOR and EN_FLICKER at 0.0 to turn the noise off. The model
+needs no plusargs. We place it as the macro and compile with model/ on the include path:
+
+```
+magpie_ccia #(.CORNER("ff_hot")) amp (
+  .VINP(vinp), .VINN(vinn), .VOUTP(voutp), .VOUTN(voutn), .CLK(clk), .CLKB(clkb),
+  .IREF(iref), .TRIM4(trim[4]), .TRIM3(trim[3]), .TRIM2(trim[2]), .TRIM1(trim[1]),
+  .TRIM0(trim[0]), .VDD(vdd), .VSS(vss)
+);
+```
+
+`iverilog -g2012 -I model -o top.vvp model/magpie_ccia.sv top.sv` builds it. The
+datasheet's "Real-number model" section lists the ports and parameters.
+
+magpie/model.py compiles and runs the model with its testbench (model/tb_magpie_ccia.sv)
+and measures its gain with the trim bench's own timing. It writes the figures of each run in
+a parameter file of the same format in the run's folder, which Icarus finds ahead of the
+committed one. The model bench does the same with its own run's figures, so model_gain and
+the trim steps judge the circuit of that run and never the committed file.
+
+`make model-records` runs the model bench at tt, ss_cold and ff_hot and writes the parameter
+file from their model_params.txt. In the last record (records/model_records.md) the model's
+gain at code 16 reads 50.130 at tt, 50.105 at ss_cold and 50.140 at ff_hot. At tt it then runs the model for 1 s for the output spectrum
+and the input-referred noise from 10 Hz to 1 kHz, and runs the trim procedure on 500 draws
+in which every MIM unit has its own value, with the unit's sigma from a block simulation of
+300 units under the kit's mismatch. Every figure in its record is a model figure. The same
+record reads 0.52 uV rms at the input from 10 Hz to 1 kHz, and a
+unit sigma of 0.152%. The trim chose code 15 on 453 draws and 16 on 47, and left a residual
+of -0.101% mean and 0.097% σ, the worst at -0.200% against the specification's 0.25%.
+Without mismatch the model trims to code 15 at 0.14% below 50, so the residual is set by the
+code step far more than by the capacitor spread. The three model bench runs take about 2
+minutes on 3 jobs, the 1 s record about 2 minutes of CPU and the 500 draws about 7.
 
 ## Sign-off
 

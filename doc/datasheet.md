@@ -323,25 +323,78 @@ at their body, with no capacitor placed over active circuits.
 ## Real-number model
 
 model/magpie_ccia.sv is a real-number SystemVerilog model of the macro for system
-simulation in Icarus (`iverilog -g2012`). Its ports are those of the macro, with real
-values on VINP, VINN, VOUTP and VOUTN. The output difference is the capacitor-ratio gain of
-the trim code times (1 - 1/(A0·β) - settle), through one pole at the closed-loop bandwidth,
-with the input-referred offset and noise added at the input and the chopper ripple added at
-the output. Every parameter is passed by plusarg, and the model bench of the sign-off writes
-a full set (model_params.txt) from block simulations of the circuit at the corner it runs.
-magpie/model.py compiles and runs the model and measures it the way the trim bench measures
-the transistors.
+simulation in Icarus 13 (`iverilog -g2012`). The output difference is the capacitor-ratio
+gain of the trim code times (1 - 1/(A0·β) - settle), through one pole at the closed-loop
+bandwidth, with the input-referred offset and noise added at the input and the chopper
+ripple added at the output. The model works in steps of STEP (10 ns). It reads the inputs
+once a step and updates VOUTP and VOUTN once a step.
+
+The model has the macro's ports, in the order of the SPICE subcircuit:
+
+| Port | Type | Direction | In the model |
+|---|---|---|---|
+| VINP, VINN | real | input | Bridge inputs (V) |
+| VOUTP, VOUTN | real | output | Outputs (V), VCM plus and minus half the output difference |
+| CLK, CLKB | logic | input | Chopper clock. The ripple is locked to the rising edge of CLK, and a CLKB that is not the complement of CLK stops the run |
+| IREF | real | input | Not used |
+| TRIM4 to TRIM0 | logic | input | Gain trim code, TRIM4 the most significant bit |
+| VDD, VSS | real | input | Not used |
+
+IREF, VDD and VSS are there only so that the model drops in for the macro. The model never
+reads them, so it amplifies with no bias current and with the supply off, and it does not
+model the power-up window or the supply.
+
+Its figures are module parameters. They come from the parameter file
+model/magpie_ccia_params.svh, which `make model-records` generates from the model bench's
+runs at tt, ss_cold and ff_hot, and whose first line names the generator and the commit it
+ran on. The parameter CORNER picks the corner. A corner that is not in the file stops the
+run with $fatal. Any figure can be overridden, and these are the ones a system simulation
+will usually set:
+
+| Parameter | Default | Use |
+|---|---|---|
+| CORNER | "tt" | tt, ss_cold or ff_hot |
+| EN_FLOOR, EN_FLICKER | from the file | Set both to 0.0 to turn the noise off |
+| SEED | 1 | Seed of the noise |
+| STEP | 10e-9 | Time step (s) |
+
+The file is an include fragment, found through the include path, so the compile must name
+model/ with `-I` (Icarus does not look beside the file that includes it). A folder named
+ahead of it with its own magpie_ccia_params.svh replaces the committed figures, which is how
+the model bench runs the model on its own run's figures. CORNER takes a string but is
+declared without a type, because Icarus 13 fails on comparing string parameters of
+different lengths. An instance at ss_cold:
+
+```
+magpie_ccia #(.CORNER("ss_cold")) amp (
+  .VINP(vinp), .VINN(vinn), .VOUTP(voutp), .VOUTN(voutn), .CLK(clk), .CLKB(clkb),
+  .IREF(iref), .TRIM4(trim[4]), .TRIM3(trim[3]), .TRIM2(trim[2]), .TRIM1(trim[1]),
+  .TRIM0(trim[0]), .VDD(vdd), .VSS(vss)
+);
+```
+
+It is compiled with `iverilog -g2012 -I model model/magpie_ccia.sv top.sv`, and needs no
+plusargs. The model's gains from the file, as records/model_records.md gives them from
+`make model-records`:
+
+| Corner | Gain at code 0 | Gain at code 16 | Gain at code 31 |
+|---|---|---|---|
+| tt | 46.935 | 50.130 | 53.126 |
+| ss_cold | 46.911 | 50.105 | 53.099 |
+| ff_hot | 46.944 | 50.140 | 53.136 |
 
 The model bench of the sign-off (benches/model.py) reads the capacitor units from the
 netlist, takes A0 and the input capacitance from an OTA run, the bandwidth and the noise
 from held-phase runs, the offset and the ripple's nine harmonics from a chopping run, and the
-settling loss from the switches bench. It then trims the transistors at 27 C and 1.8 V with
-the trim bench's own code and measures the model at the code the transistors chose. At tt
-the transistors trim to code 15 with a gain of 49.925 and the model reads 49.930, 0.011%
-apart against the 0.3% of model_gain (`signoff sim signoff/magpie.toml model --corner tt`).
+settling loss from the switches bench. It writes them in a parameter file of its own corner
+in the run folder, then trims the transistors at 27 C and 1.8 V with the trim bench's own
+code and measures the model, with those figures and the noise off, at the code the
+transistors chose. At tt the transistors trim to code 15 with a gain of 49.925 and the model
+reads 49.930, 0.011% apart against the 0.3% of model_gain
+(`signoff sim signoff/magpie.toml model --corner tt`).
 
-`make model-records` runs the model for 1 s and over 500 draws of the capacitor mismatch.
-Its record (records/model_records.md) gives, as model figures:
+`make model-records` also runs the model at tt for 1 s and over 500 draws of the capacitor
+mismatch. Its record gives, as model figures:
 
 | Figure | Value |
 |---|---|
