@@ -1,8 +1,20 @@
-# Model records at tt
+# Model records
 
-Typed by records/model_records.py from `make model-records` on the commit 6a7d4e5, with the parameters that the model bench wrote in build/model_run/spec/model/tt/model_params.txt. Every figure here is a model figure: the real-number model in Icarus run with those parameters.
+Typed by records/model_records.py from `make model-records` on the commit 961dacc, with the parameters that the model bench wrote in model_params.txt at tt, ss_cold and ff_hot under build/model_run. Every figure here is a model figure: the real-number model in Icarus run with those parameters.
 
-## Parameters
+## Parameter file
+
+The same target wrote model/magpie_ccia_params.svh from those runs, with the figures of every corner. The gains below are the capacitor ratio of each code times (1 - 1/(A0·β) - settle), averaged over the two sides, as the model computes them.
+
+| Corner | Gain at code 0 | Gain at code 15 | Gain at code 16 | Gain at code 31 | a0 | bw | vos | en_floor | vcm |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 46.935 | 49.930 | 50.130 | 53.126 | 123.2 dB | 97.83 kHz | 0.003469 uV | 16.42 nV/rtHz | 900 mV |
+| ss_cold | 46.911 | 49.905 | 50.105 | 53.099 | 124.9 dB | 103.1 kHz | 0.004846 uV | 14.35 nV/rtHz | 855 mV |
+| ff_hot | 46.944 | 49.940 | 50.140 | 53.136 | 120 dB | 92.49 kHz | 0.003351 uV | 19.02 nV/rtHz | 945 mV |
+
+## Parameters at tt
+
+The spectrum and the trim draws below run at tt.
 
 | Parameter | Value |
 |---|---|
@@ -59,4 +71,4 @@ No draw is beyond 0.25 %.
 
 Draws 1 to 5 were run again without noise, at 100 ns and at the bench's step of 10 ns. Every run chose the same code as the draw. The step moves their residuals by at most 1.4e-09 % and the noise by at most 0.022 %.
 
-The 1 s record took 133 s of CPU and the draws 417 s, on 8 jobs.
+The 1 s record took 125 s of CPU and the draws 487 s, on 3 jobs.
