@@ -450,7 +450,8 @@ unit sigma of 0.152%. The trim chose code 15 on 453 draws and 16 on 47, and left
 of -0.101% mean and 0.097% σ, the worst at -0.200% against the specification's 0.25%.
 Without mismatch the model trims to code 15 at 0.14% below 50, so the residual is set by the
 code step far more than by the capacitor spread. The three model bench runs take about 2
-minutes on 3 jobs, the 1 s record about 2 minutes of CPU and the 500 draws about 7.
+minutes on 3 jobs, the 1 s record about 2 minutes of CPU and the 500 draws, each compiled
+with its own figures, about 8.
 
 ## Sign-off
 
