@@ -529,3 +529,38 @@ from the steady part), but the tee's megohms raise the noise while it is closed.
 the tee would have to tie the grounds to a copy of VCMI filtered below 10 kHz that can
 also deliver their charge, or end its window at the ripple's mean. It is listed as
 ripple_rearm in signoff/pending.
+
+Trim pins at the wrong levels in the first pins bench
+------------------------------------------------------
+
+The first pins bench drove each TRIM pin from a behavioural source of the form
+``v={floor(code/8)-2*floor(code/16)}*v(vdd)``, so that the code follows the supply ramp. ngspice
+did not read the braces as one number there: at code 16 it set TRIM4 to 1.0 V, TRIM3 to -1.6 V
+and TRIM0 to -12.8 V. The gain still read 50.124, because the switches still took code 16, but
+the TRIM4 inverter sat at mid-rail and the supply read 277 uA against 257 uA. A copy of the
+macro with a sense source on each cell's VDD put the 20 uA in cap_network. Each bit is now a
+.param of its own and the source is ``v=v(vdd)*bit4``, and the supply reads 257.1 uA at tt
+(`signoff sim` of pins).
+
+Clock-pin charge from a sampled current
+---------------------------------------
+
+The pins bench first took the charge that CLK draws on a rising edge from ``meas ... integ`` of
+the sense source's current. The current is a spike of tens of picoseconds inside the 2 ns
+edge, and the transient's points miss most of it, so the load read from 38 fF to 745 fF over
+the corners and from 24 fF to 709 fF over the seeds of one corner. A current-controlled source
+now charges a 1 F capacitor with the pin current, so the simulator integrates the charge
+itself, and the load reads the same at every corner to within the devices' own spread.
+
+Model parameters in Icarus 13
+-----------------------------
+
+Three things failed while the model's figures moved from plusargs to parameters. A typed
+``parameter string CORNER`` compared with a literal of another length aborts Icarus 13 in its
+expression evaluator, and the same declaration cannot take a parent's parameter ("Unable to
+bind variable"). CORNER is declared without a type and takes a string. Icarus looks for an
+include in the working folder and then in the ``-I`` folders, never beside the including
+file, so the model bench compiles in its run folder with ``-I`` to that folder ahead of
+``-I model``, and an integrator must name model/ with ``-I``. A ``$fatal`` in an initial block
+of its own did not stop the other code of the same time step, so the check of an unknown
+corner is the first statement of the model's main initial block.
