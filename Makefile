@@ -157,13 +157,16 @@ datasheet-runs: netlist layout
 
 # What an integrator needs, outside CI: the pins bench on 8 seeds at every corner, the rows of
 # the short benches with IREF 10% either side of 10 uA, the bridge on the ends of the supply
-# range (common mode 0.855 and 0.945 V) and a TRIM change and input overloads in operation
+# range (common mode 0.855 and 0.945 V) and a TRIM change and input overloads in operation.
+# signoff sim exits 1 when a row misses, and the supply row does at 11 uA, because the supply
+# scales with IREF.
 INTEGRATION_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,ff_hot_lowv
 
 integration-runs: netlist layout
 	signoff sim signoff/magpie_excitation.toml pins --corner $(INTEGRATION_CORNERS) --samples 8 -j $(JOBS) --out build/integration/pins
 	signoff sim signoff/magpie.toml fullscale offset supply noise ac loop ota --corner $(INTEGRATION_CORNERS) --samples 0 \
-	  --at iref=9u,11u -j $(JOBS) --out build/integration/iref
+	  --at iref=9u,11u -j $(JOBS) --out build/integration/iref \
+	  || echo "integration-runs: rows missed with IREF at 9 or 11 uA; the record types them, and fails on a run with no figures"
 	signoff sim signoff/magpie.toml fullscale --corner $(INTEGRATION_CORNERS) --samples 0 --at exc0=1.71,1.89 -j $(JOBS) \
 	  --out build/integration/common_mode
 	signoff sim signoff/magpie.toml offset --corner tt --samples 8 --at exc0=1.71,1.8,1.89 -j $(JOBS) --out build/integration/common_mode_offset

@@ -25,7 +25,8 @@ PINS = [
     ("pair_settle_ns", "Pair settling (ns)", "ns", True),
     ("window_us", "Window closed (us)", "us", True),
     ("idd_ua", "Supply, without IREF (uA)", "uA", True),
-    ("ck_load_ff", "CLK charge over VDD (fF)", "fF", True),
+    ("ck_load_ff", "CLK load, charge of a rising edge over VDD (fF)", "fF", True),
+    ("ckb_load_ff", "CLKB load, charge of a rising edge over VDD (fF)", "fF", True),
 ]
 
 IN_USE = [
@@ -60,12 +61,15 @@ def need(found, name, where):
 
 
 def limits():
-    """{row: (min, max, unit, stretch)} of every spec row of the macro's configurations."""
+    """{row: (min, max, unit, stretch, corners)} of every spec row of the macro's configurations.
+
+    A row with no corner list runs at every corner."""
     rows = {}
     for config in CONFIGS:
         with open(ROOT / config, "rb") as stream:
             for row in tomllib.load(stream).get("spec", []):
-                rows[row["name"]] = (row.get("min"), row.get("max"), row.get("unit", ""), row.get("stretch", False))
+                rows[row["name"]] = (row.get("min"), row.get("max"), row.get("unit", ""), row.get("stretch", False),
+                                     row.get("corners", CORNERS))
     return rows
 
 
@@ -104,8 +108,8 @@ def pins_section(folder):
     lines = [
         "## Through the pins",
         "",
-        "The pins bench at every corner, without mismatch and on the 8 locked seeds. The seed",
-        "columns give the range over the seeds, and the worst one where a row holds it. Square wave",
+        "The pins bench at every corner, without mismatch and on the 8 locked seeds. Each cell",
+        "gives the figure without mismatch, then the range over the seeds. Square wave",
         "is the mean of the last quarter of phase A less that of phase B, spike the largest",
         "distance of either output from its last-quarter mean within a half period, and pair",
         "settling the delay after an edge from which the mean of one sample in phase A and one in",
@@ -124,7 +128,6 @@ def pins_section(folder):
                      for seed in range(1, SEEDS + 1)]
             cells.append(f"{nominal:.4g}; {min(seeds):.4g} to {max(seeds):.4g}")
         lines.append(f"| {heading} | " + " | ".join(cells) + " |")
-    lines += ["", "Each cell is the figure without mismatch, then the range over the seeds."]
     return lines
 
 
@@ -137,10 +140,11 @@ def row_section(title, text, folder, run, settings, names):
     for row in sorted({entry[0] for entry in found}):
         if row not in rows:
             raise RecordError(f"{folder}: row {row} is in no configuration")
-        low, high, unit, stretch = rows[row]
+        low, high, unit, stretch, corners = rows[row]
         cells, met = [], True
         for setting in settings:
-            chosen = [(value, corner) for name, corner, where, value in found if name == row and where == setting]
+            chosen = [(value, corner) for name, corner, where, value in found
+                      if name == row and where == setting and corner in corners]
             if not chosen:
                 raise RecordError(f"{folder}: no {row} at {setting}")
             value, corner = min(chosen, key=lambda pair: margin(pair[0], low, high))
@@ -197,13 +201,13 @@ def main(folder, command, out):
         "",
         *row_section("IREF range", [
             "The short benches of the macro with IREF at 9 uA and 11 uA, without mismatch, at every corner.",
-            "A row on seeds is judged here on its run without mismatch only.",
+            "Each row is judged at its own corners, and a row on seeds on its runs without mismatch only.",
         ], folder / "iref", f"signoff sim signoff/magpie.toml fullscale offset supply noise ac loop ota --corner {','.join(CORNERS)} "
            "--samples 0 --at iref=9u,11u", ["iref=9u", "iref=11u"], {"iref=9u": "9 uA", "iref=11u": "11 uA"}),
         "",
         *row_section("Input common mode", [
             "The fullscale bench with its bridge excitation at 1.71 V and 1.89 V, so that the inputs sit at",
-            "0.855 V and 0.945 V, at every corner without mismatch.",
+            "0.855 V and 0.945 V, at every corner without mismatch. Each row is judged at its own corners.",
         ], folder / "common_mode", f"signoff sim signoff/magpie.toml fullscale --corner {','.join(CORNERS)} --samples 0 "
            "--at exc0=1.71,1.89", ["exc0=1.71", "exc0=1.89"], {"exc0=1.71": "0.855 V", "exc0=1.89": "0.945 V"}),
         *common_mode_offset(folder / "common_mode_offset"),
