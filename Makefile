@@ -8,7 +8,7 @@ XSCHEM_HOME := build/xschem-home
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist layout views demo test check clean offset-spread input-bias-spread swing-spread ota-spread loop-spread crossings noise-share model-records trim datasheet-runs gain-code-model slow-ramp-long comparator-spread excitation-recovery integration-runs
+.PHONY: all netlist layout views demo test check clean offset-spread input-bias-spread swing-spread ota-spread loop-spread crossings noise-share model-records trim datasheet-runs gain-code-model slow-ramp-long comparator-spread excitation-recovery integration-runs pins-spread
 
 all: netlist layout
 
@@ -113,6 +113,11 @@ slow-ramp-long: netlist
 swing-spread: netlist layout
 	signoff sim signoff/magpie.toml fullscale --corner tt --samples 200 -j $(JOBS) --out build/swing_spread
 	$(PYTHON) records/spread.py swing build/swing_spread "make swing-spread" records/swing_spread.md
+
+# 200 seeds of the pins bench at tt: the state that a real power-up leaves, outside CI
+pins-spread: netlist layout
+	signoff sim signoff/magpie_excitation.toml pins --corner tt --samples 200 -j $(JOBS) --out build/pins_spread
+	$(PYTHON) records/spread.py pins build/pins_spread "make pins-spread" records/pins_spread.md
 
 # 200 seeds of the ota bench at tt and at ss_cold: stage-1 common mode and supply spread, outside CI
 ota-spread: netlist layout

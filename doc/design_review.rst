@@ -316,8 +316,9 @@ whole landed design and worked cases with hand figures and operating-point runs,
 integration trial built the macro from the documents alone, and runs of that round applied
 events that no bench applied. A second independent reading of the revised plan added R31
 to R35. The failing cases are the figures of that round (Design review of the plan, section
-"Third round"). This project has so far built the fixes of R24, R27, R34 and R35, and the
-others belong to later work, as the last column says.
+"Third round"). This project has so far built the fixes of R24 to R27 and R29 to R31 (apart from the
+ripple loop's range in R31), and of R34 and R35. The others belong to later work, as the
+last column says.
 
 .. list-table::
    :header-rows: 1
@@ -376,16 +377,27 @@ others belong to later work, as the last column says.
    * - R29
      - An integrator could not simulate the macro from the documents alone.
      - Blocks integration
-     - Later work: macro netlists, a "How to simulate" section, a pin-only bench and a
-       model parameter file.
-     - not built here
+     - `make views` writes one-file netlists of the macro from the schematics and with the
+       extracted ota_stage1 (its port order checked against the schematic), a kit include
+       file per corner and the run folder's .spiceinit. The README's "How to simulate"
+       gives the sections, the include list, ``ngbehavior=hsa`` and an example deck, which
+       `make demo` runs at tt without signoff. The pins bench drives the macro through its
+       pins alone from a supply ramp. The model has the macro's ports and takes its figures
+       as parameters from model/magpie_ccia_params.svh, which `make model-records` writes
+       for tt, ss_cold and ff_hot.
+     - the project's rows pins_gain, pins_vout_cm and pins_swing at every corner and on 8
+       seeds at tt; the model's tests on the committed parameter file
    * - R30
      - The datasheet lacks the input and output common-mode ranges, the supply current
        with IREF and its spread, and several system rules.
      - Degrades integration
-     - The supply current with and without IREF and its spread are now given. The rest is
-       later work.
-     - the datasheet's operating conditions
+     - The datasheet gives the input common-mode range with its runs, the output common
+       mode through the pins, the IREF range over which the short benches' rows hold, the
+       supply with and without IREF and its spread, a sampling rule for the ADC with the
+       square-wave and spike sizes after a real power-up, the clock's load, duty and edges
+       as requirements, a TRIM change and input overloads in operation, and the views
+       delivered and not yet drawn. It no longer calls the part a hard macro.
+     - `make integration-runs` (records/integration_runs.md) and the datasheet's tables
    * - R31
      - The reviewer predicted that a resistor on the grounds charges the OTA offset onto
        Cfb until the output clips. The runs of that round did not show it: through the
@@ -394,9 +406,12 @@ others belong to later work, as the last column says.
        offset bench's state within 0.2 uV. A real power-up did leave up to twice the square
        wave of a bench that starts from .ic (seed 4: 108 mV against about 55 mV).
      - Degrades swing and the ripple loop's range; growth not confirmed
-     - Later work: the pin-only bench on seeds, and a ripple loop whose range covers the
-       state after the window.
-     - not built here
+     - The pins bench runs on the 8 locked seeds, and on 8 seeds at every corner in `make
+       integration-runs`. After a real power-up the square wave reached 76.4 mV at ff_cold
+       and 58.4 mV at tt, and the outputs kept at least 732 mV from either rail. A ripple
+       loop whose range covers that state is later work.
+     - the project's rows pins_swing_seeds and pins_vout_cm_seeds; the ripple loop's range
+       is not built here
    * - R32
      - Sensing the ripple at the stage-1 output divides the square wave by the stage-2 gain
        but not the integrator's offset.

@@ -56,8 +56,22 @@ for name, corner in (("ota", "tt"), ("ota_cold", "ss_cold")):
     SPREADS[name] = (f"OTA operating point and open-loop gain spread at {corner}", OTA_VIEWS, OTA_FIGURES)
 
 
+SPREADS["pins"] = (
+    "Through the pins after a real power-up, at tt",
+    "The pins bench simulates the schematic with the extracted ota_stage1, powered up through its pins from a 50 us supply ramp with no .ic on internal nodes.",
+    [("pins", "gain", "pins_gain_seeds", "min", 47.7, "V/V"),
+     ("pins", "gain", "pins_gain_seeds", "max", 52.7, "V/V"),
+     ("pins", "vout_cm_err_mv", "pins_vout_cm_seeds", "max", 50.0, "mV"),
+     ("pins", "swing_margin_mv", "pins_swing_seeds", "min", 250.0, "mV"),
+     ("pins", "square_wave_mv", None, "max", None, "mV"),
+     ("pins", "spike_mv", None, "max", None, "mV"),
+     ("pins", "pair_settle_ns", None, "max", None, "ns"),
+     ("pins", "window_us", None, "max", None, "us")],
+)
+
+
 # benches whose figures a post script prints
-POST_LOGS = {"loop": "post.log"}
+POST_LOGS = {"loop": "post.log", "pins": "post.log"}
 
 
 def values(folder, bench, figure):

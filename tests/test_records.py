@@ -281,3 +281,45 @@ def test_loop_spread_reads_the_post_log(tmp_path):
     out = tmp_path / "loop.md"
     spread.main("loop", tmp_path, "make loop-spread", out)
     assert "| pm_cmfb1_seeds | at least 50 deg | 200 | " in out.read_text() and "| 60 deg | 0 |" in out.read_text()
+
+
+def write_values(folder, rows):
+    spec = folder / "spec"
+    spec.mkdir(parents=True)
+    text = "row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},uV,schematic\n" for row, where, value in rows)
+    (spec / "values.csv").write_text(text)
+
+
+def test_integration_rows_are_judged_at_their_own_corners(tmp_path):
+    import integration_runs
+    # supply_current runs at tt alone, so the ff_hot value must not count
+    write_values(tmp_path, [("supply_current", "tt iref=9u", 232.0), ("supply_current", "ff_hot iref=9u", 300.0),
+                            ("supply_current", "tt iref=11u", 282.0)])
+    lines = integration_runs.row_section("IREF", [], tmp_path, "run", ["iref=9u", "iref=11u"],
+                                         {"iref=9u": "9 uA", "iref=11u": "11 uA"})
+    assert lines[-1] == "| supply_current | at most 270 uA | 232 (tt) | 282 (tt) | no |"
+
+
+def test_integration_values_fail_on_a_bad_line(tmp_path):
+    import integration_runs
+    write_values(tmp_path, [("offset", "tt sample 1", 1.0)])
+    with pytest.raises(RecordError, match="is not 'corner name=value'"):
+        integration_runs.values(tmp_path)
+    with pytest.raises(RecordError, match="no such file"):
+        integration_runs.values(tmp_path / "absent")
+
+
+def test_integration_margin_takes_the_nearer_limit():
+    import integration_runs
+    assert integration_runs.margin(50.1, 47.7, 52.7) == pytest.approx(2.4)
+    assert integration_runs.margin(282, None, 270) == -12
+    assert integration_runs.margin(749, 250, None) == 499
+
+
+def test_integration_pins_needs_every_seed(tmp_path):
+    import integration_runs
+    run = tmp_path / "spec" / "pins" / "tt"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("idd_ua = 257\n")
+    with pytest.raises(RecordError, match="no gain"):
+        integration_runs.pins_section(tmp_path)

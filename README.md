@@ -131,9 +131,14 @@ Each row is judged by `signoff` at the corners of the locked limits (tt, ss_cold
 ff_cold, ff_hot) and at the project's own corner ff_hot_lowv (ff, 1.71 V, 85 C, passives
 low), with 8 fixed mismatch seeds where the row says so (30 for offset_spread and
 supply_spread). The value is the worst over those runs. Rows after `model_gain` are the
-project's own, kept from the design review; excitation_late and supply_events are judged in
-signoff/magpie_excitation.toml beside the rest, and ch2_charge is the one row of the drawn
-ota_stage1 alone.
+project's own, kept from the design review. excitation_late, supply_events and the pins rows
+are judged in signoff/magpie_excitation.toml beside the rest, and ch2_charge is the one row of
+the drawn ota_stage1 alone. The pins rows come from the pins bench, which drives the macro
+through its pins alone from a 50 us supply ramp with no .ic on internal nodes: IREF and the
+trim code follow the ramp, the clocks start at 60 us, a bridge of 1 kohm arms sits on VDD,
+and +4 mV and then -4 mV are applied from 600 us. The window had closed at least 115 us
+before that at every corner and seed, and the bench fails a run where it closes later than
+500 us.
 
 <!-- results: begin -->
 Typed by tools/results_table.py from the tables of .ci/run on a clean clone of 30c3791 (signoff 1.6c), 2026-12-26.
@@ -409,6 +414,7 @@ These targets run outside CI and write committed records:
 | `make slow-ramp-long` | the slow_ramp bench with a 100 ms supply ramp at every corner | records/slow_ramp_long.md |
 | `make excitation-recovery` | the bridge excitation switched on late, and off and on again, at tt and ss_cold | records/events.md |
 | `make datasheet-runs` | offset against clock duty cycle and edges, gain against arm resistance and trim code, input resistance, noise spectrum and start-up, at tt | records/datasheet_runs.md, doc/gain_code.png, doc/noise_spectrum.png, doc/startup.png, doc/demo.png |
+| `make integration-runs` | the pins bench on 8 seeds at every corner, the short benches with IREF at 9 and 11 uA, the bridge common mode at 0.855 and 0.945 V, and a TRIM change and input overloads in operation at tt and ss_cold | records/integration_runs.md |
 
 The split and noise-share benches read devices by name, which the extracted netlist
 renumbers, so they run on the schematic from records/diagnostics.toml.
@@ -546,8 +552,8 @@ last line of SIGNOFF PASS is signed off. In the run above signoff/ota_stage1.tom
 SIGNOFF PASS, and so do signoff/magpie.toml and signoff/magpie_excitation.toml: every row is met, apart from the noise
 stretch row, which is printed and gates nothing. signoff/pending, which CI prints after the
 verdicts, lists what is still open: the ripple-reduction loop and the wider gain range that
-the specification names for later, the integration views of the third design review, and
-the re-armed windows under supply ripple after a pulsed bridge (ripple_rearm).
+the specification names for later, and the re-armed windows under supply ripple after a
+pulsed bridge (ripple_rearm).
 signoff does not judge them, so the PASS does not cover them.
 
 The planted faults are patches in tests/faults/ that signoff applies to a copy. Besides the

@@ -1,7 +1,8 @@
 # magpie-bridge datasheet
 
 magpie-bridge is a chopper-stabilised, capacitively coupled instrumentation amplifier for
-the bridge sensor of a pressure transmitter, delivered as a SKY130 hard macro. It takes the
+the bridge sensor of a pressure transmitter, in SKY130. Only its first stage is drawn so far,
+so it is delivered as netlists and a model (see Views), not yet as a hard macro. It takes the
 differential output of a resistive bridge, amplifies it by 50 and drives a differential ADC
 input. The gain is a ratio of MIM capacitors, trimmed once in production with a 5-bit code
 in 0.4% steps. Choppers at the input and inside the first stage move the offset and 1/f
@@ -41,9 +42,9 @@ with 50.2 at code 16 before the loop-gain and settling losses.
 
 | Pin | Direction | Condition |
 |---|---|---|
-| VINP, VINN | analog in | Bridge outputs. Common mode 0.9 V, differential at most ±10 mV. Designed for a bridge of 1 kohm arms (500 ohm source per input); see the input section below |
-| VOUTP, VOUTN | analog out | Common mode VDD/2. Load at most 2 pF to VSS on each side (the ADC's sampling capacitor). ±500 mV differential at full scale |
-| CLK, CLKB | digital in | Complementary 100 kHz chopper clock, 50% duty, 2 ns edges, driven through at most 50 ohm. CLK high is phase A |
+| VINP, VINN | analog in | Bridge outputs. Common mode 0.855 to 0.945 V (a bridge on VDD sits at VDD/2), differential at most ±10 mV. Designed for a bridge of 1 kohm arms (500 ohm source per input); see the input section below |
+| VOUTP, VOUTN | analog out | Common mode VDD/2, within 4.2 mV over the corners and seeds. Load at most 2 pF to VSS on each side (the ADC's sampling capacitor). ±500 mV differential at full scale |
+| CLK, CLKB | digital in | Complementary 100 kHz chopper clock, CMOS levels, driven through at most 50 ohm. CLK high is phase A. See the clock requirements below |
 | IREF | analog in | 10 uA bias current sunk by the macro. The pin sits near 0.67 V at tt and 0.72 V at ss_cold (schematic operating points of the ota bench), and the benches feed it from a current source returned to VDD |
 | TRIM4 ... TRIM0 | digital in | Static gain-trim code, binary, TRIM4 is the MSB. Full CMOS levels, held for the life of the part |
 | VDD | supply | 1.71 V to 1.89 V |
@@ -58,10 +59,10 @@ The SPICE subcircuit is `magpie_ccia` with the port order
 |---|---|---|---|---|
 | Supply VDD | 1.71 | 1.8 | 1.89 | V |
 | Temperature | -40 | 27 | 85 | C |
-| Input common mode | | 0.9 | | V |
+| Input common mode | 0.855 | 0.9 | 0.945 | V |
 | Input differential | -10 | | 10 | mV |
 | Chopper clock frequency | | 100 | | kHz |
-| IREF | | 10 | | uA |
+| IREF | 9 | 10 | 11 | uA |
 | Load per output | | | 2 | pF |
 
 The supply current is the current into VDD with the clocks running: 256.1 uA at tt
@@ -70,6 +71,28 @@ system's reference supplies, so the macro takes 266 uA in all. It spreads with m
 σ = 3.6 uA at tt and 4.1 uA at ss_cold over 200 seeds of the OTA with its bias (`make
 ota-spread`, records/ota_spread.md and records/ota_spread_cold.md), and the mean plus 3σ
 over 30 seeds of the supply bench at tt is 265.3 uA (extracted, supply_spread).
+
+Through the pins after a real power-up (pins bench), the supply reads 257.1 uA at tt and
+249.5 to 262.9 uA over the corners without mismatch, and 241.8 to 265.3 uA over 8 seeds at
+every corner. With IREF the macro takes 267.1 uA at tt and at most 275.3 uA at any corner
+and seed (`make integration-runs`, records/integration_runs.md).
+
+Every row of the short benches (fullscale, offset, supply, noise, ac, loop and ota) holds
+with IREF at 9 uA and at 11 uA at every corner, except the supply current, because the bias
+scales with IREF: 232.1 uA at 9 uA and 282.1 uA at 11 uA at tt, against 270 uA. The supply
+row therefore asks for IREF within 10 uA +5%. The nearest rows at the ends are the noise at
+ff_hot_lowv (19.47 nV/rtHz at 9 uA against 20) and the cascode headroom at ss_hot (237 mV at
+11 uA against 200). Those runs are without mismatch (records/integration_runs.md).
+
+The input common mode is set by the bridge. A bridge on VDD sits at VDD/2, 0.855 V to
+0.945 V over the supply range, which the pins bench covers at each corner. The fullscale
+bench with the bridge at 0.855 V and at 0.945 V holds function_corners and the output swing
+at every corner, and the offset of the 8 locked seeds at tt moves by at most CM_OFFSET_UV
+uV between the two ends (records/integration_runs.md).
+
+The output common mode is held at VDD/2 by the output CMFB. Through the pins it sits within
+0.061 mV of VDD/2 without mismatch at every corner and within 4.2 mV over 8 seeds at every
+corner, against the 50 mV of the pins_vout_cm rows.
 
 The design is verified at these conditions only. Other clock frequencies move the settling
 loss of the choppers and the power-up timing and are not characterised.
@@ -88,6 +111,23 @@ because each chopper takes its own phase from both.
 
 **Clock edges.** The offset does not depend on the edge time between 1 ns and 5 ns: the
 slope is 0.006 uV per ns (rms over the seeds), at the resolution of the runs.
+
+**Clock requirements.** These follow from the runs above and from the pins bench
+(records/integration_runs.md):
+
+| Requirement | Value |
+|---|---|
+| Frequency | 100 kHz. Other frequencies are not characterised |
+| Duty cycle (CLK high) | 50 ± 0.5%, for at most 2.7 uV rms and 4.4 uV worst of offset over the seeds |
+| Edges | 1 ns to 5 ns, 2 ns nominal |
+| Levels | CMOS, 0 V and VDD |
+| Source resistance | at most 50 ohm |
+| CLKB | the complement of CLK, crossing it at mid-supply. Skew and overlap between the two are not characterised |
+| Load on each pin | 22.6 fF to 25.8 fF of charge per rising edge over VDD, at every corner and seed |
+| Start | together with or after VDD and IREF. A clock that starts late starts the power-up window late |
+
+The load is the charge that each pin takes from its 50 ohm source on a rising edge, divided by
+VDD. It is the clock buffers of the choppers and the clock detector of the input bias.
 
 **Input impedance.** The chopped input capacitors draw a mean current proportional to the
 input. The differential input resistance is 903 kohm at code 16, which corresponds to
@@ -149,6 +189,24 @@ none at ss_cold), and the window closes 227 us after the edge at tt and 150 us a
 (`make excitation-recovery`, records/events.md). The tee's megohms add noise while the
 window is open, so sample the output for noise-critical readings after it has closed.
 
+**TRIM change.** The TRIM pins are meant to be static, but a code change in operation is
+benign. Changing the code switches capacitor units between the input and VSS, and their
+charge kicks the ground common mode: by 115 mV peak when the code steps from 16 to 15 at tt,
+which every bit toggles for, and by 179 mV from 31 to 0. The first kick is brief enough that
+the ground comparator does not re-open the tee, and the output is within 0.1% of its new
+level one chopper period (10 us) after the change. From 31 to 0 the comparator re-opens the
+tee for 225 us, and the output is within 0.1% of its new level 17.8 us after the change (in_use
+bench, `make integration-runs`; ss_cold TRIM_SS_COLD). The gain steps by exactly the ratio of
+the codes (-0.3995% from 16 to 15). Discard the samples of the first two chopper periods
+after a code change.
+
+**Input overload.** An input of 50 mV or 200 mV (5 and 20 times full scale) for 100 us drives
+both outputs to the rails. When the input returns to +4 mV the output is within 0.1% of its
+level 26.7 us later at tt, with no lasting change (under 1e-5%), and the tee stays open
+(OVERLOAD_SS_COLD at ss_cold). At the instant the overload ends the outputs overshoot the
+rails by up to 171 mV for about 0.3 us, through the feedback capacitors, so an ADC input must
+tolerate that much for that long.
+
 **Slow supply ramp.** See the power-up section. A ramp of any length leaves the grounds
 within the comparator's trip of VCMI.
 
@@ -165,6 +223,31 @@ late clock and a pulsed bridge, the tee was still closed for 484 of the 800 us t
 steady part (events_pins, records/events.md). The megohms of the closed tee raise the noise,
 so with a supply that carries tens of mV of ripple, allow extra time after power-up and
 after each excitation edge. This is open in the project's pending list.
+
+## Sampling the outputs
+
+Besides the signal, each output carries a square wave at 100 kHz from the OTA's own chopped
+offset, and spikes at each clock edge. Both are largest after a real power-up, because the
+window leaves up to twice the square wave of a part that starts settled (review R31), and it
+relaxes over tens of milliseconds. Through the pins, 300 us after the window, the figures
+are (pins bench, `make integration-runs`, records/integration_runs.md):
+
+| Figure | Without mismatch | Over 8 seeds at every corner |
+|---|---|---|
+| Square wave, output difference, peak to peak | at most 0.55 mV | 0.66 to 76.4 mV (58.4 mV at tt) |
+| Largest spike on either output | 10.7 to 14.3 mV | at most 47.6 mV |
+| Settling of a sample pair to 1 mV | 50 to 79 ns | at most 88 ns |
+
+The square wave is the mean of the last quarter of phase A less that of phase B, and a spike
+is the largest distance of an output from its last-quarter level within a half period, so it
+includes the square wave's own step. The square wave steps alike at the start of each
+phase, with the opposite sign. So the ADC should take one sample in phase A and one in the
+next phase B at the same delay after their edges, at least 100 ns after the edge, and
+average the pair, or average over whole chopper periods. The pair mean settles within 1 mV
+in at most 88 ns. An ADC that samples once a period at a fixed phase reads half the square
+wave over the gain as offset, up to 0.76 mV at the input on the worst seed, against the
+60 uV of the offset rows. The ripple-reduction loop that would remove the square wave is not
+built yet.
 
 ## Gain trim
 
@@ -321,6 +404,22 @@ at their body, with no capacitor placed over active circuits.
 | magpie_ccia | 103,224 | estimate, before wiring between cells |
 <!-- area: end -->
 
+## Views
+
+| View | Where | State |
+|---|---|---|
+| Macro netlist from the schematics | build/views/magpie_ccia_schematic.spice, from `make views` | delivered |
+| Macro netlist with ota_stage1 extracted | build/views/magpie_ccia_extracted.spice, from `make views` | delivered, wire capacitance only |
+| Kit include file per corner, .spiceinit, example deck | build/views/corners, build/views/.spiceinit, doc/example.sp | delivered |
+| Real-number model with its parameter file | model/magpie_ccia.sv, model/magpie_ccia_params.svh | delivered for tt, ss_cold and ff_hot |
+| Layout of ota_stage1 | layout/ota_stage1.tcl, `make layout` | drawn, DRC clean, LVS matched |
+| Layout of the other eight cells and a top cell | | not drawn |
+| GDS, LEF and abstract of the macro | | not drawn |
+| Liberty or timing view | | none, the macro has no logic |
+
+The README's "How to simulate" gives the kit sections, the include list, the .spiceinit
+settings and the example deck. `make demo` runs the example deck at tt on the extracted view.
+
 ## Real-number model
 
 model/magpie_ccia.sv is a real-number SystemVerilog model of the macro for system
@@ -424,7 +523,6 @@ project's pending list:
   wave of tens of mV at the outputs on most dies, and an ADC that samples once a period at
   a fixed phase reads half of it, over the gain, as offset. Average whole chopper periods.
 - The wider gain range is not built.
-- No self-contained macro netlist, pin-only bench or model parameter file is delivered yet.
 - Only ota_stage1 is drawn. The other cells are schematics with estimated wire loads, so
   the area of the macro is an estimate.
 
