@@ -550,7 +550,8 @@ the sense source's current. The current is a spike of tens of picoseconds inside
 edge, and the transient's points miss most of it, so the load read from 38 fF to 745 fF over
 the corners and from 24 fF to 709 fF over the seeds of one corner. A current-controlled source
 now charges a 1 F capacitor with the pin current, so the simulator integrates the charge
-itself, and the load reads the same at every corner to within the devices' own spread.
+itself. The load then reads 22.6 fF to 25.3 fF over the corners and moves by under 0.1 fF
+over the seeds (`make integration-runs`).
 
 Model parameters in Icarus 13
 -----------------------------

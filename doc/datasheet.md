@@ -86,9 +86,9 @@ ff_hot_lowv (19.47 nV/rtHz at 9 uA against 20) and the cascode headroom at ss_ho
 
 The input common mode is set by the bridge. A bridge on VDD sits at VDD/2, 0.855 V to
 0.945 V over the supply range, which the pins bench covers at each corner. The fullscale
-bench with the bridge at 0.855 V and at 0.945 V holds function_corners and the output swing
-at every corner, and the offset of the 8 locked seeds at tt moves by at most CM_OFFSET_UV
-uV between the two ends (records/integration_runs.md).
+bench with the bridge at 0.855 V and at 0.945 V holds function_corners at every corner
+(50.098 V/V at worst, at ss_cold), and the offset of the 8 locked seeds at tt moves by at most
+0.024 uV between either end and 0.9 V (records/integration_runs.md).
 
 The output common mode is held at VDD/2 by the output CMFB. Through the pins it sits within
 0.061 mV of VDD/2 without mismatch at every corner and within 4.2 mV over 8 seeds at every
@@ -196,16 +196,18 @@ which every bit toggles for, and by 179 mV from 31 to 0. The first kick is brief
 the ground comparator does not re-open the tee, and the output is within 0.1% of its new
 level one chopper period (10 us) after the change. From 31 to 0 the comparator re-opens the
 tee for 225 us, and the output is within 0.1% of its new level 17.8 us after the change (in_use
-bench, `make integration-runs`; ss_cold TRIM_SS_COLD). The gain steps by exactly the ratio of
+bench at tt, `make integration-runs`). At ss_cold the kicks are 146 mV and 212 mV, the tee
+re-opens for 149 us after the second, and the output settles in 10 us and 16.6 us. The gain steps by exactly the ratio of
 the codes (-0.3995% from 16 to 15). Discard the samples of the first two chopper periods
 after a code change.
 
 **Input overload.** An input of 50 mV or 200 mV (5 and 20 times full scale) for 100 us drives
 both outputs to the rails. When the input returns to +4 mV the output is within 0.1% of its
-level 26.7 us later at tt, with no lasting change (under 1e-5%), and the tee stays open
-(OVERLOAD_SS_COLD at ss_cold). At the instant the overload ends the outputs overshoot the
-rails by up to 171 mV for about 0.3 us, through the feedback capacitors, so an ADC input must
-tolerate that much for that long.
+level 26.7 us later at tt and 26.5 us later at ss_cold, with no lasting change (under
+1e-5%), and the tee stays open. When the overload ends, with the input stepping back in
+100 ns, one output overshoots a rail by up to 172 mV at tt and 345 mV at ss_cold, and stays
+more than 50 mV beyond it for 2.4 us and 3.3 us. The ADC input must tolerate that, or the
+system must keep the input from stepping back that fast. A slower release was not run.
 
 **Slow supply ramp.** See the power-up section. A ramp of any length leaves the grounds
 within the comparator's trip of VCMI.
