@@ -582,5 +582,5 @@ excitation_late figure reaches 92.6% at ss_cold and misses at three of the six c
 | tests/ | pytest tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | tools/ | Generators: the capacitor network schematic, the table above and the integration views |
 | signoff/ | Locked limits, the three configurations and the pending list |
-| model/ | Real-number SystemVerilog model of the macro and its testbench |
+| model/ | Real-number SystemVerilog model of the macro, its generated parameter file and its testbench |
 | doc/ | Datasheet with its figures (doc/plots.py), the example deck, design review and design failures |

@@ -75,24 +75,24 @@ over 30 seeds of the supply bench at tt is 265.3 uA (extracted, supply_spread).
 Through the pins after a real power-up (pins bench), the supply reads 257.1 uA at tt and
 249.5 to 262.9 uA over the corners without mismatch, and 241.8 to 265.3 uA over 8 seeds at
 every corner. With IREF the macro takes 267.1 uA at tt and at most 275.3 uA at any corner
-and seed (`make integration-runs`, records/integration_runs.md).
+and seed (extracted, `make integration-runs`, records/integration_runs.md).
 
 Every row of the short benches (fullscale, offset, supply, noise, ac, loop and ota) holds
 with IREF at 9 uA and at 11 uA at every corner, except the supply current, because the bias
 scales with IREF: 232.1 uA at 9 uA and 282.1 uA at 11 uA at tt, against 270 uA. The supply
 row therefore asks for IREF within 10 uA +5%. The nearest rows at the ends are the noise at
 ff_hot_lowv (19.47 nV/rtHz at 9 uA against 20) and the cascode headroom at ss_hot (237 mV at
-11 uA against 200). Those runs are without mismatch (records/integration_runs.md).
+11 uA against 200). Those runs are without mismatch (extracted, records/integration_runs.md).
 
 The input common mode is set by the bridge. A bridge on VDD sits at VDD/2, 0.855 V to
 0.945 V over the supply range, which the pins bench covers at each corner. The fullscale
 bench with the bridge at 0.855 V and at 0.945 V holds function_corners at every corner
 (50.098 V/V at worst, at ss_cold), and the offset of the 8 locked seeds at tt moves by at most
-0.024 uV between either end and 0.9 V (records/integration_runs.md).
+0.024 uV between either end and 0.9 V (extracted, records/integration_runs.md).
 
 The output common mode is held at VDD/2 by the output CMFB. Through the pins it sits within
 0.061 mV of VDD/2 without mismatch at every corner and within 4.2 mV over 8 seeds at every
-corner, against the 50 mV of the pins_vout_cm rows.
+corner, against the 50 mV of the pins_vout_cm rows (extracted, pins bench).
 
 The design is verified at these conditions only. Other clock frequencies move the settling
 loss of the choppers and the power-up timing and are not characterised.
@@ -113,7 +113,7 @@ because each chopper takes its own phase from both.
 slope is 0.006 uV per ns (rms over the seeds), at the resolution of the runs.
 
 **Clock requirements.** These follow from the runs above and from the pins bench
-(records/integration_runs.md):
+(extracted, records/integration_runs.md):
 
 | Requirement | Value |
 |---|---|
@@ -195,7 +195,7 @@ charge kicks the ground common mode: by 115 mV peak when the code steps from 16 
 which every bit toggles for, and by 179 mV from 31 to 0. The first kick is brief enough that
 the ground comparator does not re-open the tee, and the output is within 0.1% of its new
 level one chopper period (10 us) after the change. From 31 to 0 the comparator re-opens the
-tee for 225 us, and the output is within 0.1% of its new level 17.8 us after the change (in_use
+tee for 225 us, and the output is within 0.1% of its new level 17.8 us after the change (extracted, in_use
 bench at tt, `make integration-runs`). At ss_cold the kicks are 146 mV and 212 mV, the tee
 re-opens for 149 us after the second, and the output settles in 10 us and 16.6 us. The gain steps by exactly the ratio of
 the codes (-0.3995% from 16 to 15). Discard the samples of the first two chopper periods
@@ -232,7 +232,7 @@ Besides the signal, each output carries a square wave at 100 kHz from the OTA's 
 offset, and spikes at each clock edge. Both are largest after a real power-up, because the
 window leaves up to twice the square wave of a part that starts settled (review R31), and it
 relaxes over tens of milliseconds. Through the pins, 300 us after the window, the figures
-are (pins bench, `make integration-runs`, records/integration_runs.md):
+are (extracted, pins bench, `make integration-runs`, records/integration_runs.md):
 
 | Figure | Without mismatch | Over 8 seeds at every corner |
 |---|---|---|
