@@ -1,6 +1,6 @@
 # Datasheet runs at tt
 
-Typed by records/datasheet_runs.py from `make datasheet-runs JOBS=8` on Sat Dec 26 12:21:06 UTC 2026, from the commit 8e8cb3f.
+Typed by records/datasheet_runs.py from `make datasheet-runs JOBS=8` on Sat Dec 26 15:12:00 UTC 2026, from the commit e6d0639.
 Every run simulates ota_stage1 extracted, the rest schematic.
 Offsets are signed, referred to the input through the mid-code gain as the offset bench does.
 
