@@ -10,7 +10,7 @@
 .param next2={floor(code_after/4)-2*floor(code_after/8)} next1={floor(code_after/2)-2*floor(code_after/4)}
 .param next0={code_after-2*floor(code_after/2)}
 
-* supply, IREF and the trim code come up together, as in benches/pins.sp
+* supply, IREF and the trim code come up together, as in the pins bench
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 bbias bsup 0 v=v(vdd)
 iref bsup iref pwl(0 0 {ramp} 10u)

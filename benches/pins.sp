@@ -5,7 +5,7 @@
 .param bit4={floor(code/16)-2*floor(code/32)} bit3={floor(code/8)-2*floor(code/16)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
 
-* supply ramp; IREF, the trim code, the bridge and the clocks all come up with it
+* supply ramp, with IREF, the trim code, the bridge and the clocks coming up with it
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 bbias bsup 0 v=v(vdd)
 iref bsup iref pwl(0 0 {ramp} 10u)
@@ -43,7 +43,7 @@ cload_p voutp 0 2p
 cload_n voutn 0 2p
 
 .control
-* pup_l only reports when the window closed; nothing drives an internal node
+* pup_l only times the window, and no internal node is driven
 save voutp voutn vdd phase vsupply#branch charge_ck charge_ckb xdut.xinb.pup_l
 tran 100n 900u 0 500n uic
 wrdata pins.txt v(voutp) v(voutn) v(vdd) v(phase) xdut.xinb.pup_l
