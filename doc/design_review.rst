@@ -407,9 +407,10 @@ last column says.
        wave of a bench that starts from .ic (seed 4: 108 mV against about 55 mV).
      - Degrades swing and the ripple loop's range; growth not confirmed
      - The pins bench runs on the 8 locked seeds, and on 8 seeds at every corner in `make
-       integration-runs`. After a real power-up the square wave reached 76.4 mV at ff_cold
-       and 58.4 mV at tt, and the outputs kept at least 732 mV from either rail. A ripple
-       loop whose range covers that state is later work.
+       integration-runs`, and on 200 seeds at tt in `make pins-spread`. After a real
+       power-up the square wave reached 76.4 mV at ff_cold over the 8 seeds, and 170.9 mV
+       over the 200 seeds at tt (mean 52.3 mV, σ 38.1 mV). The outputs kept at least 732 mV
+       from either rail. A ripple loop whose range covers that state is later work.
      - the project's rows pins_swing_seeds and pins_vout_cm_seeds; the ripple loop's range
        is not built here
    * - R32

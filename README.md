@@ -404,6 +404,7 @@ These targets run outside CI and write committed records:
 | `make offset-spread` | 200 seeds of the offset bench at tt, and the split bench on the 8 locked seeds | records/offset_spread.md |
 | `make input-bias-spread` | 200 seeds of the vg_op and slow_ramp benches at tt | records/input_bias_spread.md |
 | `make swing-spread` | 200 seeds of the fullscale bench at tt | records/swing_spread.md |
+| `make pins-spread` | 200 seeds of the pins bench at tt, after a real power-up through the pins | records/pins_spread.md |
 | `make ota-spread` | 200 seeds of the ota bench at tt and at ss_cold | records/ota_spread.md, records/ota_spread_cold.md |
 | `make loop-spread` | 200 seeds of the loop bench at tt | records/loop_spread.md |
 | `make crossings` | the shortest bench of each block at the crossings of the supply, temperature and passive ranges | records/crossings.md |

@@ -234,11 +234,13 @@ window leaves up to twice the square wave of a part that starts settled (review 
 relaxes over tens of milliseconds. Through the pins, 300 us after the window, the figures
 are (extracted, pins bench, `make integration-runs`, records/integration_runs.md):
 
-| Figure | Without mismatch | Over 8 seeds at every corner |
-|---|---|---|
-| Square wave, output difference, peak to peak | at most 0.55 mV | 0.66 to 76.4 mV (58.4 mV at tt) |
-| Largest spike on either output | 10.7 to 14.3 mV | at most 47.6 mV |
-| Settling of a sample pair to 1 mV | 50 to 79 ns | at most 88 ns |
+| Figure | Without mismatch, every corner | 8 seeds, every corner | 200 seeds at tt: mean, σ, worst |
+|---|---|---|---|
+| Square wave, output difference, peak to peak | at most 0.55 mV | 0.66 to 76.4 mV | 52.3, 38.1, 170.9 mV |
+| Largest spike on either output | 10.7 to 14.3 mV | at most 47.6 mV | 38.2, 18.4, 95.3 mV |
+| Settling of a sample pair to 1 mV | 50 to 79 ns | at most 88 ns | 59.7, 1.7, 66 ns |
+
+The 200 seeds are `make pins-spread` (records/pins_spread.md), extracted.
 
 The square wave is the mean of the last quarter of phase A less that of phase B, and a spike
 is the largest distance of an output from its last-quarter level within a half period, so it
@@ -247,8 +249,8 @@ phase, with the opposite sign. So the ADC should take one sample in phase A and 
 next phase B at the same delay after their edges, at least 100 ns after the edge, and
 average the pair, or average over whole chopper periods. The pair mean settles within 1 mV
 in at most 88 ns. An ADC that samples once a period at a fixed phase reads half the square
-wave over the gain as offset, up to 0.76 mV at the input on the worst seed, against the
-60 uV of the offset rows. The ripple-reduction loop that would remove the square wave is not
+wave over the gain as offset, 0.52 mV at the input on a die of mean square wave and 1.7 mV on
+the worst of the 200 seeds, against the 60 uV of the offset rows. The ripple-reduction loop that would remove the square wave is not
 built yet.
 
 ## Gain trim
