@@ -141,7 +141,7 @@ before that at every corner and seed, and the bench fails a run where it closes 
 500 us.
 
 <!-- results: begin -->
-Typed by tools/results_table.py from the tables of .ci/run on a clean clone of 30c3791 (signoff 1.6c), 2026-12-26.
+Typed by tools/results_table.py from the tables of .ci/run on a clean clone of ad45d7d (signoff 1.6c), 2026-12-26.
 
 | Row | Limit | Value | Corner | View | Status |
 |---|---|---|---|---|---|
@@ -195,6 +195,12 @@ Typed by tools/results_table.py from the tables of .ci/run on a clean clone of 3
 | trim_step_min | at least 0.2 % | 0.3774 % | tt | model, against the transistors (schematic, ota_stage1 extracted) | met on the schematic |
 | excitation_late | at most 0.25 % | 0.0030174 % | tt | schematic, ota_stage1 extracted | met on the schematic |
 | supply_events | at most 115 % | 100.33 % | ff_hot | schematic, ota_stage1 extracted | met on the schematic |
+| pins_gain | at least 47.7, at most 52.7 V/V | 50.103 V/V | ss_cold | schematic, ota_stage1 extracted | met on the schematic |
+| pins_gain_seeds | at least 47.7, at most 52.7 V/V | 50.099 V/V | tt sample 7 | schematic, ota_stage1 extracted | met on the schematic |
+| pins_vout_cm | at most 50 mV | 0.06074 mV | ff_hot_lowv | schematic, ota_stage1 extracted | met on the schematic |
+| pins_vout_cm_seeds | at most 50 mV | 3.8352 mV | tt sample 1 | schematic, ota_stage1 extracted | met on the schematic |
+| pins_swing | at least 250 mV | 749.17 mV | ff_hot_lowv | schematic, ota_stage1 extracted | met on the schematic |
+| pins_swing_seeds | at least 250 mV | 779.96 mV | tt sample 8 | schematic, ota_stage1 extracted | met on the schematic |
 | ch2_charge | at most 0.1 fC | 1.13e-08 fC | ss_cold | extracted | met |
 <!-- results: end -->
 
@@ -374,18 +380,21 @@ tests, runs `signoff run` on every configuration in signoff/ and prints signoff/
 It fails when a test fails or a verdict is SIGNOFF FAIL or SIGNOFF ERROR. The three
 configurations run at once, magpie with as many jobs as cores and magpie_excitation and
 ota_stage1 with two each, and their logs are printed in turn. magpie_excitation holds the
-excitation_late bench, its two rows and the planted fault ground_comparator_open. The faults
+excitation_late bench, its two rows and the planted fault ground_comparator_open, and the
+pins bench with its six rows. The faults
 check shares the jobs among the planted faults and runs the corners of one fault one after
 another in its share, so while they were in magpie those six runs of about 2 minutes each
 held the end of the whole run for 11 to 12 minutes on one core; beside magpie they run while
 its spec check does.
 
-The whole .ci/run of the table above, tests included, took 28.5 minutes on 8 cores, within
-the 35 minutes that the grounds issue names. magpie's spec check took 24.7 minutes and its
-planted faults 3.4; magpie_excitation ended 16.5 minutes in (spec 8.7, faults 7.5) and
-ota_stage1 5 minutes in. All three ended in SIGNOFF PASS.
+The whole .ci/run of the table above, tests included, took 26.9 minutes on 8 cores, within
+the 35 minutes that the integration issue names. magpie's spec check took 23.7 minutes and
+its planted faults 2.7. magpie_excitation, which now holds the 14 runs of the pins bench as
+well, took 13.1 minutes for its rows and 6.8 for its planted fault, and ota_stage1 about 5.
+All three ended in SIGNOFF PASS.
 
-The runs before it, each on a clean clone of main: e27cc7f took 44.7 minutes (spec 32.9,
+The runs before it, each on a clean clone of main: 30c3791 took 28.5 minutes (magpie spec
+24.7, faults 3.4, magpie_excitation 16.5 in all) before the pins bench, e27cc7f 44.7 minutes (spec 32.9,
 faults 11.5), 09b8119 38.8 (spec 27.8, faults 10.5) and 963238e 38.7 (spec 25.9, faults
 12.3), with magpie and ota_stage1 at as many jobs as cores. Since then trim and supply run
 with a 500 ns step limit and slow_ramp with reltol 1e-4, each with its agreement against
