@@ -231,8 +231,8 @@ after each excitation edge. This is open in the project's pending list.
 Besides the signal, each output carries a square wave at 100 kHz from the OTA's own chopped
 offset, and spikes at each clock edge. Both are largest after a real power-up, because the
 window leaves up to twice the square wave of a part that starts settled (review R31), and it
-relaxes over tens of milliseconds. Through the pins, 300 us after the window, the figures
-are (extracted, pins bench, `make integration-runs`, records/integration_runs.md):
+relaxes over tens of milliseconds. Through the pins, from 650 us to 900 us after the supply
+ramp starts, which is 165 us or more after the window closes, the figures are (extracted, pins bench, `make integration-runs`, records/integration_runs.md):
 
 | Figure | Without mismatch, every corner | 8 seeds, every corner | 200 seeds at tt: mean, σ, worst |
 |---|---|---|---|
