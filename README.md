@@ -141,7 +141,7 @@ before that at every corner and seed, and the bench fails a run where it closes 
 500 us.
 
 <!-- results: begin -->
-Typed by tools/results_table.py from the tables of .ci/run on a clean clone of ad45d7d (signoff 1.6c), 2026-12-26.
+Typed by tools/results_table.py from the tables of .ci/run on a clean clone of 05f0b0f (signoff 1.6c), 2026-12-26.
 
 | Row | Limit | Value | Corner | View | Status |
 |---|---|---|---|---|---|
@@ -387,13 +387,14 @@ another in its share, so while they were in magpie those six runs of about 2 min
 held the end of the whole run for 11 to 12 minutes on one core; beside magpie they run while
 its spec check does.
 
-The whole .ci/run of the table above, tests included, took 26.9 minutes on 8 cores, within
-the 35 minutes that the integration issue names. magpie's spec check took 23.7 minutes and
-its planted faults 2.7. magpie_excitation, which now holds the 14 runs of the pins bench as
-well, took 13.1 minutes for its rows and 6.8 for its planted fault, and ota_stage1 about 5.
+The whole .ci/run of the table above, tests included, took 26.7 minutes on 8 cores, within
+the 35 minutes that the integration issue names. magpie's spec check took 23.2 minutes and
+its planted faults 3.1. magpie_excitation, which now holds the 14 runs of the pins bench as
+well, took 12.1 minutes for its rows and 6.8 for its planted fault, and ota_stage1 about 5.
 All three ended in SIGNOFF PASS.
 
-The runs before it, each on a clean clone of main: 30c3791 took 28.5 minutes (magpie spec
+The runs before it, each on a clean clone of main: ad45d7d took 26.9 minutes with the same
+benches, 30c3791 28.5 minutes (magpie spec
 24.7, faults 3.4, magpie_excitation 16.5 in all) before the pins bench, e27cc7f 44.7 minutes (spec 32.9,
 faults 11.5), 09b8119 38.8 (spec 27.8, faults 10.5) and 963238e 38.7 (spec 25.9, faults
 12.3), with magpie and ota_stage1 at as many jobs as cores. Since then trim and supply run

@@ -283,7 +283,7 @@ gain within 0.195% of 50 (extracted, gain_error_corners). The model's trim stati
 ## Performance
 
 <!-- datasheet rows: begin -->
-Typed by tools/results_table.py from the tables of .ci/run on a clean clone of ad45d7d (signoff 1.6c), 2026-12-26. Min and max are over the corners
+Typed by tools/results_table.py from the tables of .ci/run on a clean clone of 05f0b0f (signoff 1.6c), 2026-12-26. Min and max are over the corners
 and seeds that each row runs. Typ is the figure at tt without mismatch, where the row runs there.
 
 | Row | What | Limit | Min | Typ | Max | Unit | Source | Status |
@@ -338,7 +338,7 @@ and seeds that each row runs. Typ is the figure at tt without mismatch, where th
 | trim_step_min | Smallest gain step between adjacent trim codes in the model, at least half the nominal 0.4% so that no code is missing | at least 0.2 | 0.3774 | 0.3774 | 0.3774 | % | model, against the transistors (schematic, ota_stage1 extracted) | met on the schematic |
 | excitation_late | Largest gain change with the bridge excitation switched on 300 us late, or off at 300 us and on at 800 us, against excitation from the start, measured 1 ms after the last step (review R25) | at most 0.25 | 0.0010967 | 0.00301739 | 0.0030174 | % | schematic, ota_stage1 extracted | met on the schematic |
 | supply_events | Highest one-period mean of the supply current from 100 us after each excitation step, against the supply current with excitation from the start (review R25) | at most 115 | 100.08 | 100.19 | 100.33 | % | schematic, ota_stage1 extracted | met on the schematic |
-| pins_gain | Gain from +4 mV and -4 mV through a bridge on VDD, 300 us after a 50 us supply ramp with the clocks starting at 60 us, mid-code (review R29) | at least 47.7, at most 52.7 | 50.103 | 50.1245 | 50.162 | V/V | schematic, ota_stage1 extracted | met on the schematic |
+| pins_gain | Gain from +4 mV and -4 mV through a bridge on VDD, from 600 us after a 50 us supply ramp from 0 with the clocks starting at 60 us, mid-code (review R29) | at least 47.7, at most 52.7 | 50.103 | 50.1245 | 50.162 | V/V | schematic, ota_stage1 extracted | met on the schematic |
 | pins_gain_seeds | Gain through the pins as pins_gain, 8 mismatch seeds | at least 47.7, at most 52.7 | 50.099 | - | 50.15 | V/V | schematic, ota_stage1 extracted | met on the schematic |
 | pins_vout_cm | Output common mode against VDD/2 over ten periods at each level, through the pins (review R29) | at most 50 | 0.0022371 | 0.00223715 | 0.06074 | mV | schematic, ota_stage1 extracted | met on the schematic |
 | pins_vout_cm_seeds | Output common mode against VDD/2 through the pins, 8 mismatch seeds | at most 50 | 0.1844 | - | 3.8352 | mV | schematic, ota_stage1 extracted | met on the schematic |
@@ -395,7 +395,7 @@ The drawn ota_stage1 (layout/ota_stage1.tcl, `make layout`).
 ## Area
 
 <!-- area: begin -->
-Typed by tools/results_table.py. The ota_stage1 area is signoff's ota_stage1.area_um2 from .ci/run on a clean clone of ad45d7d (signoff 1.6c), 2026-12-26.
+Typed by tools/results_table.py. The ota_stage1 area is signoff's ota_stage1.area_um2 from .ci/run on a clean clone of 05f0b0f (signoff 1.6c), 2026-12-26.
 The other cells are not drawn: their area is an estimate, gate area times 4.4 (the ratio that
 the drawn ota_stage1 shows), MIM capacitors at their plate plus 1.2 um each way, and poly resistors
 at their body, with no capacitor placed over active circuits.
