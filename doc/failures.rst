@@ -565,3 +565,17 @@ file, so the model bench compiles in its run folder with ``-I`` to that folder a
 ``-I model``, and an integrator must name model/ with ``-I``. A ``$fatal`` in an initial block
 of its own did not stop the other code of the same time step, so the check of an unknown
 corner is the first statement of the model's main initial block.
+
+Integration runs that stopped or judged nothing
+-----------------------------------------------
+
+Three faults of the benches and the record target cost a run each. The in_use deck wrote its
+records with ``wrdata in_use_$case.txt``, and ngspice read ``case.txt`` as the variable's name,
+so all four cases ran and wrote nothing; the records are now ``in_use_$case``. The first
+`make integration-runs` stopped after the pins runs, because signoff judged pins_vout_cm as
+not measured: without mismatch the output common mode sits 2 to 61 uV from VDD/2, which
+looks like a figure printed in volts. The pins bench now lists vout_cm_err_mv in as_printed,
+since CMFB2 really holds it that close. The second stopped after the IREF runs, because
+``signoff sim`` exits 1 when a row misses, and supply_current does at 11 uA. That line of the
+target now goes on with a message, the record types the miss, and the record's generator
+still fails on any run that left no figures.

@@ -196,7 +196,7 @@ which every bit toggles for, and by 179 mV from 31 to 0. The first kick is brief
 the ground comparator does not re-open the tee, and the output is within 0.1% of its new
 level one chopper period (10 us) after the change. From 31 to 0 the comparator re-opens the
 tee for 225 us, and the output is within 0.1% of its new level 17.8 us after the change (extracted, in_use
-bench at tt, `make integration-runs`). At ss_cold the kicks are 146 mV and 212 mV, the tee
+bench at tt, `make integration-runs`, records/integration_runs.md). At ss_cold the kicks are 146 mV and 212 mV, the tee
 re-opens for 149 us after the second, and the output settles in 10 us and 16.6 us. The gain steps by exactly the ratio of
 the codes (-0.3995% from 16 to 15). Discard the samples of the first two chopper periods
 after a code change.
@@ -206,8 +206,9 @@ both outputs to the rails. When the input returns to +4 mV the output is within 
 level 26.7 us later at tt and 26.5 us later at ss_cold, with no lasting change (under
 1e-5%), and the tee stays open. When the overload ends, with the input stepping back in
 100 ns, one output overshoots a rail by up to 172 mV at tt and 345 mV at ss_cold, and stays
-more than 50 mV beyond it for 2.4 us and 3.3 us. The ADC input must tolerate that, or the
-system must keep the input from stepping back that fast. A slower release was not run.
+more than 50 mV beyond it for 2.4 us and 3.3 us (extracted, in_use bench at tt and ss_cold,
+`make integration-runs`, records/integration_runs.md). The ADC input must tolerate that, or
+the system must keep the input from stepping back that fast. A slower release was not run.
 
 **Slow supply ramp.** See the power-up section. A ramp of any length leaves the grounds
 within the comparator's trip of VCMI.
